@@ -1,0 +1,68 @@
+headroom: saturation margins at the baseband trough, full range, lo 2.8 ghz
+.include ../spice/iq_core.spice
+.include ../spice/rawiqmodulator.spice
+.include stimulus.inc
+
+vrange range_src 0 {vdd}
+rrange range_src range_hi 1k
+
+.control
+set num_threads=1
+
+* i baseband held at its trough, p side low and n side high
+alterparam fbb=1meg
+alterparam bb_phase=180
+alterparam fmhz=2800
+reset
+
+set tails = ( xcore.xi.xtail_pa xcore.xi.xtail_pb xcore.xi.xtail_na xcore.xi.xtail_nb xcore.xq.xtail_pa xcore.xq.xtail_pb xcore.xq.xtail_na xcore.xq.xtail_nb )
+set switches = ( xcore.xi.xsw_1 xcore.xi.xsw_2 xcore.xi.xsw_3 xcore.xi.xsw_4 xcore.xq.xsw_1 xcore.xq.xsw_2 xcore.xq.xsw_3 xcore.xq.xsw_4 )
+set sinks = ( xout.xsink_pa xout.xsink_pb xout.xsink_na xout.xsink_nb xlbi.xtail_a xlbi.xtail_b xlbq.xtail_a xlbq.xtail_b )
+set transconductors = ( xcore.xi.xgm_p xcore.xi.xgm_n xcore.xq.xgm_p xcore.xq.xgm_n )
+
+foreach dev $tails $switches $sinks
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach dev $transconductors
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
+save v(xdut.lbi_p) v(xdut.lbi_n)
+
+* last nanosecond, about three lo periods
+tran 2p 6n 5n 2p
+
+let tail_margin_v = 10
+foreach dev $tails
+  let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < tail_margin_v
+    let tail_margin_v = margin
+  end
+end
+let switch_margin_v = 10
+foreach dev $switches
+  let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < switch_margin_v
+    let switch_margin_v = margin
+  end
+end
+let sink_margin_v = 10
+foreach dev $sinks
+  let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < sink_margin_v
+    let sink_margin_v = margin
+  end
+end
+let gm_margin_v = 10
+foreach dev $transconductors
+  let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < gm_margin_v
+    let gm_margin_v = margin
+  end
+end
+
+let lo_gate = v(xdut.lbi_p) - v(xdut.lbi_n)
+let lo_swing_vpp = vecmax(lo_gate) - vecmin(lo_gate)
+
+print tail_margin_v gm_margin_v switch_margin_v sink_margin_v lo_swing_vpp
+.endc
+.end

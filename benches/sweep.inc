@@ -1,0 +1,18 @@
+* four lo frequencies, range pin held at range_v
+.include ../spice/iq_core.spice
+.include ../spice/rawiqmodulator.spice
+.include stimulus.inc
+
+vrange range_src 0 {range_v}
+rrange range_src range_hi 1k
+
+.control
+set num_threads=1
+save v(out_p) v(out_n) v(bbi_p) v(bbi_n)
+foreach mhz 1600 2000 2400 2800
+  alterparam fmhz=$mhz
+  reset
+  tran 2p 75n 0 2p
+  write sweep_{$mhz}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)
+end
+.endc

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The architecture plan of rawiqmodulator was read before any circuit was designed, and each case below shows a way in which the plan as written would have failed. Cases 1 to 9 came from the first reading and cases 10 to 12 from a second reading of the same plan. The table gives the fix carried into the design or the reason why there is none yet, and the testbench or run that covers the case. No limit of the specification was relaxed to close a case.
+
+Severity is major where a binding row or the function of a pin would fail, moderate where most of a margin would be lost or an interface level was wrong, and minor where a margin shrank but held. Measured figures are given only in the results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 35 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With 300 ohm loads, the LO buffer drives two switch gates of 55 to 65 fF each plus wiring (130 to 150 fF in all), which puts its pole at 3.2 to 4.1 GHz instead of the planned 6.6 GHz. At ss_cold in the low-power range the gate swing at 2.8 GHz falls to about 360 mVpp, and flatness_lo reaches 1.3 dB against the 1.5 dB limit.
+     - moderate
+     - The buffer is a limiting CML pair (nfet_01v8, W 80 um, L 0.15 um) with 175 ohm res_high_po loads 5.73 um wide and a 2.4 mA tail, of which 1.6 mA is always on and 0.8 mA is switched by range_hi. The LO is AC coupled through about 1 pF of cap_mim_m3_1. As built, gm R is about 2.3 and the pair does not limit fully, so the swing at the switch gates at 2.8 GHz is about 0.5 Vpp differential rather than I R (the design notes give the cause). Flatness still holds with margin in both ranges.
+     - sweep_hi and sweep_lo at every corner (flatness_hi, flatness_lo). The separate LO buffer bench of the plan was not built. The headroom bench prints the switch-gate swing at 2.8 GHz (lo_swing_vpp) in the full range only, and no row holds it.
+   * - 2
+     - The plan placed the switch gates at 1.42 V at ss_cold, which is their low-range level. At full-range current through a 333 ohm load (high resistors, -20 C) they sit at 1.32 V, the switch common source falls to 0.55 V and the transconductor VDS reaches its saturation voltage. At 85 C and 1.62 V with high resistors, or with the baseband common mode 50 mV high, the transconductor enters triode.
+     - major
+     - The 175 ohm loads of case 1 are sized to keep the LO buffer drop at or below 0.23 V with high resistors from -20 to 85 C, and the headroom table of the plan was redone at full-range currents. The LO buffer gates are biased through 4.6 kohm from a resistor divider at 0.64 vdd. The divider was first set to 0.58 vdd and was raised after the headroom bench showed the LO buffer tail out of saturation at ss_cold.
+     - The headroom bench at every corner, at the baseband trough with the LO at 2.8 GHz in the full range (tail_headroom, transconductor_headroom, switch_headroom, sink_headroom). The cases at 85 C, 1.62 V and high resistors and at a baseband common mode of 0.80 V and 0.90 V are crossing runs, not run yet.
+   * - 3
+     - The planned lvt transconductor VGS of 0.5 V at 1 mA is really 0.63 to 0.72 V at ss_cold once the slow corner, the threshold shift at -20 C and body effect are counted. Its sources then sit at 0.13 to 0.22 V, and at the baseband trough the tail VDS drops below the 0.2 V saturation voltage planned for the tails. Degeneration collapses on alternate half cycles, and tail mismatch adds to the carrier.
+     - moderate
+     - Each tail is split into two segments of W 300 um and L 0.5 um at 0.5 mA each, one always on and one switched by range. At 600 um per mA their saturation voltage is near 0.1 V. The transconductor pair was built as nfet_01v8_lvt at W 700 um and L 0.35 um, biased near a gm/Id of 20 instead of the planned 18 to keep VGS low. The design target is a tail VDS of at least its saturation voltage plus 50 mV at the trough.
+     - The headroom bench at ss_cold at the baseband trough (tail_headroom and transconductor_headroom, which require a margin above zero at every corner). Whether the 50 mV target is met is shown in the results table. carrier_hi_mismatch and carrier_lo_mismatch cover the carrier.
+   * - 4
+     - Body effect (eta about 0.17 in this PDK) holds a source follower to -1.36 dB even with infinite gm. With 1 kohm of load per side and a realistic gm, the followers lose 2.0 to 2.3 dB instead of the planned 1.4 dB.
+     - minor
+     - The followers are budgeted at 2.2 dB, which plans the full-range gain at -3.1 dB at tt and about -4.5 dB at ss_cold against the -8 dB limit of the specification. Followers in their own p-well on deep n-well were kept in reserve and are not used. The built followers have their body at vss.
+     - gain at every corner, and function_typical at tt.
+   * - 5
+     - In the low-power range, followers at 1 mA have about 70 ohm of output resistance, which moves their pole against 300 fF from 13 GHz down to about 7 GHz. Together with the other poles at ss_cold, flatness_lo reaches 1.25 to 1.45 dB against the 1.5 dB limit.
+     - major
+     - The followers are nfet_01v8_lvt at W 120 um and L 0.15 um. Each one sinks 1.25 mA always and 1.75 mA more in the full range, for an output resistance near 45 ohm in the low-power range. Flatness is budgeted at 1.1 dB per range at ss_cold. The summing node carries an estimated wire load of 20 fF a side, and its total capacitance waits for the drawn core.
+     - sweep_lo at every corner (flatness_lo).
+   * - 6
+     - If half of the 2 kohm load is taken from each output to ground, it sinks 0.7 to 0.95 mA of DC per side. The lo_ratio then moves from 0.48 to 0.56, and the low-range followers run at twice their current, which hides case 5.
+     - moderate
+     - One 2 kohm resistor floats between out_p and out_n in every testbench and carries no DC.
+     - The power bench prints the DC current of the load (load_dc_ua), which the load_dc row holds within 1 uA of zero at tt. It also prints lo_ratio, held by power_lo_ratio at tt.
+   * - 7
+     - When range_hi rises, segments that mirror 7.2 mA join the shared gate line. Charge sharing pulls the line to about 0.33 V and every tail turns off. With only 50 uA to recharge about 4 pF, the IP stays dead for about 65 ns. The planned bench only switched from high to low.
+     - major
+     - The reference enters a pfet_01v8 diode, and two pfet outputs at 4 iref each feed an nfet diode. This departs from the single diode of the plan. The tail density needed for a 0.1 V saturation voltage would have put about 25 pF on one shared gate line, and for that reason the LO buffer tails and follower sinks were given a line of their own with a denser mirror (100 um per mA). The Gilbert tails keep a line at 600 um per mA and L 0.5 um. Each line has a switched copy that is joined to it through a transmission gate or held at vss by an nfet, driven from a two-inverter buffer of range_hi.
+     - The power bench switches range_hi high, low and high again at every corner and prints settle_lo_ns and settle_hi_ns, which the rows range_settle_lo and range_settle_hi hold to at most 50 ns.
+   * - 8
+     - A 300 ohm res_high_po at 2.85 um width is only 1.37 um long. Its head resistance (115 ohm with 3.7 % sigma) gives a sigma of 1.57 % per resistor, and the I/Q gain error at the worst of 16 samples reaches 0.25 to 0.35 dB against a budget of 0.2 dB.
+     - moderate
+     - The degeneration resistors (300 ohm) and the load resistors (175 ohm, in the summing load and in the LO buffers) are all drawn 5.73 um wide. The head resistance is then about 59 ohm and the per-resistor sigma about 0.6 %.
+     - sideband_hi_mismatch and sideband_lo_mismatch (tx_hi and tx_lo, 16 samples at tt).
+   * - 9
+     - The plan asked for a carrier standard deviation of 1.6 % of the tail current per cell. The I and Q carriers lie 90 degrees apart and their sum follows a Rayleigh distribution. At 1.6 % the worst of 16 samples gives about 24 dB in the median case, against the 25 dB limit.
+     - minor
+     - The need was restated as 1.2 % per cell, and the design target was kept at 0.8 % in both ranges (the architecture plan, Matching).
+     - carrier_hi_mismatch and carrier_lo_mismatch (16 samples at tt). The low-range row runs on the always-on segments alone.
+   * - 10
+     - The specification holds gain, flatness, sideband and carrier on extracted transistors (the specification, Binding rows), but these rows are judged only on the schematic. The signoff configuration of kind models simulates schematics, and the drawn core has no configuration of kind analog yet. Extra summing-node capacitance from layout (for example 300 fF instead of 150 fF) could take flatness_hi over 1.5 dB at ss_cold while the schematic row still passes.
+     - major
+     - Not built yet, because the drawn core is not drawn. When it is, the tx_hi, tx_lo, sweep_hi and sweep_lo benches must run on the whole modulator with the extracted iq_core inserted, at every corner and with 16 mismatch samples, under the same limits.
+     - None yet. The layout and the extracted rows stand on the pending list.
+   * - 11
+     - The plan promised an output common mode of about 0.7 V. The follower output sits one VGS below the summing node, which follows vdd and the range current, and the output common mode therefore moves with corner and range.
+     - moderate
+     - Measured and stated instead of held. The port table gives the span over corners and ranges (0.47 to 1.19 V in the schematic runs) and requires AC coupling at the PA driver input.
+     - tx_hi and tx_lo print out_cm_v at every corner. No row holds it.
+   * - 12
+     - The port table of the plan had 50 uA sunk into the IP at iref, but the pfet pre-mirror needs the current drawn out of the pin.
+     - major
+     - The pin takes a pfet diode, and the external reference draws 50 uA out of iref to vss. The testbench stimulus draws the reference the same way for every bench.
+     - Every testbench, through the shared stimulus. Every row depends on the bias that it sets.

@@ -1,0 +1,1 @@
+"""SKY130 quadrature upconversion modulator: measurement of its simulations."""
