@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -216,3 +217,16 @@ def _read_ascii(blob, position, header, path):
     if not np.array_equal(table[:, 0], np.arange(points)):
         raise RawFileError(f"{path}: point indices are not 0 to {points - 1} in order")
     return table[:, 1:].T.copy(), end
+
+
+def report(prog, measure, errors=()):
+    """Print the figures of measure() as name = value lines, or one error line and status 1."""
+    try:
+        result = measure()
+    except (RawFileError, OSError, *errors) as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0

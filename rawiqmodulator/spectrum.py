@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .rawfile import RawFileError, read_raw, resolve_path
+from .rawfile import read_raw, report, resolve_path
 
 REFERENCE_LO = 2.4e9
 SETTLING_PERIODS = 2
@@ -159,19 +159,9 @@ def main(argv=None):
     sweeping.add_argument("--raw-pattern", default="sweep_{mhz}.raw", help="raw file per LO, {mhz} is the LO in MHz")
 
     args = parser.parse_args(argv)
-    try:
-        if args.command == "tx":
-            result = measure(resolve_path(args.raw), args.flo, args.fbb)
-        else:
-            result = sweep(sweep_paths(args.flo, args.raw_pattern), args.fbb)
-    except (RawFileError, SpectrumError, OSError) as err:
-        print(f"{parser.prog}: error: {err}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
+    if args.command == "tx":
+        return report(parser.prog, lambda: measure(resolve_path(args.raw), args.flo, args.fbb), (SpectrumError,))
+    return report(parser.prog, lambda: sweep(sweep_paths(args.flo, args.raw_pattern), args.fbb), (SpectrumError,))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .rawfile import RawFileError, read_raw, resolve_path
+from .rawfile import read_raw, report, resolve_path
 
 SETTLED_SPAN = 25e-9
 SETTLE_BAND = 0.02
@@ -168,16 +168,7 @@ def main(argv=None):
     parser.add_argument("--raw", default="power.raw", help="raw file, relative to SIGNOFF_DIR if set")
     args = parser.parse_args(argv)
 
-    try:
-        result = measure(resolve_path(args.raw), args.flo)
-    except (RawFileError, SupplyError, OSError) as err:
-        print(f"{parser.prog}: error: {err}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
+    return report(parser.prog, lambda: measure(resolve_path(args.raw), args.flo), (SupplyError,))
 
 if __name__ == "__main__":
     sys.exit(main())
