@@ -2,6 +2,7 @@ CONFIG := signoff/rawiqmodulator.toml
 MODE ?= hi
 CORNER ?= tt
 TEMP ?= 27
+SEED ?= 1
 PYTHON ?= python3
 
 # process corner to the configuration's corner of that process
@@ -14,7 +15,7 @@ CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff, not 
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim lo-sweep power headroom test pytest signoff check-mode
+.PHONY: sim lo-sweep mc power headroom test pytest signoff check-mode
 
 check-mode:
 	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo, not '$(MODE)'" >&2; exit 2;; esac
@@ -24,6 +25,9 @@ sim: check-mode
 
 lo-sweep: check-mode
 	signoff sim $(CONFIG) sweep_$(MODE) --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
+
+mc:
+	signoff sim $(CONFIG) tx_hi tx_lo --corner tt --samples 16 --seed $(SEED)
 
 power:
 	signoff sim $(CONFIG) power --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0

@@ -67,8 +67,8 @@ Severity is major where a binding row or the function of a pin would fail, moder
    * - 11
      - The plan promised an output common mode of about 0.7 V. The follower output sits one VGS below the summing node, which follows vdd and the range current, and the output common mode therefore moves with corner and range.
      - moderate
-     - Measured and stated instead of held. The port table gives the span over corners and ranges (0.47 to 1.19 V in the schematic runs) and requires AC coupling at the PA driver input.
-     - tx_hi and tx_lo print out_cm_v at every corner. No row holds it.
+     - The output common mode is measured, stated and bounded rather than fixed. The port table gives 0.4 to 1.3 V over corners and ranges (0.47 to 1.19 V in the schematic runs) and requires AC coupling at the PA driver input.
+     - tx_hi and tx_lo print out_cm_v at every corner, and the rows output_common_mode_hi and output_common_mode_lo hold it between 0.4 and 1.3 V.
    * - 12
      - The port table of the plan had 50 uA sunk into the IP at iref, but the pfet pre-mirror needs the current drawn out of the pin.
      - major

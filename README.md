@@ -24,11 +24,11 @@ rawiqmodulator is a quadrature upconversion modulator for a 2.4 GHz ISM-band tra
 | bbq_p, bbq_n | in | as I | Q baseband, lagging I for the lower sideband |
 | loi_p, loi_n | in | 400 mVpp differential sine, AC coupled on chip | 0 degree LO |
 | loq_p, loq_n | in | as loi | 90 degree LO, lagging loi |
-| out_p, out_n | out | common mode 0.47 to 1.19 V over corners and ranges | lower sideband to the PA driver, which must be AC coupled |
+| out_p, out_n | out | common mode 0.4 to 1.3 V over corners and ranges | lower sideband to the PA driver, which must be AC coupled |
 | iref | in | 50 uA drawn out of the pin to vss | bias reference, into a pfet diode |
 | range_hi | in | CMOS, 1 = full-output range | range select |
 
-The output common mode is one follower gate-source voltage below the summing node, which follows vdd and the range current. It reads 0.47 V at ss_cold in the full range and 1.19 V at ff_hot in the low-power range (tx_hi and tx_lo, `out_cm_v`), so the PA driver input must be AC coupled.
+The output common mode is one follower gate-source voltage below the summing node, which follows vdd and the range current. It reads 0.47 V at ss_cold in the full range and 1.19 V at ff_hot in the low-power range (tx_hi and tx_lo, `out_cm_v`), so the PA driver input must be AC coupled. The rows output_common_mode_hi and output_common_mode_lo hold it between 0.4 and 1.3 V at every corner.
 
 ## Results
 
@@ -78,7 +78,7 @@ make sim MODE=hi CORNER=tt TEMP=27
 bash .ci/run
 ```
 
-The first runs the whole modulator at a 2.4 GHz LO with a 40 MHz tone and prints `gain_db`, `sideband_db`, `carrier_db` and `out_cm_v`. `MODE` is hi or lo, `CORNER` is tt, ss or ff (the configuration's tt, ss_cold and ff_hot with their supply and resistor corners), and `TEMP` overrides the temperature. `make lo-sweep MODE=lo` runs LO 1.6, 2.0, 2.4 and 2.8 GHz and prints the gain at each and `flatness_db`. `make power` and `make headroom` run those benches.
+The first runs the whole modulator at a 2.4 GHz LO with a 40 MHz tone and prints `gain_db`, `sideband_db`, `carrier_db` and `out_cm_v`. `MODE` is hi or lo, `CORNER` is tt, ss or ff (the configuration's tt, ss_cold and ff_hot with their supply and resistor corners), and `TEMP` overrides the temperature. `make lo-sweep MODE=lo` runs LO 1.6, 2.0, 2.4 and 2.8 GHz and prints the gain at each and `flatness_db`. `make power` and `make headroom` run those benches. `make mc SEED=1` runs tx_hi and tx_lo on 16 mismatch samples at tt drawn from that seed, which is another draw than the sign-off run's.
 
 The second installs the Python packages and runs `make test`, which runs the pytest cases of the measurement code and then `signoff run` on every configuration in `signoff/`.
 
