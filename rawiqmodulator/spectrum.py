@@ -163,5 +163,6 @@ def main(argv=None):
         return report(parser.prog, lambda: measure(resolve_path(args.raw), args.flo, args.fbb), (SpectrumError,))
     return report(parser.prog, lambda: sweep(sweep_paths(args.flo, args.raw_pattern), args.fbb), (SpectrumError,))
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -170,5 +170,6 @@ def main(argv=None):
 
     return report(parser.prog, lambda: measure(resolve_path(args.raw), args.flo), (SupplyError,))
 
+
 if __name__ == "__main__":
     sys.exit(main())

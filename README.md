@@ -59,6 +59,8 @@ Rows of the project's own, from the same run:
 | transconductor_headroom (V) | at least 0 | 0.367 | 0.199 | 0.553 |
 | switch_headroom (V) | at least 0 | 0.450 | 0.446 | 0.443 |
 | sink_headroom (V) | at least 0 | 0.187 | 0.051 | 0.332 |
+| output_common_mode_hi (V) | 0.4 to 1.3 | 0.725 | 0.466 | 1.007 |
+| output_common_mode_lo (V) | 0.4 to 1.3 | 0.918 | 0.665 | 1.189 |
 | range_settle_lo (ns) | at most 50 | 3.1 | 3.1 | 3.1 |
 | range_settle_hi (ns) | at most 50 | 16.0 | 31.0 | 16.0 |
 | load_dc (uA) | within 1 of 0 | -0.08 | | |
