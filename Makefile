@@ -13,6 +13,8 @@ corner_ss_cold := ss_cold
 corner_ff_hot := ff_hot
 CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff, not '$(CORNER)'))
 
+AT_CORNER = --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim lo-sweep mc power headroom test pytest signoff check-mode
@@ -21,19 +23,19 @@ check-mode:
 	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo, not '$(MODE)'" >&2; exit 2;; esac
 
 sim: check-mode
-	signoff sim $(CONFIG) tx_$(MODE) --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
+	signoff sim $(CONFIG) tx_$(MODE) $(AT_CORNER)
 
 lo-sweep: check-mode
-	signoff sim $(CONFIG) sweep_$(MODE) --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
+	signoff sim $(CONFIG) sweep_$(MODE) $(AT_CORNER)
 
 mc:
 	signoff sim $(CONFIG) tx_hi tx_lo --corner tt --samples 16 --seed $(SEED)
 
 power:
-	signoff sim $(CONFIG) power --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
+	signoff sim $(CONFIG) power $(AT_CORNER)
 
 headroom:
-	signoff sim $(CONFIG) headroom --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
+	signoff sim $(CONFIG) headroom $(AT_CORNER)
 
 test: pytest signoff
 
