@@ -1,7 +1,6 @@
 CONFIG := signoff/rawiqmodulator.toml
 MODE ?= hi
 CORNER ?= tt
-TEMP ?= 27
 SEED ?= 1
 PYTHON ?= python3
 
@@ -12,6 +11,15 @@ corner_ff := ff_hot
 corner_ss_cold := ss_cold
 corner_ff_hot := ff_hot
 CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff, not '$(CORNER)'))
+
+# each corner's own temperature, as the configuration's corners give it
+# only the command line overrides it, because TEMP in the environment is often a folder
+temp_tt := 27
+temp_ss_cold := -20
+temp_ff_hot := 85
+ifneq ($(origin TEMP),command line)
+TEMP = $(temp_$(CORNER_NAME))
+endif
 
 AT_CORNER = --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
 
@@ -37,14 +45,50 @@ power:
 headroom:
 	signoff sim $(CONFIG) headroom $(AT_CORNER)
 
+# crossing runs, outside ci
+# CROSSING=name,... runs only those corners. The core is drawn first and simulated from its extraction
+.PHONY: crossings
+CROSSING_CONFIG := benches/crossings.toml
+crossings: draw
+	signoff sim $(CROSSING_CONFIG) headroom core_headroom tx_hi tx_lo $(if $(CROSSING),--corner $(CROSSING)) --samples 0 -j 3
+
+# drawn core: magic draws it, signoff runs drc and lvs and extracts it,
+# and the extraction's fingers are merged back into one device each for simulation
+LAYOUT_DIR := build/layout
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: draw layout pex
+draw:
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) layout/iq_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/iq_core.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no iq_core.gds" >&2; exit 1; }
+	signoff extract signoff/iq_core.toml iq_core -D merged_core=
+	$(PYTHON) -m rawiqmodulator.fingers build/extracted/iq_core.spice $(LAYOUT_DIR)/iq_core.merged.spice
+
+layout: draw
+	signoff run signoff/iq_core.toml --only drc,lvs
+
+# picture of the drawn core for the readme, rendered with kLayout's python module
+PYTHON_EXE ?= /opt/eda/bin/python3
+doc/iq_core_layout.png: layout/render.py
+	test -s $(LAYOUT_DIR)/iq_core.gds || { echo "no drawn core: run make layout first" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/iq_core.gds $@ --width 900
+
+pex:
+	test -s $(LAYOUT_DIR)/iq_core.merged.spice || { echo "no extracted core: run make layout first" >&2; exit 1; }
+	signoff sim $(CONFIG) tx_hi tx_lo sweep_hi sweep_lo $(AT_CORNER)
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: draw
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done

@@ -1,4 +1,10 @@
 headroom: saturation margins at the baseband trough, full range, lo 2.8 ghz
+* extraction renumbers the core's devices, so this deck takes the core from its own schematic files to keep
+* the device probes. rawiqmodulator.schematic runs it behind signoff's header (corner models, temperature,
+* seed and vdd) and netlist (the cells of the bench, here the blocks outside the core). core_headroom reads
+* the labelled nets of the core as voltages.
+.include ../spice/gilbert_cell.spice
+.include ../spice/summing_load.spice
 .include ../spice/iq_core.spice
 .include ../spice/rawiqmodulator.spice
 .include stimulus.inc
@@ -31,33 +37,26 @@ save v(xdut.lbi_p) v(xdut.lbi_n)
 * last nanosecond, about three lo periods
 tran 2p 6n 5n 2p
 
-let tail_margin_v = 10
+* worst of each group, from its first device on
+let tail_margin_v = vecmin(@m.xdut.{$tails[1]}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$tails[1]}.msky130_fd_pr__nfet_01v8[vdsat])
 foreach dev $tails
   let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < tail_margin_v
-    let tail_margin_v = margin
-  end
+  let tail_margin_v = min(tail_margin_v, margin)
 end
-let switch_margin_v = 10
+let switch_margin_v = vecmin(@m.xdut.{$switches[1]}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$switches[1]}.msky130_fd_pr__nfet_01v8[vdsat])
 foreach dev $switches
   let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < switch_margin_v
-    let switch_margin_v = margin
-  end
+  let switch_margin_v = min(switch_margin_v, margin)
 end
-let sink_margin_v = 10
+let sink_margin_v = vecmin(@m.xdut.{$sinks[1]}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$sinks[1]}.msky130_fd_pr__nfet_01v8[vdsat])
 foreach dev $sinks
   let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < sink_margin_v
-    let sink_margin_v = margin
-  end
+  let sink_margin_v = min(sink_margin_v, margin)
 end
-let gm_margin_v = 10
+let gm_margin_v = vecmin(@m.xdut.{$transconductors[1]}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$transconductors[1]}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 foreach dev $transconductors
   let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if margin < gm_margin_v
-    let gm_margin_v = margin
-  end
+  let gm_margin_v = min(gm_margin_v, margin)
 end
 
 let lo_gate = v(xdut.lbi_p) - v(xdut.lbi_n)

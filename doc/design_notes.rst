@@ -45,3 +45,44 @@ The headroom bench prints 0.54 Vpp differential at the switch gates at 2.8 GHz a
 Cause: the coupling capacitor and the pair's gate capacitance divide the 400 mVpp input down to about 0.35 Vpp, gm R is about 2.3, so the pair does not limit fully, and the output pole of 175 ohm against about 190 fF of switch gates, drains and wiring lies near 4.8 GHz.
 
 Fix: none yet. Flatness is 0.52 dB in the full range and 0.54 dB in the low-power range at the worst corner, against 1.5 dB, so the swing is left as it is for this cut and will be reviewed with the drawn core's capacitance.
+
+Latch-up taps too far from the 25 um fingers
+--------------------------------------------
+
+The first drawing of iq_core had one p-tap strip in each channel between device rows. Magic's full rules reported 304 errors of LU.2 (N-diffusion more than 15 um from a P-tap) in the middle of the transconductor and tail rows.
+
+Cause: the fingers are 25 um tall, so a strip midway in a wide channel leaves the centre of the row just over 15 um from the nearest tap.
+
+Fix: the strips were moved to within 1.25 um of the gate bars of each 25 um row (``layout/iq_core.tcl``, the taps list). Magic and the kit's KLayout deck then read zero errors.
+
+Q cell tied to vss through the substrate only
+---------------------------------------------
+
+After the first clean DRC, ``signoff run signoff/iq_core.toml --only drc,lvs`` failed LVS with "the device at (18.35, 20.845) reaches the rest of its net only through the well or substrate". netgen had matched, because Magic merges the two substrate taps into one net.
+
+Cause: each Gilbert cell's tap strips and vss bars end at the cell's edge, and the vss pin is on the I cell's strap. The Q cell, a mirrored copy of the same cell, reached vss only through the substrate.
+
+Fix: the two lowest tap strips are joined across the centre line in metal 1 in the top cell. The planted layout fault removes exactly that join and is caught by lvs.
+
+Extracted core ten times slower than the schematic
+--------------------------------------------------
+
+Magic extracts each gate finger as its own transistor, so the core grew from 22 devices to 292 (288 fingers and the four resistors). One tx_hi at tt took 178 s on the extraction against about 17 s on the schematic, which would have put CI far past its 30 minute aim.
+
+Fix: ``rawiqmodulator.fingers`` merges the parallel fingers of each device (same gate, bulk, model, length and the same two nets) back into one instance of ``nf`` fingers with the summed width, areas and perimeters, and keeps every capacitor of the extraction. Each device then takes one mismatch draw, as in the schematic. A merged finger would otherwise draw its own value at the finger's area, which averages to the same spread over the device but not to the same sample. The configurations simulate this netlist (``extracted``), and signoff checks it against the schematic. tx_hi at tt takes 38 s on it and reads -4.488 dB against -4.509 dB on the unmerged extraction, with sideband and carrier within 1.6 dB at levels above 58 dB. The maximum time step stays at 2 ps, because the CI budget holds without the coarser step.
+
+Summing node above the planned 200 fF
+-------------------------------------
+
+The ``sumcap`` testbench injects a 2 GHz test current into the summing nodes in antiphase while the modulator runs, and reads the capacitance per side from the admittance. On the extracted core at tt it reads 230 fF against the plan's ceiling of 200 fF (``signoff sim signoff/rawiqmodulator.toml sumcap --corner tt``).
+
+Cause: the extraction puts 52 fF of wiring on sum_p, of which 38 fF is coupling from the switch drain stripes to their source stripes and buses (the transconductor drain nodes) inside the interleaved switch rows. An estimate from the device sizes, not a run, gives the rest: about 30 fF for each of the four switch drains per side with their gate overlap, and about 55 fF for the follower gate.
+
+Fix: none. The consequence was checked instead: full-range gain at ff_hot is -6.69 dB on the extracted core, 1.3 dB inside the limit and above the -7.5 dB at which the plan moves the followers into their own p-well on deep n-well, and the flatness rows hold. The wire estimate at the follower inputs was set at 10 fF per side for the wire from the core's summing pins to the follower gates (about 30 um of metal), in place of the 20 fF that summing_load carried for all of its wiring.
+
+Probes of the drawn core from the top of the deck only
+------------------------------------------------------
+
+The first labelled-net headroom deck probed ``v(xdut.xcore.xi.source_p)``. On the extracted core the run was void, because signoff renames probes of an extracted cell's nets only where that cell's instance begins the path.
+
+Fix: ``benches/open_top.inc`` wires the modulator's five blocks in the deck itself, exactly as ``spice/rawiqmodulator.spice`` does, after the shared sources of ``benches/sources.inc``. core_headroom and sumcap use it and probe ``v(xcore.xi.source_p)`` and the summing nodes. Every other testbench keeps the modulator as one instance.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan of rawiqmodulator was read before any circuit was designed, and each case below shows a way in which the plan as written would have failed. Cases 1 to 9 came from the first reading and cases 10 to 12 from a second reading of the same plan. The table gives the fix carried into the design or the reason why there is none yet, and the testbench or run that covers the case. No limit of the specification was relaxed to close a case.
+The architecture plan of rawiqmodulator was read before any circuit was designed, and each case below shows a way in which the plan as written would have failed. Cases 1 to 9 came from the first reading and cases 10 to 12 from a second reading of the same plan. Cases 13 to 17 came from a reading of the drawn-core and model parts of the plan, with the first circuit as built. The table gives the fix carried into the design or the reason why there is none yet, and the testbench or run that covers the case. No limit of the specification was relaxed to close a case.
 
 Severity is major where a binding row or the function of a pin would fail, moderate where most of a margin would be lost or an interface level was wrong, and minor where a margin shrank but held. Measured figures are given only in the results table.
 
@@ -23,7 +23,7 @@ Severity is major where a binding row or the function of a pin would fail, moder
      - The plan placed the switch gates at 1.42 V at ss_cold, which is their low-range level. At full-range current through a 333 ohm load (high resistors, -20 C) they sit at 1.32 V, the switch common source falls to 0.55 V and the transconductor VDS reaches its saturation voltage. At 85 C and 1.62 V with high resistors, or with the baseband common mode 50 mV high, the transconductor enters triode.
      - major
      - The 175 ohm loads of case 1 are sized to keep the LO buffer drop at or below 0.23 V with high resistors from -20 to 85 C, and the headroom table of the plan was redone at full-range currents. The LO buffer gates are biased through 4.6 kohm from a resistor divider at 0.64 vdd. The divider was first set to 0.58 vdd and was raised after the headroom bench showed the LO buffer tail out of saturation at ss_cold.
-     - The headroom bench at every corner, at the baseband trough with the LO at 2.8 GHz in the full range (tail_headroom, transconductor_headroom, switch_headroom, sink_headroom). The cases at 85 C, 1.62 V and high resistors and at a baseband common mode of 0.80 V and 0.90 V are crossing runs, not run yet.
+     - The headroom bench at every corner, at the baseband trough with the LO at 2.8 GHz in the full range (tail_headroom, transconductor_headroom, switch_headroom, sink_headroom). The cases at 85 C, 1.62 V and high resistors and at a baseband common mode of 0.80 V and 0.90 V are crossing runs (``make crossings``), whose figures the crossing-run record gives.
    * - 3
      - The planned lvt transconductor VGS of 0.5 V at 1 mA is really 0.63 to 0.72 V at ss_cold once the slow corner, the threshold shift at -20 C and body effect are counted. Its sources then sit at 0.13 to 0.22 V, and at the baseband trough the tail VDS drops below the 0.2 V saturation voltage planned for the tails. Degeneration collapses on alternate half cycles, and tail mismatch adds to the carrier.
      - moderate
@@ -62,15 +62,40 @@ Severity is major where a binding row or the function of a pin would fail, moder
    * - 10
      - The specification holds gain, flatness, sideband and carrier on extracted transistors (the specification, Binding rows), but these rows are judged only on the schematic. The signoff configuration of kind models simulates schematics, and the drawn core has no configuration of kind analog yet. Extra summing-node capacitance from layout (for example 300 fF instead of 150 fF) could take flatness_hi over 1.5 dB at ss_cold while the schematic row still passes.
      - major
-     - Not built yet, because the drawn core is not drawn. When it is, the tx_hi, tx_lo, sweep_hi and sweep_lo benches must run on the whole modulator with the extracted iq_core inserted, at every corner and with 16 mismatch samples, under the same limits.
-     - None yet. The layout and the extracted rows stand on the pending list.
+     - iq_core is drawn by ``layout/iq_core.tcl`` and listed in the sign-off configuration with its layout, so every testbench runs the whole modulator with the extracted core inserted, at every corner and mismatch sample, under the same limits. A configuration of kind analog holds DRC, LVS and the row core_sideband on the drawn core alone.
+     - Every locked row of the modulator, run on the extracted core, and core_sideband at every corner.
    * - 11
      - The plan promised an output common mode of about 0.7 V. The follower output sits one VGS below the summing node, which follows vdd and the range current, and the output common mode therefore moves with corner and range.
      - moderate
-     - The output common mode is measured, stated and bounded rather than fixed. The port table gives 0.4 to 1.3 V over corners and ranges (0.47 to 1.19 V in the schematic runs) and requires AC coupling at the PA driver input.
+     - The output common mode is measured, stated and bounded rather than fixed. The port table gives 0.4 to 1.3 V over corners and ranges (the results table gives the extracted figures) and requires AC coupling at the PA driver input.
      - tx_hi and tx_lo print out_cm_v at every corner, and the rows output_common_mode_hi and output_common_mode_lo hold it between 0.4 and 1.3 V.
    * - 12
      - The port table of the plan had 50 uA sunk into the IP at iref, but the pfet pre-mirror needs the current drawn out of the pin.
      - major
      - The pin takes a pfet diode, and the external reference draws 50 uA out of iref to vss. The testbench stimulus draws the reference the same way for every bench.
      - Every testbench, through the shared stimulus. Every row depends on the bias that it sets.
+   * - 13
+     - The model took its gain from separate block runs, among them an AC run of the summing load with the followers. That run sees about 50 fF on the summing node, where tx_hi sees four switch drains and the extracted wiring, so the model reads 0.5 to 1.5 dB above the transistors at typical and model_agreement fails at every corner.
+     - major
+     - The model's gain, I/Q gain error and phase error are to come from short runs of the whole modulator with a DC baseband on I alone and then on Q alone, through the real LO buffers, the drawn core and the followers. The model is not built yet.
+     - None yet. model_agreement and the model stand on the pending list. A project row comparing the model with sweep_hi at 1.6 and 2.8 GHz is planned with it.
+   * - 14
+     - The headroom testbench probed devices inside iq_core by name and the planted circuit fault patched ``spice/iq_core.spice``. Once the core is simulated from its extraction, the devices are renumbered, the probes void the run, and the patch no longer changes what is simulated.
+     - moderate
+     - The device margins come from a schematic run of their own (``rawiqmodulator.schematic`` runs the headroom deck behind signoff's corner header, with the core from its schematic files), because DC margins do not depend on wire capacitance. core_headroom reads the labelled nets of the drawn core (the tail drains, the switch common sources and the summing nodes) as voltages. The circuit fault now crosses the Q LO pins on the core's instance line in ``spice/rawiqmodulator.spice``, which stays simulated.
+     - The four headroom rows at every corner, the printed core_headroom figures, and the fault q_lo_crossed, caught by function_typical on the extracted core.
+   * - 15
+     - Extraction writes one transistor a gate finger, about 290 in the core against 22, so one tx_hi takes several times longer and CI reaches or passes its 30 minute aim.
+     - moderate
+     - Measured at 178 s for tx_hi at tt on the raw extraction. The core is simulated from a netlist of the project's own with each device's fingers merged back into one instance of nf fingers and every extracted capacitor kept (38 s). No device is turned into m copies, so each keeps one mismatch draw. The time step stays at 2 ps.
+     - The run time of each configuration, printed by ``.ci/run``.
+   * - 16
+     - Model block runs made in separate decks give the I and Q cells the same mismatch draws, so the I/Q errors and the carrier difference vanish in every sample, and a deck of other contents than tx_hi draws other values, so the model's sample is not the transistors'.
+     - moderate
+     - Every run of one corner and sample is to be made in one ngspice session holding the whole modulator, with the stimulus changed by alterparam and reset. Not built yet, with the model.
+     - None yet. The model bench and its sideband agreement row stand on the pending list.
+   * - 17
+     - The plan put the cost of 150 to 250 fF on the summing node at 0.5 dB at 2.8 GHz. It is 1.3 dB at 2.8 GHz and 1.1 dB at 2.4 GHz, flatness grows by 0.5 dB at 1.6 GHz, and the full-range gain at ff_hot falls to about -7.2 dB. Dropping the summing load's wire estimate also leaves the wire from the core to the follower gates counted nowhere.
+     - minor
+     - The extracted summing node is measured by the sumcap testbench (a 2 GHz test current injected in antiphase while the modulator runs). It reads above the planned 200 fF ceiling, and the design notes give the cause. The follower inputs carry a 10 fF estimate for the wire from the core. Full-range gain at ff_hot stays above -7.5 dB, so the deep n-well followers were not needed.
+     - gain, flatness_hi and flatness_lo on the extracted core at every corner, and the sumcap figure in the results table.

@@ -13,6 +13,9 @@ xsink_na out_n nbs vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=10 ad=18.12 as
 xsink_nb out_n nbs_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=175 nf=10 ad=25.38 as=30.45 pd=177.9 ps=213.5
 
 * wire estimates
+* the inputs carry the wire from the drawn core's summing pins, about 30 um of metal that its extraction does not hold
+cw_in_p in_p vss 10f
+cw_in_n in_n vss 10f
 cw_out_p out_p vss 30f
 cw_out_n out_n vss 30f
 .ends output_follower

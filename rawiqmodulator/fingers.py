@@ -1,0 +1,123 @@
+"""Merge the gate fingers of a flat extracted netlist back into one device each."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(ValueError):
+    """An extracted netlist that cannot be merged."""
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    return value * SUFFIX[match.group(2)] if match.group(2) else value
+
+
+def parse_mos(line, where):
+    """Terminals, model and parameters of one transistor line."""
+    fields = line.split()
+    if len(fields) < 7 or not MOS_MODEL.fullmatch(fields[5]):
+        raise NetlistError(f"{where}: not a four-terminal sky130 transistor: {line.strip()}")
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"{where}: parameter without a value: {field}")
+        key, value = field.split("=", 1)
+        params[key.lower()] = number(value)
+    for key in ("w", "l", "ad", "as", "pd", "ps"):
+        if key not in params:
+            raise NetlistError(f"{where}: transistor without {key}: {line.strip()}")
+    drain, gate, source, bulk = fields[1:5]
+    return drain, gate, source, bulk, fields[5], params
+
+
+def merge(lines, source_name="netlist"):
+    """Return the netlist with parallel fingers of equal length as one device of nf fingers.
+
+    Fingers are parallel when they share gate, bulk, model and length and connect the same
+    two nets. The net that is also the bulk becomes the source, and each finger's areas and
+    perimeters follow its own drain and source.
+    """
+    groups = {}
+    order = []
+    body = []
+    subckt = False
+    for number_, line in enumerate(lines, 1):
+        where = f"{source_name}:{number_}"
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            raise NetlistError(f"{where}: continuation lines are not handled")
+        if stripped.lower().startswith(".subckt"):
+            subckt = True
+        head = stripped[:1].lower()
+        if subckt and head == "x" and MOS_MODEL.search(stripped):
+            drain, gate, source, bulk, model, params = parse_mos(stripped, where)
+            first, second = sorted((drain, source), key=lambda net: (net == bulk, net))
+            key = (model, gate, bulk, first, second, params["l"])
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                body.append(key)
+            flipped = drain != first
+            groups[key].append((params, flipped))
+        else:
+            body.append(line.rstrip("\n"))
+
+    if not order:
+        raise NetlistError(f"{source_name}: no sky130 transistor found")
+
+    merged = []
+    count = 0
+    for item in body:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        model, gate, bulk, drain, source, length = item
+        fingers = groups[item]
+        widths = {round(params["w"], 6) for params, _ in fingers}
+        if len(widths) != 1:
+            raise NetlistError(f"{source_name}: fingers of unequal width on {drain} {gate} {source}: {sorted(widths)}")
+        total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for params, flipped in fingers:
+            total["ad"] += params["as" if flipped else "ad"]
+            total["as"] += params["ad" if flipped else "as"]
+            total["pd"] += params["ps" if flipped else "pd"]
+            total["ps"] += params["pd" if flipped else "ps"]
+        width = fingers[0][0]["w"] * len(fingers)
+        merged.append(
+            f"XM{count} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={len(fingers)} "
+            f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
+        )
+        count += 1
+    return merged
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", type=Path, help="flat netlist written by the extraction")
+    parser.add_argument("merged", type=Path, help="netlist to write")
+    args = parser.parse_args(argv)
+    try:
+        lines = args.extracted.read_text().splitlines()
+        merged = merge(lines, str(args.extracted))
+    except (OSError, NetlistError) as err:
+        print(f"fingers: {err}", file=sys.stderr)
+        return 1
+    before = sum(1 for line in lines if MOS_MODEL.search(line) and line.lstrip()[:1].lower() == "x")
+    after = sum(1 for line in merged if line.startswith("XM"))
+    header = f"* merged from {args.extracted.name} by rawiqmodulator.fingers: {before} fingers as {after} devices"
+    args.merged.write_text("\n".join([header, *merged]) + "\n")
+    print(f"{args.merged}: {before} fingers merged into {after} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

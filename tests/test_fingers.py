@@ -1,0 +1,97 @@
+import re
+
+import pytest
+
+from rawiqmodulator.fingers import NetlistError, main, merge, number
+from conftest import ROOT
+
+CASE = ROOT / "tests" / "cases" / "fingers" / "core.spice"
+
+
+def devices(lines):
+    """Merged transistors by their drain, gate and source, with their parameters."""
+    found = {}
+    for line in lines:
+        if line.startswith("XM"):
+            fields = line.split()
+            params = dict(field.split("=") for field in fields[6:])
+            found[tuple(fields[1:4])] = {key: float(value) for key, value in params.items()}
+    return found
+
+
+def test_parallel_fingers_become_one_device():
+    merged = devices(merge(CASE.read_text().splitlines()))
+    pair = merged[("out", "in", "tail")]
+    assert pair["nf"] == 3
+    assert pair["w"] == pytest.approx(15)
+    assert pair["l"] == pytest.approx(0.5)
+
+
+def test_flipped_finger_keeps_its_own_drain_and_source():
+    pair = devices(merge(CASE.read_text().splitlines()))[("out", "in", "tail")]
+    assert (pair["ad"], pair["as"]) == pytest.approx((3, 6))
+    assert (pair["pd"], pair["ps"]) == pytest.approx((30, 60))
+
+
+def test_bulk_net_becomes_the_source():
+    merged = devices(merge(CASE.read_text().splitlines()))
+    assert ("tail", "vss", "vss") in merged
+    assert merged[("tail", "vss", "vss")]["nf"] == 2
+
+
+def test_other_lengths_and_gates_stay_apart():
+    merged = devices(merge(CASE.read_text().splitlines()))
+    assert set(merged) == {("out", "in", "tail"), ("vss", "vss", "vss"), ("tail", "vss", "vss")}
+    assert merged[("vss", "vss", "vss")]["as"] == pytest.approx(4000)
+
+
+def test_resistors_and_capacitors_are_kept():
+    lines = merge(CASE.read_text().splitlines())
+    assert "X4 vdd out vss sky130_fd_pr__res_high_po_5p73 l=1.8" in lines
+    assert "C0 out vss 12.5f" in lines and "C1 in out 1e-15" in lines
+    assert lines[-1] == ".ends core"
+
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("2", 2.0), ("1.5k", 1500.0), ("4.45104k", 4451.04), ("3meg", 3e6), ("12.5f", 12.5e-15), ("1e-15", 1e-15)],
+)
+def test_number_suffixes(text, value):
+    assert number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=6 l=0.5", "unequal width"),
+        ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 w=5 l=0.5", "without ps"),
+        ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=1x pd=10 as=2 ps=20 w=5 l=0.5", "not a number"),
+        ("X9 out in tail sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=5 l=0.5", "four-terminal"),
+        ("+ ad=1", "continuation"),
+    ],
+)
+def test_garbled_lines_fail(line, message):
+    lines = CASE.read_text().splitlines()
+    lines.insert(3, line)
+    with pytest.raises(NetlistError, match=message):
+        merge(lines)
+
+
+def test_netlist_without_transistors_fails():
+    with pytest.raises(NetlistError, match="no sky130 transistor"):
+        merge([".subckt empty a b", "R0 a b 1k", ".ends empty"])
+
+
+def test_command_writes_the_merged_netlist(tmp_path, capsys):
+    target = tmp_path / "merged.spice"
+    assert main([str(CASE), str(target)]) == 0
+    text = target.read_text()
+    assert text.startswith("* merged from core.spice by rawiqmodulator.fingers: 6 fingers as 3 devices")
+    assert len(re.findall(r"^XM\d+ ", text, re.M)) == 3
+    assert "6 fingers merged into 3 devices" in capsys.readouterr().out
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "none.spice"), str(tmp_path / "merged.spice")]) == 1
+    assert "none.spice" in capsys.readouterr().err
+    assert not (tmp_path / "merged.spice").exists()

@@ -80,7 +80,7 @@ make sim MODE=hi CORNER=tt TEMP=27
 bash .ci/run
 ```
 
-The first runs the whole modulator at a 2.4 GHz LO with a 40 MHz tone and prints `gain_db`, `sideband_db`, `carrier_db` and `out_cm_v`. `MODE` is hi or lo, `CORNER` is tt, ss or ff (the configuration's tt, ss_cold and ff_hot with their supply and resistor corners), and `TEMP` overrides the temperature. `make lo-sweep MODE=lo` runs LO 1.6, 2.0, 2.4 and 2.8 GHz and prints the gain at each and `flatness_db`. `make power` and `make headroom` run those benches. `make mc SEED=1` runs tx_hi and tx_lo on 16 mismatch samples at tt drawn from that seed, which is another draw than the sign-off run's.
+The first runs the whole modulator at a 2.4 GHz LO with a 40 MHz tone and prints `gain_db`, `sideband_db`, `carrier_db` and `out_cm_v`. `MODE` is hi or lo, `CORNER` is tt, ss or ff (the configuration's tt, ss_cold and ff_hot with their supply and resistor corners), and the run is at that corner's own temperature (27, -20 or 85 C) unless `TEMP` is given on the command line. `make lo-sweep MODE=lo` runs LO 1.6, 2.0, 2.4 and 2.8 GHz and prints the gain at each and `flatness_db`. `make power` runs the power bench. `make headroom` prints the saturation margins of the tails, transconductors, switches, LO buffer tails and follower sinks from a schematic run of its own, because extraction renumbers the core's devices. `signoff sim signoff/rawiqmodulator.toml core_headroom --schematic` reads the labelled nets of the core as voltages and prints the least tail, transconductor and switch drain-source voltage at the baseband trough (`tail_vds_min_v`, `gm_vds_min_v`, `switch_vds_min_v`), which no row holds. Without `--schematic` it stops with an error on the extracted core, because signoff renames the probes of an extracted cell's nets only where its instance begins the path, and here it is `xdut.xcore`. `make mc SEED=1` runs tx_hi and tx_lo on 16 mismatch samples at tt drawn from that seed, which is another draw than the sign-off run's.
 
 The second installs the Python packages and runs `make test`, which runs the pytest cases of the measurement code and then `signoff run` on every configuration in `signoff/`.
 
