@@ -3,6 +3,9 @@ MODE ?= hi
 CORNER ?= tt
 SEED ?= 1
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+LAYOUT_DIR := build/layout
+MERGED := $(LAYOUT_DIR)/iq_core.merged.spice
 
 # process corner to the configuration's corner of that process
 corner_tt := tt
@@ -25,37 +28,38 @@ AT_CORNER = --corner $(CORNER_NAME) --at temp=$(TEMP) --samples 0
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim lo-sweep mc power headroom test pytest signoff check-mode
+.PHONY: sim lo-sweep mc power headroom sumcap test pytest signoff check-mode
 
 check-mode:
 	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo, not '$(MODE)'" >&2; exit 2;; esac
 
-sim: check-mode
+sim: check-mode $(MERGED)
 	signoff sim $(CONFIG) tx_$(MODE) $(AT_CORNER)
 
-lo-sweep: check-mode
+lo-sweep: check-mode $(MERGED)
 	signoff sim $(CONFIG) sweep_$(MODE) $(AT_CORNER)
 
-mc:
+mc: $(MERGED)
 	signoff sim $(CONFIG) tx_hi tx_lo --corner tt --samples 16 --seed $(SEED)
 
-power:
+power: $(MERGED)
 	signoff sim $(CONFIG) power $(AT_CORNER)
 
-headroom:
+headroom: $(MERGED)
 	signoff sim $(CONFIG) headroom $(AT_CORNER)
+
+sumcap: $(MERGED)
+	signoff sim $(CONFIG) sumcap $(AT_CORNER)
 
 # crossing runs, outside ci
 # CROSSING=name,... runs only those corners. The core is drawn first and simulated from its extraction
 .PHONY: crossings
 CROSSING_CONFIG := benches/crossings.toml
-crossings: draw
+crossings: $(MERGED)
 	signoff sim $(CROSSING_CONFIG) headroom core_headroom tx_hi tx_lo $(if $(CROSSING),--corner $(CROSSING)) --samples 0 -j 3
 
 # drawn core: magic draws it, signoff runs drc and lvs and extracts it,
 # and the extraction's fingers are merged back into one device each for simulation
-LAYOUT_DIR := build/layout
-PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: draw layout pex
@@ -75,8 +79,11 @@ doc/iq_core_layout.png: layout/render.py
 	test -s $(LAYOUT_DIR)/iq_core.gds || { echo "no drawn core: run make layout first" >&2; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/iq_core.gds $@ --width 900
 
-pex:
-	test -s $(LAYOUT_DIR)/iq_core.merged.spice || { echo "no extracted core: run make layout first" >&2; exit 1; }
+# the simulated core, drawn and extracted when missing or older than its sources
+$(MERGED): layout/iq_core.tcl rawiqmodulator/fingers.py spice/iq_core.spice spice/gilbert_cell.spice spice/summing_load.spice
+	$(MAKE) draw
+
+pex: $(MERGED)
 	signoff sim $(CONFIG) tx_hi tx_lo sweep_hi sweep_lo $(AT_CORNER)
 
 test: pytest signoff

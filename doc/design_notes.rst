@@ -86,3 +86,21 @@ Probes of the drawn core from the top of the deck only
 The first labelled-net headroom deck probed ``v(xdut.xcore.xi.source_p)``. On the extracted core the run was void, because signoff renames probes of an extracted cell's nets only where that cell's instance begins the path.
 
 Fix: ``benches/open_top.inc`` wires the modulator's five blocks in the deck itself, exactly as ``spice/rawiqmodulator.spice`` does, after the shared sources of ``benches/sources.inc``. core_headroom and sumcap use it and probe ``v(xcore.xi.source_p)`` and the summing nodes. Every other testbench keeps the modulator as one instance.
+
+Mismatch draws of the extracted core
+------------------------------------
+
+Magic extracts each gate finger as a transistor of the finger's width. The kit's nfet models scale the threshold mismatch by 1/sqrt(l w mult), so each finger of an unmerged extraction would take its own draw at the finger's area. The 28 draws of a transconductor then average to the spread of one device of the full width, but the sample is not the schematic's. The merged netlist that is simulated has exactly one instance, of nf fingers and the full width, for each schematic device, so every device takes one draw, as in the schematic, and no device is turned into m copies that share one draw. The dummies of each device type merge into one instance with every terminal on vss.
+
+The sample numbers of the two netlists are not the same draws, because ngspice draws in the order of the instances and the merged netlist lists them in another order. The worst of the 16 samples at tt compares as follows (``signoff run signoff/rawiqmodulator.toml`` for the extracted core, ``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --schematic`` with the same 16 samples for the schematic):
+
+=====================  =========  =========
+Row                    Schematic  Extracted
+=====================  =========  =========
+sideband_hi_mismatch   44.1 dB    43.7 dB
+sideband_lo_mismatch   45.2 dB    44.8 dB
+carrier_hi_mismatch    36.3 dB    33.2 dB
+carrier_lo_mismatch    36.0 dB    36.9 dB
+=====================  =========  =========
+
+The sideband figures agree within 0.4 dB. The full-range carrier is 3 dB lower on the extraction in its worst sample (sample 2 in both netlists). The extracted core has a carrier of its own of about 60 dB below the wanted sideband with no mismatch at all (tx_hi at tt reads 59.9 dB), from the small asymmetry of the wiring between the two halves of each cell, and this adds to the mismatch carrier in some samples and subtracts in others. Every row keeps at least 8 dB of margin.
