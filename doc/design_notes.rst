@@ -67,9 +67,9 @@ Fix: the two lowest tap strips are joined across the centre line in metal 1 in t
 Extracted core ten times slower than the schematic
 --------------------------------------------------
 
-Magic extracts each gate finger as its own transistor, so the core grew from 22 devices to 292 (288 fingers and the four resistors). One tx_hi at tt took 178 s on the extraction against about 17 s on the schematic, which would have put CI far past its 30 minute aim.
+Magic extracts each gate finger as its own transistor, so the core grew from the 24 devices of its schematic to 292 (288 fingers and the four resistors). One tx_hi at tt took 196 s on that extraction against 20 s with the core from its schematic (``signoff sim signoff/rawiqmodulator.toml tx_hi --corner tt``, with ``-D merged_core=`` for Magic's own extraction and ``--schematic`` for the schematic), which would have put CI far past its 30 minute aim.
 
-Fix: ``rawiqmodulator.fingers`` merges the parallel fingers of each device (same gate, bulk, model, length and the same two nets) back into one instance of ``nf`` fingers with the summed width, areas and perimeters, and keeps every capacitor of the extraction. Each device then takes one mismatch draw, as in the schematic. A merged finger would otherwise draw its own value at the finger's area, which averages to the same spread over the device but not to the same sample. The configurations simulate this netlist (``extracted``), and signoff checks it against the schematic. tx_hi at tt takes 38 s on it and reads -4.488 dB against -4.509 dB on the unmerged extraction, with sideband and carrier within 1.6 dB at levels above 58 dB. The maximum time step stays at 2 ps, because the CI budget holds without the coarser step.
+Fix: ``rawiqmodulator.fingers`` merges the parallel fingers of each device (same gate, bulk, model, length and the same two nets) back into one instance of ``nf`` fingers with the summed width, areas and perimeters, and keeps every capacitor of the extraction. The configurations simulate this netlist (``extracted``), and signoff checks it against the schematic. The same tx_hi takes 30 s on it and reads -4.401 dB against -4.422 dB on Magic's extraction, with sideband and carrier within 1.6 dB of it at levels above 58 dB. The maximum time step stays at 2 ps, because the CI budget holds without the coarser step.
 
 Summing node above the planned 200 fF
 -------------------------------------

@@ -85,9 +85,9 @@ Severity is major where a binding row or the function of a pin would fail, moder
      - The device margins come from a schematic run of their own (``rawiqmodulator.schematic`` runs the headroom deck behind signoff's corner header, with the core from its schematic files), because DC margins do not depend on wire capacitance. core_headroom reads the labelled nets of the drawn core (the tail drains, the switch common sources and the summing nodes) as voltages. The circuit fault now crosses the Q LO pins on the core's instance line in ``spice/rawiqmodulator.spice``, which stays simulated.
      - The four headroom rows at every corner, the printed core_headroom figures, and the fault q_lo_crossed, caught by function_typical on the extracted core.
    * - 15
-     - Extraction writes one transistor a gate finger, about 290 in the core against 22, so one tx_hi takes several times longer and CI reaches or passes its 30 minute aim.
+     - Extraction writes one transistor a gate finger, 292 devices in the core against 24, so one tx_hi takes several times longer and CI reaches or passes its 30 minute aim.
      - moderate
-     - Measured at 178 s for tx_hi at tt on the raw extraction. The core is simulated from a netlist of the project's own with each device's fingers merged back into one instance of nf fingers and every extracted capacitor kept (38 s). No device is turned into m copies, so each keeps one mismatch draw. The time step stays at 2 ps.
+     - Measured at 196 s for tx_hi at tt on Magic's extraction, against 20 s on the schematic. The core is simulated from a netlist of the project's own with each device's fingers merged back into one instance of nf fingers and every extracted capacitor kept (30 s). No device is turned into m copies, so each keeps one mismatch draw. The time step stays at 2 ps.
      - The run time of each configuration, printed by ``.ci/run``.
    * - 16
      - Model block runs made in separate decks give the I and Q cells the same mismatch draws, so the I/Q errors and the carrier difference vanish in every sample, and a deck of other contents than tx_hi draws other values, so the model's sample is not the transistors'.
