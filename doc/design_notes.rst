@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut of the modulator was brought up, with its cause and its fix. Figures are from schematic runs of ``signoff sim`` on the named bench and corner, unless stated otherwise.
+Each entry is a failure met while the modulator was brought up, first as schematic transistors and then with its drawn core, with its cause and its fix. Figures in the entries before the first layout entry are from schematic runs of ``signoff sim`` on the named bench and corner. Figures in the layout entries are from the extracted core, unless stated otherwise.
 
 Transconductor gate-source voltage above the plan
 -------------------------------------------------
