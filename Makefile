@@ -68,7 +68,7 @@ draw:
 	$(MAGIC) layout/iq_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/iq_core.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no iq_core.gds" >&2; exit 1; }
 	signoff extract signoff/iq_core.toml iq_core -D merged_core=
-	$(PYTHON) -m rawiqmodulator.fingers build/extracted/iq_core.spice $(LAYOUT_DIR)/iq_core.merged.spice
+	$(PYTHON) -m rawiqmodulator.fingers build/extracted/iq_core.spice $(MERGED)
 
 layout: draw
 	signoff run signoff/iq_core.toml --only drc,lvs

@@ -47,11 +47,10 @@ def merge(lines, source_name="netlist"):
     perimeters follow its own drain and source.
     """
     groups = {}
-    order = []
     body = []
     subckt = False
-    for number_, line in enumerate(lines, 1):
-        where = f"{source_name}:{number_}"
+    for line_number, line in enumerate(lines, 1):
+        where = f"{source_name}:{line_number}"
         stripped = line.strip()
         if stripped.startswith("+"):
             raise NetlistError(f"{where}: continuation lines are not handled")
@@ -64,14 +63,13 @@ def merge(lines, source_name="netlist"):
             key = (model, gate, bulk, first, second, params["l"])
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 body.append(key)
             flipped = drain != first
             groups[key].append((params, flipped))
         else:
             body.append(line.rstrip("\n"))
 
-    if not order:
+    if not groups:
         raise NetlistError(f"{source_name}: no sky130 transistor found")
 
     merged = []
