@@ -104,3 +104,47 @@ carrier_lo_mismatch    36.0 dB    36.9 dB
 =====================  =========  =========
 
 The sideband figures agree within 0.4 dB. The full-range carrier is 3 dB lower on the extraction in its worst sample (sample 2 in both netlists). The extracted core has a carrier of its own of about 60 dB below the wanted sideband with no mismatch at all (tx_hi at tt reads 59.9 dB), from the small asymmetry of the wiring between the two halves of each cell, and this adds to the mismatch carrier in some samples and subtracts in others. Every row keeps at least 8 dB of margin.
+
+LO coupling capacitors charged at the LO's peak
+-----------------------------------------------
+
+The first DC-baseband run of the model (I at 150 mV, 10 ns) showed the output at the LO rising from 40 to 90 mV over 10 ns, and the differential LO at the switch gates rising with it from 199 to 299 mV with a time constant near 4 ns.
+
+Cause: the I LO sources are cosines, so the operating point before the transient was taken with them at their peak. The LO buffer's 1 pF coupling capacitors were charged 100 mV away from their steady state on each side, and that error bled away through the 4.6 kohm gate bias resistors, with the buffer driven off balance until it had.
+
+Fix: ``benches/sources.inc`` puts a step source in series with each I LO source, at minus the LO's starting value before the transient and zero from 1 ps on, so the operating point is taken at the LO's mean. The output then settles to within 0.03 % of its final amplitude in 4 ns, and each DC run of the model lasts 3 ns plus four LO periods. The tone benches measure from 50 ns on, so their figures did not move (tx_hi at tt reads -4.4011 dB before and after).
+
+The model's I/Q balance read across levels
+------------------------------------------
+
+The first cut of ``rawiqmodulator.characterise`` took the I cell's response as the mean over its three DC levels (50, 100 and 150 mV), each divided by its compression, and compared it with the Q cell at 150 mV. At tt with no mismatch the model read a phase error of 0.125 degrees and a sideband suppression of 59.2 dB, where the transistors' tone run in the same session read 129.8 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0``).
+
+Cause: the cell's phase moves with its input level (AM to PM conversion), and the mean over three levels is not the phase at 150 mV.
+
+Fix: the I and Q cells are compared at the same 150 mV level, where compression and its phase shift cancel in their ratio. The lower levels serve only the compression fit. The same run then reads a phase error of 0.002 degrees and a gain error of 0.01 % (85.6 dB). That residue is below every mismatch sample's image by 20 dB or more.
+
+Compression of the envelope against each cell's own
+---------------------------------------------------
+
+With c3 taken as the cell's DC compression k (the gain falling as 1 - k a^2 with the DC level a), the model read the low-power range 0.116 dB below the transistors at tt, where k is 1.5 per square volt.
+
+Cause: each Gilbert cell compresses on its own input. A tone on both cells has a constant envelope, and a cubic term on a sine lowers the fundamental by 3k/4 of the amplitude squared, not by k.
+
+Fix: the model's c3 is 3k/4, so the tone sees the cells' own compression. The same comparison reads 0.04 dB. For a 16-QAM record, whose envelope varies, the model puts the compression on the envelope rather than on I and Q apart, which the EVM figure accepts as a modelling difference.
+
+Held switches for the noise estimate
+------------------------------------
+
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the switching quads held in each state. The LO buffers are AC coupled, so no DC level at the LO pins can steer them. The model's deck instead places a pair of ideal current sources at the outputs of each LO buffer (``xdut.lbi_p`` and the other three, reached by their flattened names), which moves the switch gates to where the LO peak puts them while keeping the buffer's own 155 ohm output resistance on them. The session first measures the LO peak at the gates in the 150 mV DC run (0.292 V at tt, full range) and the buffer's output resistance with a 1 mA test pair, then holds each of the four gate states at that peak and takes one .noise point at 2.36 GHz. The four densities are averaged in power. The current sources carry zero in every other run of the session. The estimate counts the noise of every device at 2.36 GHz through the held network. It misses the folding of baseband noise by the LO harmonics, and the noise of the switches in transit.
+
+Bounds of the model's own rows
+------------------------------
+
+The row model_sideband_agreement holds the model's sideband suppression within 1.5 dB of the transistors' in each of the 16 samples at tt. The model's I/Q balance comes from DC runs and the transistors' image from a 40 MHz tone, and in the nominal run their difference leaves a residue near 86 dB below the wanted sideband. In the best of the 16 samples (66 dB) that residue moves the image by up to 0.9 dB, so 1.5 dB leaves room for it. A model that lost its phase error or its gain error reads several dB apart in most samples. On the first 16-sample run the largest difference was 0.73 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``).
+
+The row model_sweep_agreement holds the model's SSB gain at LO 1.6 and 2.8 GHz, moved along its single pole, within 0.25 dB of the transistors' tone runs at those frequencies. A model without the pole reads 0.64 dB high at 1.6 GHz and 0.40 dB low at 2.8 GHz at tt, so it fails the row, while the pole fitted from the DC runs at 1.6, 2.4 and 2.8 GHz reads within 0.01 dB (``signoff sim signoff/rawiqmodulator.toml model_sweep --corner tt --samples 0``).
+
+The second circuit fault
+------------------------
+
+The fault q_lo_tail_always_on wires the Q LO buffer's switched tail segment to the always-on sink line in ``spice/rawiqmodulator.spice``. In the full range nothing changes, because both lines are on. In the low-power range the Q buffer keeps 2.4 mA of tail current while the I buffer drops to 1.6 mA, so the Q switches see a larger LO swing than the I switches. On tx_lo the sideband suppression falls to 24.0, 26.7 and 21.2 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rawiqmodulator.toml tx_lo`` on a patched copy), and the model's low-range parameters at tt move to a gain error of -11.0 % and a phase error of 2.9 degrees, from which the model reads 24.0 dB against the transistors' 24.0 dB in the same session. Two fault entries plant it: one is caught by the locked row sideband_lo and the other by the model's own row model_sideband_lo.

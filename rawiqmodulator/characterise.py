@@ -1,0 +1,371 @@
+"""Model parameters of the whole modulator from one ngspice session, and the benches built on them."""
+
+import argparse
+import cmath
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .rawfile import RawFileError, read_raw, report
+from .schematic import SchematicError, run_deck, signoff_files, simulate
+from .spectrum import SpectrumError, figures, tones
+
+F_LO = 2.4e9
+F_BB = 40e6
+POLE_LOS = (1.6e9, 2.8e9)
+SWEEP_LOS = (1.6e9, 2.8e9)
+
+# differential dc on i for gain and compression, and on q for the i/q balance, V
+I_LEVELS = (0.05, 0.10, 0.15)
+Q_LEVEL = I_LEVELS[-1]
+
+# each dc run settles for 3 ns and is measured over its last four lo periods
+SETTLE = 3e-9
+PERIODS = 4
+STEP = 2e-12
+SAVE_FROM = 2.5e-9
+TX_STOP = 75e-9
+NOISE_STATES = ((1, 1), (1, -1), (-1, 1), (-1, -1))
+HOLD_TEST = 1e-3
+
+CONFIG = "signoff/rawiqmodulator.toml"
+MERGED = "build/layout/iq_core.merged.spice"
+QAM_SEED = model.QAM_SEED
+
+
+class CharacteriseError(ValueError):
+    """A session that cannot give the model's parameters."""
+
+
+@dataclass(frozen=True)
+class DcRun:
+    name: str
+    bi_dc: float
+    bq_dc: float
+    f_lo: float = F_LO
+
+
+def dc_runs():
+    runs = []
+    for level in I_LEVELS:
+        runs += [DcRun(f"i_p{level * 1e3:03.0f}", level, 0), DcRun(f"i_n{level * 1e3:03.0f}", -level, 0)]
+    runs += [DcRun("q_p", 0, Q_LEVEL), DcRun("q_n", 0, -Q_LEVEL)]
+    runs += [DcRun("zero", 0, 0)]
+    for f_lo in POLE_LOS:
+        mhz = round(f_lo / 1e6)
+        runs += [DcRun(f"i_p_{mhz}", I_LEVELS[-1], 0, f_lo), DcRun(f"i_n_{mhz}", -I_LEVELS[-1], 0, f_lo)]
+    return runs
+
+
+def stop_time(f_lo):
+    return SETTLE + PERIODS / f_lo
+
+
+def control(tx_los=()):
+    """The session's control block: dc runs, held-switch noise runs and tone runs at tx_los."""
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "save v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.lbi_p) v(xdut.lbi_n) v(xdut.lbq_p) v(xdut.lbq_n)",
+        "alterparam bb_amp=0",
+    ]
+
+    # dc baseband runs
+    for run in dc_runs():
+        lines += [
+            f"alterparam bi_dc={run.bi_dc:g}",
+            f"alterparam bq_dc={run.bq_dc:g}",
+            f"alterparam fmhz={run.f_lo / 1e6:g}",
+            "reset",
+            f"tran {STEP:g} {stop_time(run.f_lo):.6e} {SAVE_FROM:g} {STEP:g}",
+            f"write {run.name}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)",
+        ]
+        if run.name == f"i_p{I_LEVELS[-1] * 1e3:03.0f}":
+            # the lo peak at the switch gates, which the noise runs hold
+            lines += [
+                "let lo_i = v(xdut.lbi_p) - v(xdut.lbi_n)",
+                "let lo_q = v(xdut.lbq_p) - v(xdut.lbq_n)",
+                "let lo_peak_i = (vecmax(lo_i) - vecmin(lo_i)) / 2",
+                "let lo_peak_q = (vecmax(lo_q) - vecmin(lo_q)) / 2",
+                "print lo_peak_i lo_peak_q",
+                "set lo_peak_i = $&lo_peak_i",
+                "set lo_peak_q = $&lo_peak_q",
+            ]
+
+    # held switches: a test current pair gives each buffer's output resistance, then each of the
+    # four gate states is held at the lo peak for one .noise point at the wanted sideband
+    lines += [
+        f"alterparam fmhz={F_LO / 1e6:g}",
+        "alterparam bi_dc=0",
+        "alterparam bq_dc=0",
+        f"alterparam hold_i={HOLD_TEST:g}",
+        f"alterparam hold_q={HOLD_TEST:g}",
+        "reset",
+        "op",
+        "let unit_i = v(xdut.lbi_n) - v(xdut.lbi_p)",
+        "let unit_q = v(xdut.lbq_n) - v(xdut.lbq_p)",
+        "print unit_i unit_q",
+        f"let hold_i = {HOLD_TEST:g} * $lo_peak_i / unit_i",
+        f"let hold_q = {HOLD_TEST:g} * $lo_peak_q / unit_q",
+        "set hold_i = $&hold_i",
+        "set hold_q = $&hold_q",
+    ]
+    f_noise = F_LO - F_BB
+    for sign_i, sign_q in NOISE_STATES:
+        lines += [
+            f"alterparam hold_i={'' if sign_i > 0 else '-'}$hold_i",
+            f"alterparam hold_q={'' if sign_q > 0 else '-'}$hold_q",
+            "reset",
+            f"noise v(out_p,out_n) vbi_p lin 1 {f_noise:g} {f_noise:g}",
+            "let noise_held = onoise_spectrum",
+            "print noise_held",
+        ]
+
+    # tone runs on the transistors, as the tx and sweep benches make them
+    lines += ["alterparam hold_i=0", "alterparam hold_q=0", "alterparam bb_amp=0.075"]
+    for f_lo in tx_los:
+        mhz = round(f_lo / 1e6)
+        lines += [
+            f"alterparam fmhz={mhz}",
+            "reset",
+            f"tran {STEP:g} {TX_STOP:g} 0 {STEP:g}",
+            f"write tx_{mhz}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)",
+        ]
+    lines += [".endc"]
+    return lines
+
+
+def session_deck(deck, header, netlist, tx_los=()):
+    text = run_deck(Path(deck), header, netlist).rstrip("\n").splitlines()
+    if not text or text[-1].strip().lower() != ".end":
+        raise CharacteriseError(f"{deck}: the built deck does not end with .end")
+    return "\n".join(text[:-1] + control(tx_los) + [".end"]) + "\n"
+
+
+def phasor(path, f_lo):
+    """Output phasor at f_lo over the last whole lo periods, and the mean differential inputs."""
+    plot = read_raw(path)
+    time = plot.time
+    span = PERIODS / f_lo
+    if time[-1] - time[0] < span * (1 - 1e-6):
+        raise CharacteriseError(f"{path}: record is {(time[-1] - time[0]) * 1e9:.3f} ns, needs {span * 1e9:.3f} ns")
+    points = 256 * PERIODS
+    grid = time[-1] - span + span * np.arange(points) / points
+    out = np.interp(grid, time, plot["v(out_p)"] - plot["v(out_n)"])
+    value = 2 * np.mean(out * np.exp(-2j * np.pi * f_lo * grid))
+    bbi = float(np.mean(np.interp(grid, time, plot["v(bbi_p)"] - plot["v(bbi_n)"])))
+    bbq = float(np.mean(np.interp(grid, time, plot["v(bbq_p)"] - plot["v(bbq_n)"])))
+    return complex(value), bbi, bbq
+
+
+def cell_response(folder, positive, negative, f_lo, column):
+    """Half the difference of two dc runs, in the model's envelope convention, per volt of input."""
+    plus, minus = (phasor(folder / f"{name}.raw", f_lo) for name in (positive, negative))
+    level = (plus[column] - minus[column]) / 2
+    if abs(level) < 1e-3:
+        raise CharacteriseError(f"{folder}: runs {positive} and {negative} differ by {2 * level * 1e3:.3f} mV at the input")
+    return (plus[0] - minus[0]).conjugate() / 2 / level, level
+
+
+def solve(levels, responses, response_q, level_q, zero, pole_responses, noise_held):
+    """Model parameters from the cells' responses per volt (envelope convention) and the noise points.
+
+    levels and responses are the i cell's at each dc level, response_q the q cell's at level_q, zero the
+    output phasor with both inputs at the common mode, pole_responses maps other lo frequencies to the
+    i cell's response at the last level, and noise_held holds the output noise density of each held state.
+    """
+    # each cell compresses on its own input as 1 - k a^2, which a constant-envelope tone sees as
+    # 1 - (3k/4) A^2, so the envelope's c3 is 3k/4
+    levels = np.asarray(levels, dtype=float)
+    slope, intercept = np.polyfit(np.square(levels), np.abs(responses), 1)
+    k = -slope / intercept
+    c3 = 0.75 * k
+
+    # both cells at the full level, so that compression and its phase shift cancel in their ratio
+    k_i = responses[-1] / (1 - k * levels[-1] ** 2)
+    k_q = response_q / (1 - k * level_q**2)
+
+    # k_i = G (1 + e) and k_q = G j exp(-j phi)
+    balance = 1j * k_i / k_q
+    e = abs(balance) - 1
+    phi = cmath.phase(balance)
+    gain = k_i / (1 + e)
+
+    # carrier: conj(zero) = G (dI + j dQ)
+    offset = zero.conjugate() / gain
+
+    # single pole of |G| against the lo frequency, 1 / |G|^2 linear in f^2
+    los = [F_LO] + list(pole_responses)
+    inverse_squares = [1 / abs(responses[-1]) ** 2] + [1 / abs(value) ** 2 for value in pole_responses.values()]
+    beta, alpha = np.polyfit(np.square(los), inverse_squares, 1)
+    pole = math.sqrt(alpha / beta) if beta > 0 and alpha > 0 else math.inf
+
+    # held states averaged in power
+    if len(noise_held) != len(NOISE_STATES):
+        raise CharacteriseError(f"{len(noise_held)} held-switch noise points printed, expected {len(NOISE_STATES)}")
+    noise = math.sqrt(float(np.mean(np.square(noise_held))))
+
+    return model.Parameters(
+        G=complex(gain), e=float(e), phi=float(phi), c3=float(c3),
+        dI=float(offset.real), dQ=float(offset.imag), noise=noise, f_lo=F_LO, pole=pole,
+    )
+
+
+def parameters(folder, noise_held):
+    """Model parameters from the session's dc runs and held-switch noise points."""
+    levels, responses = [], []
+    for level in I_LEVELS:
+        tag = f"{level * 1e3:03.0f}"
+        response, measured = cell_response(folder, f"i_p{tag}", f"i_n{tag}", F_LO, 1)
+        levels.append(measured)
+        responses.append(response)
+    response_q, level_q = cell_response(folder, "q_p", "q_n", F_LO, 2)
+    zero, _, _ = phasor(folder / "zero.raw", F_LO)
+    pole_responses = {}
+    for f_lo in POLE_LOS:
+        mhz = round(f_lo / 1e6)
+        pole_responses[f_lo], _ = cell_response(folder, f"i_p_{mhz}", f"i_n_{mhz}", f_lo, 1)
+    return solve(levels, responses, response_q, level_q, zero, pole_responses, noise_held)
+
+
+def printed(text, name):
+    values = []
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            try:
+                values.append(float(parts[1]))
+            except ValueError:
+                raise CharacteriseError(f"ngspice printed '{line.strip()}', which is not a number") from None
+    return values
+
+
+def tone_figures(path, f_lo):
+    amplitudes = tones(read_raw(path), f_lo, F_BB)
+    return amplitudes["in_v"], figures(amplitudes)
+
+
+def characterise(deck, tx_los=(), timeout=3600):
+    """One session: the model's parameters, and the transistors' tone figures at tx_los."""
+    header, netlist, folder = signoff_files()
+    path = folder / f"{Path(deck).stem}_session.sp"
+    path.write_text(session_deck(deck, header, netlist, tx_los))
+    text = simulate(path, timeout)
+    params = parameters(folder, printed(text, "noise_held"))
+    (folder / "params.json").write_text(json.dumps(params.to_json(), indent=1) + "\n")
+
+    tx = {}
+    for f_lo in tx_los:
+        tx[round(f_lo / 1e6)] = tone_figures(folder / f"tx_{round(f_lo / 1e6)}.raw", f_lo)
+    return params, tx
+
+
+# benches
+
+def bench_model(deck):
+    """Model against the transistors at 2.4 GHz in the same session."""
+    params, tx = characterise(deck, (F_LO,))
+    amplitude, measured = tx[round(F_LO / 1e6)]
+    result = {
+        "gain_error_db": abs(model.ssb_gain_db(params, amplitude) - measured["gain_db"]),
+        "sideband_error_db": abs(model.sideband_db(params, amplitude) - measured["sideband_db"]),
+        "gain_model_db": model.ssb_gain_db(params, amplitude),
+        "gain_tx_db": measured["gain_db"],
+        "sideband_model_db": model.sideband_db(params, amplitude),
+        "sideband_tx_db": measured["sideband_db"],
+        "carrier_model_db": model.carrier_db(params, amplitude),
+        "carrier_tx_db": measured["carrier_db"],
+    }
+    result.update(model_figures(params))
+    return result
+
+
+def bench_sweep(deck):
+    """Model at the band edges, moved along its pole, against tone runs there."""
+    params, tx = characterise(deck, SWEEP_LOS)
+    result = {}
+    for f_lo in SWEEP_LOS:
+        mhz = round(f_lo / 1e6)
+        amplitude, measured = tx[mhz]
+        predicted = model.ssb_gain_db(model.at_lo(params, f_lo), amplitude)
+        result[f"gain_model_{mhz}_db"] = predicted
+        result[f"gain_tx_{mhz}_db"] = measured["gain_db"]
+        result[f"error_{mhz}_db"] = predicted - measured["gain_db"]
+    result["sweep_error_db"] = max(abs(result[f"error_{round(f / 1e6)}_db"]) for f in SWEEP_LOS)
+    result.update(model_figures(params))
+    return result
+
+
+def bench_qam16(deck):
+    """16-QAM record through the model with this sample's parameters."""
+    from .qam import play, qam16_record
+
+    params, _ = characterise(deck)
+    record = qam16_record()
+    rng = np.random.default_rng(QAM_SEED)
+    result = play(lambda i, q: model.envelope(params, i, q, fs=record.sample_rate, rng=rng), record)
+    figures_ = {"evm_pct": result.evm_pct, "symbols": result.count}
+    figures_.update(model_figures(params))
+    return figures_
+
+
+def model_figures(params):
+    values = model.describe(params)
+    return {f"param_{name}": value for name, value in values.items() if math.isfinite(value)}
+
+
+BENCHES = {"model": bench_model, "sweep": bench_sweep, "qam16": bench_qam16}
+
+
+def run_signoff(corner, mode, config=CONFIG):
+    """The model bench of one range at one corner, run through signoff sim into a fresh folder."""
+    bench = "model" if mode == "hi" else "model_lo"
+    signoff, make = shutil.which("signoff"), shutil.which("make")
+    if not (signoff and make):
+        raise CharacteriseError("signoff and make must both be on PATH")
+    if not Path(config).is_file():
+        raise CharacteriseError(f"{config}: no such file; run from the project's root")
+    # the core is drawn and extracted first when it is missing or older than its sources
+    done = subprocess.run([make, "--no-print-directory", MERGED], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    if done.returncode != 0:
+        raise CharacteriseError(f"make {MERGED} failed:\n{done.stdout[-2000:]}")
+
+    out = Path("build") / "model" / f"{corner}_{mode}"
+    command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    if done.returncode != 0:
+        raise CharacteriseError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}")
+    found = sorted(out.glob(f"spec/{bench}/{corner}/params.json"))
+    if len(found) != 1:
+        raise CharacteriseError(f"{out}: the run left {len(found)} parameter files, expected one")
+    params = model.Parameters.from_json(json.loads(found[0].read_text()))
+    log = found[0].parent / "command.log"
+    tx = {}
+    for name in ("gain", "sideband", "carrier"):
+        values = printed(log.read_text(), f"{name}_tx_db")
+        if len(values) != 1:
+            raise CharacteriseError(f"{log}: {name}_tx_db is printed {len(values)} times, needs exactly one")
+        tx[f"{name}_db"] = values[0]
+    return params, tx
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rawiqmodulator.characterise", description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("deck", help="the modulator deck of one range (benches/model_hi.sp or model_lo.sp)")
+    args = parser.parse_args(argv)
+    errors = (CharacteriseError, SchematicError, SpectrumError, RawFileError, model.ModelError)
+    return report(parser.prog, lambda: BENCHES[args.bench](args.deck), errors)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+"""Records too long for CI, on the model: compression against input level, and gain against lo amplitude."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .model import ModelError, Parameters
+
+AMPLITUDES = np.round(np.arange(0.01, 0.401, 0.01), 3)
+FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_lo_amp_(?P<amp>[0-9.]+)$")
+TX_FIGURES = ("gain_tx_db", "sideband_tx_db", "carrier_tx_db")
+
+
+class RecordError(ValueError):
+    """A record that cannot be made from what the runs left."""
+
+
+def load_params(path):
+    path = Path(path)
+    try:
+        return Parameters.from_json(json.loads(path.read_text()))
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file") from None
+    except (json.JSONDecodeError, ModelError) as err:
+        raise RecordError(f"{path}: {err}") from None
+
+
+def compression(params, amplitudes=AMPLITUDES):
+    """SSB gain against the tone's peak differential amplitude, and the input 1 dB compression point."""
+    small = model.ssb_gain_db(params, float(amplitudes[0]))
+    gains = [model.ssb_gain_db(params, float(amplitude)) for amplitude in amplitudes]
+    # 1 - c3 A^2 = 10^(-1/20) where the model gives it
+    point = math.sqrt((1 - 10 ** (-1 / 20)) / params.c3) if params.c3 > 0 else math.inf
+    return {"amplitude_v": [float(a) for a in amplitudes], "gain_db": gains, "small_signal_db": small, "p1db_v": point}
+
+
+def figures_of(log):
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in TX_FIGURES:
+            values[parts[0].strip()] = float(parts[1])
+    missing = [name for name in TX_FIGURES if name not in values]
+    if missing:
+        raise RecordError(f"{log}: {', '.join(missing)} not printed")
+    return values
+
+
+def lo_drive(folder):
+    """Model and transistor figures of each lo amplitude run under folder/spec/model."""
+    runs = Path(folder) / "spec" / "model"
+    if not runs.is_dir():
+        raise RecordError(f"{runs}: no such folder; run make lo-drive")
+    points, corners = [], set()
+    for run in sorted(runs.iterdir()):
+        match = FOLDER.match(run.name)
+        if not match:
+            raise RecordError(f"{run}: not a run of one lo amplitude")
+        corners.add(match["corner"])
+        params = load_params(run / "params.json")
+        amplitude = float(match["amp"])
+        tx = figures_of(run / "command.log")
+        points.append({
+            "lo_amp_v": amplitude,
+            "gain_model_db": model.ssb_gain_db(params),
+            "gain_tx_db": tx["gain_tx_db"],
+            "sideband_model_db": model.sideband_db(params),
+            "sideband_tx_db": tx["sideband_tx_db"],
+        })
+    if len(points) < 2 or len(corners) != 1:
+        raise RecordError(f"{runs}: needs runs at two or more lo amplitudes of one corner, found {len(points)} at {sorted(corners)}")
+    points.sort(key=lambda point: point["lo_amp_v"])
+    return {"corner": corners.pop(), "points": points}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rawiqmodulator.records", description=__doc__)
+    commands = parser.add_subparsers(dest="record", required=True)
+    squeeze = commands.add_parser("compression", help="model ssb gain against input level")
+    squeeze.add_argument("params", help="params.json of a model run")
+    drive = commands.add_parser("lo-drive", help="collect the model runs at several lo amplitudes")
+    drive.add_argument("folder", help="the --out folder of signoff sim model --at lo_amp=...")
+    drive.add_argument("--run", required=True, help="the command that made the runs")
+    for command in (squeeze, drive):
+        command.add_argument("--out", required=True, help="json record to write")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.record == "compression":
+            record = compression(load_params(args.params))
+            record["params"] = args.params
+            for amplitude, gain in zip(record["amplitude_v"], record["gain_db"]):
+                print(f"{amplitude * 1e3:5.0f} mV  {gain:8.3f} dB")
+            print(f"input 1 dB compression point = {record['p1db_v'] * 1e3:.1f} mV peak differential")
+        else:
+            record = lo_drive(args.folder)
+            record["run"] = args.run
+            for point in record["points"]:
+                print(f"lo {point['lo_amp_v'] * 1e3:5.1f} mV per side  model {point['gain_model_db']:7.3f} dB  "
+                      f"transistors {point['gain_tx_db']:7.3f} dB")
+    except RecordError as err:
+        print(f"{parser.prog}: {err}", file=sys.stderr)
+        return 1
+
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
