@@ -51,6 +51,24 @@ headroom: $(MERGED)
 sumcap: $(MERGED)
 	signoff sim $(CONFIG) sumcap $(AT_CORNER)
 
+# the model at one corner, with a 16-qam record through it
+.PHONY: model lo-drive compression
+MODEL_DIR := build/model
+LO_AMPS := 0.05,0.075,0.1,0.125,0.15
+
+model: check-mode $(MERGED)
+	$(PYTHON) -m rawiqmodulator.model --corner $(CORNER) --mode $(MODE) --qam16
+
+# records too long for ci: the model's gain against lo amplitude (each point from its own
+# session of the whole modulator, beside the transistors' tone run) and against input level
+lo-drive: $(MERGED)
+	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --at lo_amp=$(LO_AMPS) -j 3 --out $(MODEL_DIR)/lo_drive
+	$(PYTHON) -m rawiqmodulator.records lo-drive $(MODEL_DIR)/lo_drive --run "make lo-drive CORNER=$(CORNER)" --out $(MODEL_DIR)/lo_drive.json
+
+compression: $(MERGED)
+	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --out $(MODEL_DIR)/compression
+	$(PYTHON) -m rawiqmodulator.records compression $(MODEL_DIR)/compression/spec/model/$(CORNER_NAME)/params.json --out $(MODEL_DIR)/compression.json
+
 # crossing runs, outside ci
 # CROSSING=name,... runs only those corners. The core is drawn first and simulated from its extraction
 .PHONY: crossings
@@ -78,6 +96,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 doc/iq_core_layout.png: layout/render.py
 	test -s $(LAYOUT_DIR)/iq_core.gds || { echo "no drawn core: run make layout first" >&2; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/iq_core.gds $@ --width 900
+
+# datasheet and its plots in doc/, from the last sign-off runs, make lo-drive and the model
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 # the simulated core, drawn and extracted when missing or older than its sources
 $(MERGED): layout/iq_core.tcl rawiqmodulator/fingers.py spice/iq_core.spice spice/gilbert_cell.spice spice/summing_load.spice

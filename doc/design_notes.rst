@@ -112,7 +112,7 @@ The first DC-baseband run of the model (I at 150 mV, 10 ns) showed the output at
 
 Cause: the I LO sources are cosines, so the operating point before the transient was taken with them at their peak. The LO buffer's 1 pF coupling capacitors were charged 100 mV away from their steady state on each side, and that error bled away through the 4.6 kohm gate bias resistors, with the buffer driven off balance until it had.
 
-Fix: ``benches/sources.inc`` puts a step source in series with each I LO source, at minus the LO's starting value before the transient and zero from 1 ps on, so the operating point is taken at the LO's mean. The output then settles to within 0.03 % of its final amplitude in 4 ns, and each DC run of the model lasts 3 ns plus four LO periods. The tone benches measure from 50 ns on, so their figures did not move (tx_hi at tt reads -4.4011 dB before and after).
+Fix: ``benches/sources.inc`` puts a step source in series with each I LO source, at minus the LO's starting value before the transient and zero from 1 ps on, so the operating point is taken at the LO's mean. The output then settles to within 0.03 % of its final amplitude in 4 ns, and each DC run of the model lasts 3 ns plus four LO periods. The tone benches measure from 50 ns on, so their figures did not move (tx_hi at tt reads -4.4011 dB before and after). The headroom testbench, however, measures from 5 to 6 ns, and had read its switch margin and LO swing while the I buffer was still settling. With the step in place the switch margin reads 0.505, 0.516 and 0.479 V at tt, ss_cold and ff_hot against 0.448, 0.443 and 0.443 V before, and the LO swing at 2.8 GHz 0.58, 0.64 and 0.51 Vpp against 0.55, 0.58 and 0.50 Vpp (``signoff run signoff/rawiqmodulator.toml``). The crossing record keeps the figures of its own, earlier run.
 
 The model's I/Q balance read across levels
 ------------------------------------------

@@ -1,0 +1,2 @@
+* sources
+.param fbb=40meg fmhz=2400

@@ -1,0 +1,3 @@
+tx_hi: reduced deck
+.include sources.inc
+.end

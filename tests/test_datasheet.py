@@ -1,0 +1,199 @@
+import importlib.util
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+import synthetic
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "datasheet"
+SPEC = Path("build/signoff/rawiqmodulator/spec")
+FLO = 2.4e9
+FBB = 40e6
+TAGS = ("`extracted`", "`schematic`", "`model`", "`model` against `extracted`")
+MAIN_RUN = "`signoff run signoff/rawiqmodulator.toml` of "
+
+
+@pytest.fixture(scope="module")
+def datasheet():
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def tree(tmp_path):
+    """The reduced project with its runs under build/, the tone record and a layout picture."""
+    root = tmp_path / "project"
+    shutil.copytree(CASE / "project", root)
+    shutil.copytree(CASE / "runs", root / "build")
+
+    # raw files are not kept in git, so the tone run is written here
+    folder = root / SPEC / "tx_hi" / "tt"
+    folder.mkdir(parents=True)
+    record = synthetic.ssb_record(FLO, FBB, input_amplitude=0.15, lower_amplitude=0.09, upper_db=45, carrier_db=55, step=5e-12)
+    synthetic.write_raw(folder / "tx.raw", record)
+
+    (root / "doc").mkdir()
+    Image.fromarray(np.zeros((4, 6, 3), dtype=np.uint8)).save(root / "doc" / "iq_core_layout.png")
+    return root
+
+
+@pytest.fixture
+def out(tmp_path):
+    folder = tmp_path / "doc"
+    folder.mkdir()
+    (folder / "datasheet.md").write_text("earlier datasheet\n")
+    return folder
+
+
+def generate(datasheet, root, out, capsys):
+    status = datasheet.main(["--root", str(root), "--out", str(out)])
+    return status, capsys.readouterr().err
+
+
+def contents(folder):
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def expect_failure(datasheet, tree, out, capsys, *words):
+    before = contents(out)
+    status, err = generate(datasheet, tree, out, capsys)
+    assert status == 1, err
+    for word in words:
+        assert word in err
+    assert contents(out) == before
+
+
+def spec_rows(root):
+    own = tomllib.loads((root / "signoff/rawiqmodulator.toml").read_text())
+    limits = tomllib.loads((root / own["include"]).read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    rows = []
+    for row in limits["spec"] + own["spec"]:
+        default = ["tt"] if row.get("samples") else corners
+        rows.append((row["name"], row.get("stretch", False), row.get("corners", default)))
+    return rows
+
+
+def table_lines(text):
+    start = text.index("| row | limit | where |")
+    lines = []
+    for line in text[start:].splitlines()[2:]:
+        if not line.startswith("|"):
+            break
+        lines.append([cell.strip() for cell in line.strip("|").split("|")])
+    return lines
+
+
+# complete tree
+
+def test_complete_tree_writes_every_row_with_its_tag(datasheet, tree, out, capsys):
+    status, err = generate(datasheet, tree, out, capsys)
+    assert status == 0, err
+    text = (out / "datasheet.md").read_text()
+    pictures = sorted(path.name for path in out.glob("*.png"))
+    assert pictures == ["drive.png", "gain_vs_lo.png", "mismatch.png", "qam16.png", "spectrum_tt.png"]
+    assert not [path for path in out.iterdir() if path.name.startswith(".")]
+
+    # every row at every corner it runs at
+    lines = table_lines(text)
+    for name, stretch, corners in spec_rows(tree):
+        label = f"{name} (stretch)" if stretch else name
+        found = [line for line in lines if line[0] == label]
+        assert [line[2].split(",")[0] for line in found] == corners, name
+        for line in found:
+            assert line[3], f"{name} has a blank figure"
+            assert line[6] in TAGS, line
+    assert len(lines) == sum(len(corners) for _, _, corners in spec_rows(tree))
+
+    by_row = {(line[0], line[2].split(",")[0]): line for line in lines}
+    assert by_row["range_settle_hi", "ss_cold"][3] == "not measured"
+    assert "the power run printed no settle_hi_ns" in by_row["range_settle_hi", "ss_cold"][5]
+    assert by_row["tail_headroom", "ss_cold"][5] == "missed"
+    assert by_row["tail_headroom", "ss_cold"][4] == "-0.0124 V"
+    assert by_row["gain", "ff_hot"][4] == "1.312 dB"
+    assert by_row["tail_headroom", "tt"][6] == "`schematic`"
+    assert by_row["gain", "tt"][6] == "`extracted`"
+    assert by_row["model_agreement", "tt"][6] == "`model` against `extracted`"
+    assert by_row["evm (stretch)", "ss_cold"][6] == "`model`"
+    assert "worst (ss_cold sample 2)" in by_row["evm (stretch)", "ss_cold"][3]
+
+    # captions carry a tag and their run
+    for name in pictures:
+        caption = text.split(f"]({name})", 1)[1].strip().split("\n\n", 1)[0]
+        assert any(tag in caption for tag in TAGS), name
+        assert MAIN_RUN in caption, name
+        chunk = Image.open(out / name).text["Comment"]
+        assert chunk.startswith("generated by doc/datasheet.py (make datasheet) from ")
+        assert "signoff run signoff/rawiqmodulator.toml of " in chunk
+
+    # the rest of the sheet
+    assert "13,010 um2" in text
+    assert "| core_sideband at ss_cold (at least 28 dB) | 116.8 dB, met |" in text
+    assert "| tt | 26.3 | 14.2 | 0.542 |" in text
+    assert text.count("estimate from .noise") >= 2
+    assert "| low-power | tt | -6.14 |" in text
+    assert "ss_cold sample 2, the worst of the 3 samples" in text
+    assert "at 269 mV in the low-power range" in text
+    assert "`make lo-drive` of " in text
+    layout = re.search(r"!\[iq_core as drawn\]\(([^)]+)\)", text).group(1)
+    assert (out / layout).resolve() == tree / "doc" / "iq_core_layout.png"
+
+
+# failures leave the output untouched
+
+def test_missing_values_fail(datasheet, tree, out, capsys):
+    (tree / SPEC / "values.csv").unlink()
+    expect_failure(datasheet, tree, out, capsys, "spec/values.csv: no such file")
+
+
+@pytest.mark.parametrize(
+    "garbled, message",
+    [
+        ("gain,ss_cold,-3.338,dB", "line 4 has 4 fields"),
+        ("gain,ss_cold,-3.3x8,dB,schematic", "line 4: value '-3.3x8' of gain is not a number"),
+        ("gain,ss_hot,-3.338,dB,schematic", "line 4: 'ss_hot' is not a corner"),
+    ],
+    ids=["fields", "number", "corner"],
+)
+def test_garbled_value_row_fails(datasheet, tree, out, capsys, garbled, message):
+    path = tree / SPEC / "values.csv"
+    lines = path.read_text().splitlines()
+    assert lines[3] == "gain,ss_cold,-3.338,dB,schematic"
+    lines[3] = garbled
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(datasheet, tree, out, capsys, "values.csv", message)
+
+
+def test_changed_input_makes_the_run_stale(datasheet, tree, out, capsys):
+    with open(tree / "benches" / "sources.inc", "a") as handle:
+        handle.write(".param bb_amp=0.08\n")
+    expect_failure(datasheet, tree, out, capsys, "rawiqmodulator/report.json is stale", "benches/sources.inc changed")
+
+
+def test_missing_params_fail(datasheet, tree, out, capsys):
+    (tree / SPEC / "model" / "ss_cold" / "params.json").unlink()
+    expect_failure(datasheet, tree, out, capsys, "model/ss_cold/params.json: no such file")
+
+
+def test_missing_lo_drive_fails(datasheet, tree, out, capsys):
+    (tree / "build" / "model" / "lo_drive.json").unlink()
+    expect_failure(datasheet, tree, out, capsys, "build/model/lo_drive.json", "run make lo-drive")
+
+
+def test_unparsed_log_line_fails(datasheet, tree, out, capsys):
+    with open(tree / SPEC / "sweep_lo" / "ff_hot" / "post.log", "a") as handle:
+        handle.write("warning: step too small\n")
+    expect_failure(datasheet, tree, out, capsys, "sweep_lo/ff_hot/post.log: line 6", "not a 'name = value' line")
+
+
+def test_core_report_without_area_fails(datasheet, tree, out, capsys):
+    path = tree / "build/signoff/iq_core/report.json"
+    path.write_text(path.read_text().replace("area_um2", "width_um"))
+    expect_failure(datasheet, tree, out, capsys, "iq_core/report.json", "no area_um2")

@@ -28,7 +28,7 @@ rawiqmodulator is a quadrature upconversion modulator for a 2.4 GHz ISM-band tra
 | iref | in | 50 uA drawn out of the pin to vss | bias reference, into a pfet diode |
 | range_hi | in | CMOS, 1 = full-output range | range select |
 
-The output common mode is one follower gate-source voltage below the summing node, which follows vdd and the range current, so the PA driver input must be AC coupled. The rows output_common_mode_hi and output_common_mode_lo hold it between 0.4 and 1.3 V at every corner. There is no digital logic in this IP, because range_hi is decoded by the transistors of the bias mirror.
+The output common mode is one follower gate-source voltage below the summing node, which follows vdd and the range current, so the PA driver input must be AC coupled. The rows output_common_mode_hi and output_common_mode_lo hold it between 0.4 and 1.3 V at every corner.
 
 ## Drawn core
 
@@ -47,7 +47,7 @@ The summing node capacitance includes the four switch drains, the follower gate,
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on 2026-12-20 (the configurations `signoff/rawiqmodulator.toml` and `signoff/iq_core.toml`), on the extracted core with the other blocks as schematics. Beside each, in parentheses, is the same figure with the core from its schematic (transistors with junction areas, without wiring), from `signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo sweep_hi sweep_lo power --schematic` on the same design, so that the cost of the layout can be read row by row. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low). Mismatch rows take the worst of 16 fixed-seed samples at tt. signoff marks these rows "met on the schematic", because the blocks around the core have no layout.
+Every figure below is from `signoff run signoff/rawiqmodulator.toml` and `signoff run signoff/iq_core.toml` of 2026-12-20 (20:41 and 20:42 UTC), the runs from which `doc/datasheet.md` is generated, on the extracted core with the other blocks as schematics. The model rows compare the model with the extracted core in the same ngspice session. Beside each, in parentheses, is the same figure with the core from its schematic (transistors with junction areas, without wiring), from `signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo sweep_hi sweep_lo power --schematic` on the same design, so that the cost of the layout can be read row by row. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low). Mismatch rows take the worst of 16 fixed-seed samples at tt. signoff marks these rows "met on the schematic", because the blocks around the core have no layout.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -55,41 +55,55 @@ Every figure below is from one run of `bash .ci/run` on 2026-12-20 (the configur
 | gain (tx_hi gain_db) | at least -8 dB | -4.40 (-3.95) | -3.34 (-2.81) | -6.69 (-6.28) |
 | flatness_hi (sweep_hi flatness_db) | at most 1.5 dB | 0.60 (0.44) | 0.67 (0.44) | 0.60 (0.48) |
 | flatness_lo (sweep_lo flatness_db) | at most 1.5 dB | 0.71 (0.44) | 0.84 (0.47) | 0.64 (0.46) |
-| sideband_hi (tx_hi sideband_db) | at least 28 dB | 131 (128) | 117 (116) | 136 (137) |
-| sideband_lo (tx_lo sideband_db) | at least 28 dB | 127 (129) | 113 (116) | 138 (146) |
+| sideband_hi (tx_hi sideband_db) | at least 28 dB | 130 (137) | 117 (119) | 143 (140) |
+| sideband_lo (tx_lo sideband_db) | at least 28 dB | 127 (134) | 118 (121) | 137 (145) |
 | sideband_hi_mismatch, worst of 16 | at least 28 dB | 43.7 (44.1) | | |
 | sideband_lo_mismatch, worst of 16 | at least 28 dB | 44.8 (45.2) | | |
 | carrier_hi_mismatch, worst of 16 | at least 25 dB | 33.2 (36.3) | | |
 | carrier_lo_mismatch, worst of 16 | at least 25 dB | 36.9 (36.0) | | |
 | power_hi (power hi_mw) | at most 37 mW | 26.3 (26.3) | | |
 | power_lo_ratio (power lo_ratio) | at most 0.6 | 0.542 (0.542) | | |
-| core_sideband (core sideband_db, iq_core configuration) | at least 28 dB | 131 | 117 | 136 |
-| model_agreement | at most 0.5 dB | not measured | not measured | not measured |
-| evm, stretch | at most 4 % | | not measured | |
+| core_sideband (core sideband_db, iq_core configuration) | at least 28 dB | 130 | 117 | 143 |
+| model_agreement (model gain_error_db) | at most 0.5 dB | 0.032 | 0.038 | 0.024 |
+| evm, stretch (qam16 evm_pct), worst of 16 | at most 4 % | | 0.75 | |
 
-Without mismatch the sideband figures show only the numerical floor of the simulation. The drawn core carries a carrier of its own about 60 dB below the wanted sideband (tx_hi `carrier_db` 59.9, 58.9 and 62.2 dB at tt, ss_cold and ff_hot), from the small asymmetry of the wiring between the two halves of each cell, where the schematic reads above 120 dB. model_agreement fails, as listed in `signoff/pending`, because the behavioural model is not built yet.
+Without mismatch the sideband figures show only the numerical floor of the simulation. The drawn core carries a carrier of its own about 60 dB below the wanted sideband (tx_hi `carrier_db` 60.0, 58.9 and 62.2 dB at tt, ss_cold and ff_hot), from the small asymmetry of the wiring between the two halves of each cell, where the schematic reads above 110 dB. The evm figure is the model's, with the parameters of each of 16 mismatch samples at ss_cold, and the worst sample's image (42.5 dB below the wanted sideband) sets it.
 
 Rows of the project's own, from the same run (the headroom margins come from a schematic run of their own, because extraction renumbers the core's devices):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tail_headroom (V) | at least 0 | 0.126 | 0.087 | 0.167 |
-| transconductor_headroom (V) | at least 0 | 0.367 | 0.199 | 0.553 |
-| switch_headroom (V) | at least 0 | 0.448 | 0.443 | 0.443 |
-| sink_headroom (V) | at least 0 | 0.187 | 0.051 | 0.332 |
+| tail_headroom (V) | at least 0 | 0.129 | 0.090 | 0.169 |
+| transconductor_headroom (V) | at least 0 | 0.371 | 0.205 | 0.554 |
+| switch_headroom (V) | at least 0 | 0.505 | 0.516 | 0.479 |
+| sink_headroom (V) | at least 0 | 0.190 | 0.054 | 0.333 |
 | output_common_mode_hi (V) | 0.4 to 1.3 | 0.725 | 0.466 | 1.007 |
 | output_common_mode_lo (V) | 0.4 to 1.3 | 0.918 | 0.665 | 1.189 |
 | range_settle_lo (ns) | at most 50 | 3.1 | 3.1 | 3.1 |
 | range_settle_hi (ns) | at most 50 | 16.5 | 31.5 | 16.5 |
-| load_dc (uA) | within 1 of 0 | -0.06 | | |
+| load_dc (uA) | within 1 of 0 | 0.02 | | |
+| model_agreement_lo (dB) | at most 0.5 | 0.042 | 0.047 | 0.037 |
+| model_sideband_agreement (dB), worst of 16 | at most 1.5 | 0.73 | | |
+| model_sweep_agreement (dB) | at most 0.25 | 0.004 | | |
+| model_sideband_lo (dB) | at least 28 | 85.0 | 87.5 | 82.0 |
 
-Printed by the same runs and held by no row: tx_lo gain_db is -6.31, -4.98 and -8.79 dB at tt, ss_cold and ff_hot (-5.89, -4.45 and -8.46 dB with the core's schematic), because the gain row binds the full range only. Full-range power is 22.6 mW at ss_cold and 29.9 mW at ff_hot. The LO swing at the switch gates at 2.8 GHz (headroom `lo_swing_vpp`) is 0.55, 0.58 and 0.50 Vpp differential.
+Printed by the same runs and held by no row: tx_lo gain_db is -6.31, -4.98 and -8.79 dB at tt, ss_cold and ff_hot (-5.89, -4.45 and -8.46 dB with the core's schematic), because the gain row binds the full range only. Full-range power is 22.6 mW at ss_cold and 29.9 mW at ff_hot. The LO swing at the switch gates at 2.8 GHz (headroom `lo_swing_vpp`) is 0.58, 0.64 and 0.51 Vpp differential.
 
 The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other combinations of supply, temperature, passives and baseband common mode that the specification allows, on the extracted core. No row is missed there, and their record is `doc/crossings.rst`.
 
+## Behavioural model
+
+`rawiqmodulator/model.py` gives the complex output envelope as
+
+    y = G [(1 + e) I + j exp(-j phi) Q] (1 - c3 |u|^2) + G (dI + j dQ) + n,    u = I + j Q
+
+with the SSB gain G, the I/Q gain error e and phase error phi, the third-order coefficient c3, the input-referred offsets dI and dQ that set the carrier, and the output noise n. Its parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with the extracted core (`rawiqmodulator/characterise.py`, the `model` and `model_lo` testbenches). DC baseband levels on I alone and then on Q alone, through the real LO buffers, core and followers, give G, e, phi and c3, both inputs at the common mode give the offsets, DC runs at LO 1.6 and 2.8 GHz give a single pole of the gain, and .noise with the switches held in each of their four states gives the output noise density. That density (4.5 nV/rtHz differential at tt in the full range) is an estimate, because ngspice has no periodic noise analysis. The same session then runs the 40 MHz tone on the transistors, and the model's SSB gain is held within 0.5 dB of it at every corner. The `qam16` testbench plays a 16-QAM record through the model with each ss_cold sample's parameters for the evm row. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, compression and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
+
+There is no digital logic in this IP: range_hi is decoded by transistors in the bias mirror, so there is no logic testbench, no OpenROAD flow and no logic fault.
+
 ## Tools
 
-The project needs these on the machine: ngspice, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, the klayout Python module in `$PYTHON_EXE` for the layout picture, GNU make, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row above against the specification, and only a last line of SIGNOFF PASS is signed off. The run above ends in SIGNOFF PASS for iq_core and SIGNOFF OPEN for rawiqmodulator, because the items in `signoff/pending` (the behavioural model, its testbenches, its circuit fault and the datasheet) are not built yet.
+The project needs these on the machine: ngspice, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, the klayout Python module in `$PYTHON_EXE` for the layout picture, GNU make, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row above against the specification, and only a last line of SIGNOFF PASS is signed off. The run above ends in SIGNOFF PASS for both iq_core and rawiqmodulator, and `signoff/pending` is empty. Both runs also plant the project's faults (`tests/faults`) in a copy and require each to be caught: the Q LO pins crossed at the core (caught by function_typical), the Q LO buffer's switched tail wired to the always-on line (caught by sideband_lo, and by the model's own row model_sideband_lo, since it moves the model's I/Q gain and phase error), and the Q cell tied to vss only through the substrate (caught by LVS).
 
 ## Use
 
@@ -105,6 +119,16 @@ The first runs the whole modulator at a 2.4 GHz LO with a 40 MHz tone and prints
 
 The second draws the core with Magic from the kit's device generators, extracts it, merges its fingers, runs DRC and LVS (`make layout`), and then reruns tx_hi, tx_lo, sweep_hi and sweep_lo on the extracted core at the corner given (`make pex`, with `CORNER` and `TEMP` as for `make sim`). `make crossings` runs the crossing corners. The third installs the Python packages and runs `make test`, which runs the pytest cases and then `signoff run` on every configuration in `signoff/` after drawing the core from source, and prints the time of each configuration.
 
+The model of the modulator is characterised and used by these:
+
+```
+python -m rawiqmodulator.model --corner ss --mode hi --qam16
+make lo-drive CORNER=tt
+make datasheet
+```
+
+The first characterises the whole modulator at ss_cold in one ngspice session, exactly as the `model` testbench does, through `signoff sim` into `build/model/` (drawing the core first when needed). It prints the model's parameters and its SSB gain, sideband and carrier suppression, the transistors' figures from the tone run of the same session, and then the EVM of a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, fixed seed) played through the model. `--corner` takes tt, ss or ff and `--mode` takes hi or lo, and any other value stops with a message. `make model CORNER=ss MODE=hi` runs the same. `make lo-drive` runs the model testbench at LO amplitudes from 50 to 150 mV per side and writes `build/model/lo_drive.json`, and `make compression` prints the model's SSB gain against the input level. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration, from `build/model/lo_drive.json` and from the model, and stops with a message when an input is missing, garbled or older than the files that its run read.
+
 ## Layout of the project
 
 | folder | contents |
@@ -112,7 +136,7 @@ The second draws the core with Magic from the kit's device generators, extracts 
 | spice | one subcircuit a block, hand-written |
 | layout | the Magic script that draws iq_core, and the script that renders its picture |
 | benches | ngspice testbenches, their shared sources and the crossing configuration |
-| rawiqmodulator | the measurement code (raw-file reader, coherent FFT, supply power and range settling), the schematic headroom runner and the finger merge of the extracted core |
+| rawiqmodulator | the measurement code (raw-file reader, coherent FFT, supply power and range settling), the schematic headroom runner, the finger merge of the extracted core, the behavioural model with its parameter session, the 16-QAM record and EVM, and the model's long records |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest cases, their synthetic inputs in `tests/cases`, and planted faults |
-| doc | the design review table, the design notes, the crossing-run record and the layout picture |
+| doc | the datasheet with its plots and their generator, the design review table, the design notes, the crossing-run record and the layout picture |
