@@ -4,17 +4,16 @@ import argparse
 import cmath
 import json
 import math
-import os
 import shutil
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import model
+from .qam import play, qam16_record
 from .rawfile import RawFileError, read_raw, report
 from .schematic import SchematicError, run_deck, signoff_files, simulate
 from .spectrum import SpectrumError, figures, tones
@@ -307,15 +306,13 @@ def bench_sweep(deck):
 
 def bench_qam16(deck):
     """16-QAM record through the model with this sample's parameters."""
-    from .qam import play, qam16_record
-
     params, _ = characterise(deck)
     record = qam16_record()
     rng = np.random.default_rng(QAM_SEED)
     result = play(lambda i, q: model.envelope(params, i, q, fs=record.sample_rate, rng=rng), record)
-    figures_ = {"evm_pct": result.evm_pct, "symbols": result.count}
-    figures_.update(model_figures(params))
-    return figures_
+    printed_figures = {"evm_pct": result.evm_pct, "symbols": result.count}
+    printed_figures.update(model_figures(params))
+    return printed_figures
 
 
 def model_figures(params):
