@@ -25,7 +25,7 @@ from scipy import signal
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
-from rawiqmodulator import model, qam, spectrum
+from rawiqmodulator import model, qam, records, spectrum
 from rawiqmodulator.rawfile import RawFileError, read_raw
 
 CONFIG = "signoff/rawiqmodulator.toml"
@@ -721,16 +721,10 @@ def plot_mismatch(data):
 
 
 def compression(params):
-    amplitudes = np.geomspace(*COMPRESSION_AMPLITUDES, 200)
-    gains = np.array([model.ssb_gain_db(params, amplitude) for amplitude in amplitudes])
-    small = model.ssb_gain_db(params, 1e-4)
-    drop = small - gains
-    point = None
-    beyond = np.flatnonzero(drop >= 1)
-    if beyond.size:
-        index = beyond[0]
-        point = float(np.interp(1, drop[index - 1:index + 1], amplitudes[index - 1:index + 1])) if index else float(amplitudes[0])
-    return amplitudes, gains, point
+    record = records.compression(params, np.geomspace(*COMPRESSION_AMPLITUDES, 200))
+    point = record["p1db_v"]
+    inside = COMPRESSION_AMPLITUDES[0] <= point <= COMPRESSION_AMPLITUDES[1]
+    return np.array(record["amplitude_v"]), np.array(record["gain_db"]), point if inside else None
 
 
 def plot_drive(data):

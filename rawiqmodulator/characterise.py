@@ -248,6 +248,18 @@ def printed(text, name):
     return values
 
 
+def tx_figures(log):
+    """The transistors' tone figures that a model bench printed into its log, each exactly once."""
+    text = Path(log).read_text()
+    tx = {}
+    for name in ("gain", "sideband", "carrier"):
+        values = printed(text, f"{name}_tx_db")
+        if len(values) != 1:
+            raise CharacteriseError(f"{log}: {name}_tx_db is printed {len(values)} times, needs exactly one")
+        tx[f"{name}_db"] = values[0]
+    return tx
+
+
 def tone_figures(path, f_lo):
     amplitudes = tones(read_raw(path), f_lo, F_BB)
     return amplitudes["in_v"], figures(amplitudes)
@@ -345,14 +357,7 @@ def run_signoff(corner, mode, config=CONFIG):
     if len(found) != 1:
         raise CharacteriseError(f"{out}: the run left {len(found)} parameter files, expected one")
     params = model.Parameters.from_json(json.loads(found[0].read_text()))
-    log = found[0].parent / "command.log"
-    tx = {}
-    for name in ("gain", "sideband", "carrier"):
-        values = printed(log.read_text(), f"{name}_tx_db")
-        if len(values) != 1:
-            raise CharacteriseError(f"{log}: {name}_tx_db is printed {len(values)} times, needs exactly one")
-        tx[f"{name}_db"] = values[0]
-    return params, tx
+    return params, tx_figures(found[0].parent / "command.log")
 
 
 def main(argv=None):

@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .characterise import CharacteriseError, tx_figures
 from .model import ModelError, Parameters
 
 AMPLITUDES = np.round(np.arange(0.01, 0.401, 0.01), 3)
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_lo_amp_(?P<amp>[0-9.]+)$")
-TX_FIGURES = ("gain_tx_db", "sideband_tx_db", "carrier_tx_db")
 
 
 class RecordError(ValueError):
@@ -40,18 +40,6 @@ def compression(params, amplitudes=AMPLITUDES):
     return {"amplitude_v": [float(a) for a in amplitudes], "gain_db": gains, "small_signal_db": small, "p1db_v": point}
 
 
-def figures_of(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in TX_FIGURES:
-            values[parts[0].strip()] = float(parts[1])
-    missing = [name for name in TX_FIGURES if name not in values]
-    if missing:
-        raise RecordError(f"{log}: {', '.join(missing)} not printed")
-    return values
-
-
 def lo_drive(folder):
     """Model and transistor figures of each lo amplitude run under folder/spec/model."""
     runs = Path(folder) / "spec" / "model"
@@ -65,13 +53,16 @@ def lo_drive(folder):
         corners.add(match["corner"])
         params = load_params(run / "params.json")
         amplitude = float(match["amp"])
-        tx = figures_of(run / "command.log")
+        try:
+            tx = tx_figures(run / "command.log")
+        except (CharacteriseError, FileNotFoundError) as err:
+            raise RecordError(str(err)) from None
         points.append({
             "lo_amp_v": amplitude,
             "gain_model_db": model.ssb_gain_db(params),
-            "gain_tx_db": tx["gain_tx_db"],
+            "gain_tx_db": tx["gain_db"],
             "sideband_model_db": model.sideband_db(params),
-            "sideband_tx_db": tx["sideband_tx_db"],
+            "sideband_tx_db": tx["sideband_db"],
         })
     if len(points) < 2 or len(corners) != 1:
         raise RecordError(f"{runs}: needs runs at two or more lo amplitudes of one corner, found {len(points)} at {sorted(corners)}")
