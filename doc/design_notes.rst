@@ -108,7 +108,7 @@ The sideband figures agree within 0.4 dB. The full-range carrier is 3 dB lower o
 LO coupling capacitors charged at the LO's peak
 -----------------------------------------------
 
-The first DC-baseband run of the model (I at 150 mV, 10 ns) showed the output at the LO rising from 40 to 90 mV over 10 ns, and the differential LO at the switch gates rising with it from 199 to 299 mV with a time constant near 4 ns.
+The first DC-baseband run of the model (I at 150 mV, 10 ns, in a copy of the session deck run by hand beside signoff's ``.spiceinit``, extracted core) showed the output at the LO rising from 40 to 90 mV over 10 ns, and the differential LO at the switch gates rising with it from 199 to 299 mV with a time constant near 4 ns.
 
 Cause: the I LO sources are cosines, so the operating point before the transient was taken with them at their peak. The LO buffer's 1 pF coupling capacitors were charged 100 mV away from their steady state on each side, and that error bled away through the 4.6 kohm gate bias resistors, with the buffer driven off balance until it had.
 
@@ -126,16 +126,16 @@ Fix: the I and Q cells are compared at the same 150 mV level, where compression 
 Compression of the envelope against each cell's own
 ---------------------------------------------------
 
-With c3 taken as the cell's DC compression k (the gain falling as 1 - k a^2 with the DC level a), the model read the low-power range 0.116 dB below the transistors at tt, where k is 1.5 per square volt.
+With c3 taken as the cell's DC compression k (the gain falling as 1 - k a^2 with the DC level a), the model read the low-power range 0.116 dB below the transistors at tt, where k is 1.5 per square volt (``signoff sim signoff/rawiqmodulator.toml model_lo --corner tt --samples 0``, model against the extracted core).
 
 Cause: each Gilbert cell compresses on its own input. A tone on both cells has a constant envelope, and a cubic term on a sine lowers the fundamental by 3k/4 of the amplitude squared, not by k.
 
-Fix: the model's c3 is 3k/4, so the tone sees the cells' own compression. The same comparison reads 0.04 dB. For a 16-QAM record, whose envelope varies, the model puts the compression on the envelope rather than on I and Q apart, which the EVM figure accepts as a modelling difference.
+Fix: the model's c3 is 3k/4, so the tone sees the cells' own compression. The same comparison reads 0.04 dB (the same command, and 0.042 dB in ``signoff run signoff/rawiqmodulator.toml``). For a 16-QAM record, whose envelope varies, the model puts the compression on the envelope rather than on I and Q apart, which the EVM figure accepts as a modelling difference.
 
 Held switches for the noise estimate
 ------------------------------------
 
-ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the switching quads held in each state. The LO buffers are AC coupled, so no DC level at the LO pins can steer them. The model's deck instead places a pair of ideal current sources at the outputs of each LO buffer (``xdut.lbi_p`` and the other three, reached by their flattened names), which moves the switch gates to where the LO peak puts them while keeping the buffer's own 155 ohm output resistance on them. The session first measures the LO peak at the gates in the 150 mV DC run (0.292 V at tt, full range) and the buffer's output resistance with a 1 mA test pair, then holds each of the four gate states at that peak and takes one .noise point at 2.36 GHz. The four densities are averaged in power. The current sources carry zero in every other run of the session. The estimate counts the noise of every device at 2.36 GHz through the held network. It misses the folding of baseband noise by the LO harmonics, and the noise of the switches in transit.
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the switching quads held in each state. The LO buffers are AC coupled, so no DC level at the LO pins can steer them. The model's deck instead places a pair of ideal current sources at the outputs of each LO buffer (``xdut.lbi_p`` and the other three, reached by their flattened names), which moves the switch gates to where the LO peak puts them while keeping the buffer's own 155 ohm output resistance on them. The session first measures the LO peak at the gates in the 150 mV DC run (0.292 V at tt, full range, extracted core, ``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0``) and the buffer's output resistance with a 1 mA test pair, then holds each of the four gate states at that peak and takes one .noise point at 2.36 GHz. The four densities are averaged in power. The current sources carry zero in every other run of the session. The estimate counts the noise of every device at 2.36 GHz through the held network. It misses the folding of baseband noise by the LO harmonics, and the noise of the switches in transit.
 
 Bounds of the model's own rows
 ------------------------------

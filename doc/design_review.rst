@@ -78,7 +78,7 @@ Severity is major where a binding row or the function of a pin would fail, moder
      - The model took its gain from separate block runs, among them an AC run of the summing load with the followers. That run sees about 50 fF on the summing node, where tx_hi sees four switch drains and the extracted wiring, so the model reads 0.5 to 1.5 dB above the transistors at typical and model_agreement fails at every corner.
      - major
      - The model's gain, I/Q gain error and phase error come from short runs of the whole modulator with a DC baseband on I alone and then on Q alone (``rawiqmodulator.characterise``), through the real LO buffers, the extracted core with its summing-node capacitance, and the followers. The DC runs at three levels also give the compression, and DC runs at 1.6 and 2.8 GHz give a single pole of the gain against the LO frequency.
-     - model_agreement (full range) and model_agreement_lo at every corner, within 0.05 dB in ``signoff run signoff/rawiqmodulator.toml``, and model_sweep_agreement, which compares the model moved along its pole with tone runs at 1.6 and 2.8 GHz at tt.
+     - model_agreement (full range) and model_agreement_lo at every corner, within 0.05 dB of the extracted core in ``signoff run signoff/rawiqmodulator.toml``, and model_sweep_agreement, which compares the model moved along its pole with tone runs at 1.6 and 2.8 GHz at tt.
    * - 14
      - The headroom testbench probed devices inside iq_core by name and the planted circuit fault patched ``spice/iq_core.spice``. Once the core is simulated from its extraction, the devices are renumbered, the probes void the run, and the patch no longer changes what is simulated.
      - moderate
@@ -92,7 +92,7 @@ Severity is major where a binding row or the function of a pin would fail, moder
    * - 16
      - Model block runs made in separate decks give the I and Q cells the same mismatch draws, so the I/Q errors and the carrier difference vanish in every sample, and a deck of other contents than tx_hi draws other values, so the model's sample is not the transistors'.
      - moderate
-     - Every run of one corner and sample is made in one ngspice session that holds the whole modulator once, with the stimulus changed by alterparam and reset, and the same session runs the tone on the transistors. The session's deck has the structure of tx_hi, so its 16 samples draw the same values as tx_hi's (43.74 dB at the worst sample in both).
+     - Every run of one corner and sample is made in one ngspice session that holds the whole modulator once, with the stimulus changed by alterparam and reset, and the same session runs the tone on the transistors. The session's deck has the structure of tx_hi, so its 16 samples draw the same values as tx_hi's (43.74 dB at the worst sample in both, extracted core, ``signoff run signoff/rawiqmodulator.toml``).
      - model_sideband_agreement, which holds the model's sideband suppression within 1.5 dB of the transistors' in each of the 16 samples at tt, and the evm row, which plays each ss_cold sample's own parameters.
    * - 17
      - The plan put the cost of 150 to 250 fF on the summing node at 0.5 dB at 2.8 GHz. It is 1.3 dB at 2.8 GHz and 1.1 dB at 2.4 GHz, flatness grows by 0.5 dB at 1.6 GHz, and the full-range gain at ff_hot falls to about -7.2 dB. Dropping the summing load's wire estimate also leaves the wire from the core to the follower gates counted nowhere.

@@ -97,7 +97,7 @@ The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other
 
     y = G [(1 + e) I + j exp(-j phi) Q] (1 - c3 |u|^2) + G (dI + j dQ) + n,    u = I + j Q
 
-with the SSB gain G, the I/Q gain error e and phase error phi, the third-order coefficient c3, the input-referred offsets dI and dQ that set the carrier, and the output noise n. Its parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with the extracted core (`rawiqmodulator/characterise.py`, the `model` and `model_lo` testbenches). DC baseband levels on I alone and then on Q alone, through the real LO buffers, core and followers, give G, e, phi and c3, both inputs at the common mode give the offsets, DC runs at LO 1.6 and 2.8 GHz give a single pole of the gain, and .noise with the switches held in each of their four states gives the output noise density. That density (4.5 nV/rtHz differential at tt in the full range) is an estimate, because ngspice has no periodic noise analysis. The same session then runs the 40 MHz tone on the transistors, and the model's SSB gain is held within 0.5 dB of it at every corner. The `qam16` testbench plays a 16-QAM record through the model with each ss_cold sample's parameters for the evm row. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, compression and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
+with the SSB gain G, the I/Q gain error e and phase error phi, the third-order coefficient c3, the input-referred offsets dI and dQ that set the carrier, and the output noise n. Its parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with the extracted core (`rawiqmodulator/characterise.py`, the `model` and `model_lo` testbenches). DC baseband levels on I alone and then on Q alone, through the real LO buffers, core and followers, give G, e, phi and c3, both inputs at the common mode give the offsets, DC runs at LO 1.6 and 2.8 GHz give a single pole of the gain, and .noise with the switches held in each of their four states gives the output noise density. That density (4.5 nV/rtHz differential at tt in the full range, a model figure from the `model` testbench of the `signoff run signoff/rawiqmodulator.toml` above) is an estimate, because ngspice has no periodic noise analysis. The same session then runs the 40 MHz tone on the transistors, and the model's SSB gain is held within 0.5 dB of it at every corner. The `qam16` testbench plays a 16-QAM record through the model with each ss_cold sample's parameters for the evm row. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, compression and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
 
 There is no digital logic in this IP: range_hi is decoded by transistors in the bias mirror, so there is no logic testbench, no OpenROAD flow and no logic fault.
 
