@@ -5,7 +5,10 @@ SEED ?= 1
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LAYOUT_DIR := build/layout
-MERGED := $(LAYOUT_DIR)/iq_core.merged.spice
+# blocks drawn so far, each simulated from its merged extraction
+BLOCKS := iq_core lo_buffer output_follower bias_mirror
+DRAWN := $(filter $(BLOCKS),$(basename $(notdir $(wildcard layout/*.tcl))))
+MERGED_ALL := $(DRAWN:%=$(LAYOUT_DIR)/%.merged.spice)
 
 # process corner to the configuration's corner of that process
 corner_tt := tt
@@ -33,22 +36,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check-mode:
 	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo, not '$(MODE)'" >&2; exit 2;; esac
 
-sim: check-mode $(MERGED)
+sim: check-mode $(MERGED_ALL)
 	signoff sim $(CONFIG) tx_$(MODE) $(AT_CORNER)
 
-lo-sweep: check-mode $(MERGED)
+lo-sweep: check-mode $(MERGED_ALL)
 	signoff sim $(CONFIG) sweep_$(MODE) $(AT_CORNER)
 
-mc: $(MERGED)
+mc: $(MERGED_ALL)
 	signoff sim $(CONFIG) tx_hi tx_lo --corner tt --samples 16 --seed $(SEED)
 
-power: $(MERGED)
+power: $(MERGED_ALL)
 	signoff sim $(CONFIG) power $(AT_CORNER)
 
-headroom: $(MERGED)
+headroom: $(MERGED_ALL)
 	signoff sim $(CONFIG) headroom $(AT_CORNER)
 
-sumcap: $(MERGED)
+sumcap: $(MERGED_ALL)
 	signoff sim $(CONFIG) sumcap $(AT_CORNER)
 
 # the model at one corner, with a 16-qam record through it
@@ -56,16 +59,16 @@ sumcap: $(MERGED)
 MODEL_DIR := build/model
 LO_AMPS := 0.05,0.075,0.1,0.125,0.15
 
-model: check-mode $(MERGED)
+model: check-mode $(MERGED_ALL)
 	$(PYTHON) -m rawiqmodulator.model --corner $(CORNER) --mode $(MODE) --qam16
 
 # records too long for ci: the model's gain against lo amplitude (each point from its own
 # session of the whole modulator, beside the transistors' tone run) and against input level
-lo-drive: $(MERGED)
+lo-drive: $(MERGED_ALL)
 	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --at lo_amp=$(LO_AMPS) -j 3 --out $(MODEL_DIR)/lo_drive
 	$(PYTHON) -m rawiqmodulator.records lo-drive $(MODEL_DIR)/lo_drive --run "make lo-drive CORNER=$(CORNER)" --out $(MODEL_DIR)/lo_drive.json
 
-compression: $(MERGED)
+compression: $(MERGED_ALL)
 	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --out $(MODEL_DIR)/compression
 	$(PYTHON) -m rawiqmodulator.records compression $(MODEL_DIR)/compression/spec/model/$(CORNER_NAME)/params.json --out $(MODEL_DIR)/compression.json
 
@@ -73,23 +76,42 @@ compression: $(MERGED)
 # CROSSING=name,... runs only those corners. The core is drawn first and simulated from its extraction
 .PHONY: crossings
 CROSSING_CONFIG := benches/crossings.toml
-crossings: $(MERGED)
+crossings: $(MERGED_ALL)
 	signoff sim $(CROSSING_CONFIG) headroom core_headroom tx_hi tx_lo $(if $(CROSSING),--corner $(CROSSING)) --samples 0 -j 3
 
-# drawn core: magic draws it, signoff runs drc and lvs and extracts it,
-# and the extraction's fingers are merged back into one device each for simulation
+# drawn blocks: magic draws each from its own script, signoff extracts it, and the
+# extraction's fingers are merged back into one device each for simulation
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: draw layout pex
+# schematic files behind each block's lvs
+sources_iq_core := spice/iq_core.spice spice/gilbert_cell.spice spice/summing_load.spice
+sources_lo_buffer := spice/lo_buffer.spice
+sources_output_follower := spice/output_follower.spice
+sources_bias_mirror := spice/bias_mirror.spice
+
+.PHONY: draw drawn layout pex
+# every drawn block, redrawn only where older than its sources
+drawn: $(MERGED_ALL)
+
 draw:
-	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
-	$(MAGIC) layout/iq_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
-	test -s $(LAYOUT_DIR)/iq_core.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no iq_core.gds" >&2; exit 1; }
-	signoff extract signoff/iq_core.toml iq_core -D merged_core=
-	$(PYTHON) -m rawiqmodulator.fingers build/extracted/iq_core.spice $(MERGED)
+	rm -f $(MERGED_ALL)
+	$(MAKE) $(MERGED_ALL)
+
+# signoff extract refuses a missing extracted file, so the block's merged path is emptied for it
+.SECONDEXPANSION:
+$(LAYOUT_DIR)/%.merged.spice: layout/%.tcl rawiqmodulator/fingers.py $$(sources_$$*)
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/$*.gds $@
+	$(MAGIC) layout/$*.tcl > $(LAYOUT_DIR)/$*.magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*.magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/$*.gds || { tail -20 $(LAYOUT_DIR)/$*.magic.log; echo "magic wrote no $*.gds" >&2; exit 1; }
+	signoff extract signoff/$*.toml $* -D merged=
+	$(PYTHON) -m rawiqmodulator.fingers build/extracted/$*.spice $@
 
 layout: draw
-	signoff run signoff/iq_core.toml --only drc,lvs
+	@for block in $(DRAWN); do \
+		echo "signoff run signoff/$$block.toml --only drc,lvs"; \
+		signoff run signoff/$$block.toml --only drc,lvs || exit 1; \
+	done
 
 # picture of the drawn core for the readme, rendered with kLayout's python module
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -102,11 +124,7 @@ doc/iq_core_layout.png: layout/render.py
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-# the simulated core, drawn and extracted when missing or older than its sources
-$(MERGED): layout/iq_core.tcl rawiqmodulator/fingers.py spice/iq_core.spice spice/gilbert_cell.spice spice/summing_load.spice
-	$(MAKE) draw
-
-pex: $(MERGED)
+pex: $(MERGED_ALL)
 	signoff sim $(CONFIG) tx_hi tx_lo sweep_hi sweep_lo $(AT_CORNER)
 
 test: pytest signoff

@@ -37,7 +37,6 @@ NOISE_STATES = ((1, 1), (1, -1), (-1, 1), (-1, -1))
 HOLD_TEST = 1e-3
 
 CONFIG = "signoff/rawiqmodulator.toml"
-MERGED = "build/layout/iq_core.merged.spice"
 QAM_SEED = model.QAM_SEED
 
 
@@ -343,10 +342,10 @@ def run_signoff(corner, mode, config=CONFIG):
         raise CharacteriseError("signoff and make must both be on PATH")
     if not Path(config).is_file():
         raise CharacteriseError(f"{config}: no such file; run from the project's root")
-    # the core is drawn and extracted first when it is missing or older than its sources
-    done = subprocess.run([make, "--no-print-directory", MERGED], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    # the drawn blocks are drawn and extracted first where missing or older than their sources
+    done = subprocess.run([make, "--no-print-directory", "drawn"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     if done.returncode != 0:
-        raise CharacteriseError(f"make {MERGED} failed:\n{done.stdout[-2000:]}")
+        raise CharacteriseError(f"make drawn failed:\n{done.stdout[-2000:]}")
 
     out = Path("build") / "model" / f"{corner}_{mode}"
     command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)]

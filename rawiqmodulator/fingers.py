@@ -45,6 +45,13 @@ def merge(lines, source_name="netlist"):
     Fingers are parallel when they share gate, bulk, model and length and connect the same
     two nets. The net that is also the bulk becomes the source, and each finger's areas and
     perimeters follow its own drain and source.
+
+    Where neither net is the bulk, the drain is the first of the two by name, whatever the
+    schematic's order. The order cannot change a simulated figure or the LVS match: the
+    kit's MOS models are symmetric in drain and source (ngspice takes the source from the
+    sign of vds), the junction areas and perimeters travel with their own net, a device's
+    mismatch draw does not depend on which terminal is called the drain, and netgen
+    permutes the two terminals of a MOS when it matches.
     """
     groups = {}
     body = []
