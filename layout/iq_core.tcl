@@ -50,25 +50,31 @@ proc tap {x1 y1 x2 y2} {
 }
 
 # devices
-# finger widths are the schematic's total width over nf: 700/28, 300/12, 48/8
+# finger widths are the schematic's total width over nf: 700/28, 300/12, 48/8.
+# the output stripes of the transconductors and switches carry metal 1 only near the bus they
+# reach (viasrc), because full-height stripes beside the source stripes added about 40 fF of
+# coupling to the summing and drain nodes; the li stripe under them carries the current
 set cell(gm) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    w 25 l 0.35 nf 2 guard 0 topc 1 botc 0 full_metal 1 viasrc -40]
+set cell(gm_dummy) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 25 l 0.35 nf 2 guard 0 topc 1 botc 0 full_metal 1]
 set cell(tail) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 25 l 0.5 nf 6 guard 0 topc 1 botc 0 full_metal 1]
 set cell(dummy) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 25 l 0.5 nf 2 guard 0 topc 1 botc 0 full_metal 1]
 set cell(switch) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 6 l 0.15 nf 4 guard 0 topc 1 botc 1 full_metal 1]
+    w 6 l 0.15 nf 4 guard 0 topc 1 botc 1 full_metal 1 viasrc +30 viadrn 50]
 set deg_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 4.0 guard 0]
 set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 1.8 guard 0]
 
 # generator geometry, upright cell with top gate contacts only:
 # stripe k of nf at x (k - nf/2) pitch, metal1 below pad_bot, gate pads over
-# each finger from pad_bot to pad_top
-array set pitch {gm 128 tail 158 dummy 158 switch 96}
-array set half {gm 157 tail 503 dummy 187 switch 221}
-array set fingers {gm 2 tail 6 dummy 2 switch 4}
-array set padhalf {gm 31 tail 46 dummy 46 switch 29}
+# each finger from pad_bot to pad_top. an upright switch has the pads of its
+# even fingers below the row and of its odd fingers above it
+array set pitch {gm 128 gm_dummy 128 tail 158 dummy 158 switch 96}
+array set half {gm 157 gm_dummy 157 tail 503 dummy 187 switch 221}
+array set fingers {gm 2 gm_dummy 2 tail 6 dummy 2 switch 4}
+array set padhalf {gm 31 gm_dummy 31 tail 46 dummy 46 switch 29}
 set pad_bot 2501
 set pad_top 2547
 set switch_pad_top 678
@@ -144,14 +150,23 @@ proc dummy_ties {kind xs y bus_y} {
     }
 }
 
-proc bus {x1 x2 y} {
-    rect m2 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+proc bus {x1 x2 y {half_width 40}} {
+    rect m2 $x1 [expr {$y - $half_width}] $x2 [expr {$y + $half_width}]
 }
 
-proc strap3 {x y1 y2} {
-    rect m3 [expr {$x - 40}] $y1 [expr {$x + 40}] $y2
-    via2 $x $y1
-    via2 $x $y2
+# m3 strap over the span y1..y2 with via2 only at the heights listed, so that
+# the straps of a p and n pair can span the same buses whatever their vias
+proc strap {x y1 y2 vias {half_width 40}} {
+    rect m3 [expr {$x - $half_width}] [expr {$y1 - 40}] [expr {$x + $half_width}] [expr {$y2 + 40}]
+    foreach y $vias {
+        via2 $x $y
+    }
+}
+
+# via1 and via2 stacked, m1 to m3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
 }
 
 # ---------------------------------------------------------------
@@ -160,37 +175,60 @@ proc strap3 {x y1 y2} {
 load gilbert_cell -silent
 units internal
 
-set left 1200
-set y_tail 4200
+# left margin: vss shields, baseband pair and bias straps, left to right
+set vss_x1 400
+set bb_p_x 800
+set bb_n_x 1200
+set vss_x2 1600
+set nbt_sw_x 2000
+set nbt_x 2400
+set source_left_p 2800
+set source_left_n 3000
+set left 3200
+
+# rows, bottom to top; the vss rail of the core lies below y 800 and the bias buses at 1100 and 1500
+set y_rail 400
+set y_nbt 1100
+set y_nbt_sw 1500
+set y_tail 5000
 set y_gm [expr {$y_tail + 5960}]
 set y_sw1 [expr {$y_gm + 2680 + 560 + 780 + 200}]
 set y_sw2 [expr {$y_sw1 + 2 * 780 + 360}]
 
-# transconductor row, abba common centroid with dummies
-set gm_kinds [list gm]
+# transconductor row with dummies. p and n have equal centroids and equal second moments, the
+# row starts with p and ends with n so that each side has one source stripe beside a dummy, and
+# segments 24 to 27 read n n p p about the quad's centre
 set gm_roles [list dummy]
-for {set i 0} {$i < 7} {incr i} {
-    lappend gm_kinds gm gm gm gm
-    lappend gm_roles p n n p
+foreach group {pnnp npnp ppnn npnp pnnp nppn nppn} {
+    lappend gm_roles {*}[split $group ""]
 }
-lappend gm_kinds gm
 lappend gm_roles dummy
+set gm_kinds [lrepeat [llength $gm_roles] gm]
+lset gm_kinds 0 gm_dummy
+lset gm_kinds end gm_dummy
 set gm_xs [row $gm_kinds $left]
-set gm_left [expr {$left}]
+set gm_left $left
 set gm_right [expr {[lindex $gm_xs end] + $half(gm)}]
 
-# tail row: a segments on nbt, b segments on nbt_sw, common centroid
+# tail row: a segments on nbt, b segments on nbt_sw. each of the a and b pairs is common
+# centroid, and p and n have equal second moments about the row centre (21 pitches squared
+# each), so a linear gradient cancels in both ranges and a curved one in the full range
 set tail_kinds {dummy tail tail tail tail tail tail tail tail dummy}
-set tail_roles {dummy pa na pb nb nb pb na pa dummy}
-set tail_xs [row $tail_kinds [expr {$left + 600}]]
-set tail_right [expr {[lindex $tail_xs end] + $half(dummy)}]
+set tail_roles {dummy pa na na pa nb pb pb nb dummy}
 set tail_left [expr {$left + 600}]
+set tail_xs [row $tail_kinds $tail_left]
+set tail_right [expr {[lindex $tail_xs end] + $half(dummy)}]
 
 # switching quad in two rows, one per lo phase
 set sw_kinds {switch switch switch switch}
-set sw1_roles {1 3 3 1}
-set sw2_roles {4 2 2 4}
-set sw_left [expr {$gm_right - 4 * 2 * $half(switch) - 3 * $gap - 1400}]
+# each row is its own image under a half turn about its centre with p and n swapped, and the two
+# switches on each common-source node sit diagonally across the two rows
+set sw1_roles {1 1 3 3}
+set sw2_roles {4 4 2 2}
+# the quad's centre lies on the boundary of a p and an n transconductor segment, where the
+# row's pattern is its own image with p and n swapped
+set sw_mid [expr {([lindex $gm_xs 25] + [lindex $gm_xs 26]) / 2}]
+set sw_left [expr {$sw_mid - 4 * $half(switch) - 3 * $gap / 2}]
 set sw_xs [row $sw_kinds $sw_left]
 set sw_right [expr {[lindex $sw_xs end] + $half(switch)}]
 
@@ -222,21 +260,41 @@ foreach kind $tail_kinds role $tail_roles x $tail_xs {
         pads_to_bar $kind $x $y_tail $flip
     }
 }
-gate_bars [expr {[lindex $tail_xs 1] - $half(tail)}] [expr {[lindex $tail_xs 8] + $half(tail)}] $y_tail
+# gate bars run out to the bias straps in the left margin
+set tail_bar_x2 [expr {[lindex $tail_xs 8] + $half(tail)}]
+rect m1 [expr {$nbt_x - 100}] [expr {$y_tail + $bar_lo}] $tail_bar_x2 [expr {$y_tail + $bar_hi}]
+rect m1 [expr {$nbt_sw_x - 100}] [expr {$y_tail - $bar_hi}] $tail_bar_x2 [expr {$y_tail - $bar_lo}]
 dummy_ties dummy $tail_xs $y_tail $bus_vss_hi
 
-bus [expr {$left - 400}] [expr {$tail_right + 400}] $bus_vss_hi
-bus [expr {$left - 400}] [expr {$tail_right + 400}] $bus_vss_lo
+# wide vss buses, tied down to the core's rail by a strap over every tail segment
+bus [expr {$tail_left - 200}] [expr {$tail_right + 400}] $bus_vss_hi 80
+bus [expr {$tail_left - 200}] [expr {$tail_right + 400}] $bus_vss_lo 80
+foreach x $tail_xs {
+    strap $x $y_rail $bus_vss_hi [list $y_rail $bus_vss_lo $bus_vss_hi] 80
+}
 
 # degeneration resistor after the tail row, pads on the two tail buses
 set deg_x [expr {$tail_right + 800 + 573}]
+set source_right_p [expr {$deg_x + 800}]
+set source_right_n [expr {$deg_x + 1000}]
+set cell_right [expr {$source_right_n + 400}]
+set source_x1 [expr {$source_left_p - 40}]
+set source_x2 [expr {$source_right_n + 40}]
 place $deg_cell deg $deg_x $y_tail
-bus $tail_left [expr {$deg_x + 500}] $bus_sp_tail
-bus $tail_left [expr {$deg_x + 500}] $bus_sn_tail
+bus $source_x1 $source_x2 $bus_sp_tail
+bus $source_x1 $source_x2 $bus_sn_tail
 foreach dx {-400 0 400} {
     via1 [expr {$deg_x + $dx}] $bus_sp_tail
     via1 [expr {$deg_x + $dx}] $bus_sn_tail
 }
+
+# bias straps from the core's bias buses to the gate bars
+strap $nbt_x $y_nbt [expr {$y_tail + 2640}] [list $y_nbt]
+via1 $nbt_x [expr {$y_tail + 2640}]
+via2 $nbt_x [expr {$y_tail + 2640}]
+strap $nbt_sw_x $y_nbt_sw [expr {$y_tail - 2640}] [list $y_nbt_sw]
+via1 $nbt_sw_x [expr {$y_tail - 2640}]
+via2 $nbt_sw_x [expr {$y_tail - 2640}]
 
 # ---- transconductor row
 set bus_sp_gm [expr {$y_gm + 1800}]
@@ -248,9 +306,9 @@ set i 0
 foreach kind $gm_kinds role $gm_roles x $gm_xs {
     set flip [expr {$role eq "n"}]
     if {$flip} {
-        place $cell(gm) gm_$i $x $y_gm v
+        place $cell($kind) gm_$i $x $y_gm v
     } else {
-        place $cell(gm) gm_$i $x $y_gm
+        place $cell($kind) gm_$i $x $y_gm
     }
     incr i
     switch -- $role {
@@ -270,80 +328,106 @@ foreach kind $gm_kinds role $gm_roles x $gm_xs {
         }
     }
 }
-gate_bars [expr {[lindex $gm_xs 1] - $half(gm)}] [expr {[lindex $gm_xs end-1] + $half(gm)}] $y_gm
+# gate bars out to the baseband pair in the left margin, both of equal length
+set gm_bar_x2 [expr {[lindex $gm_xs end-1] + $half(gm)}]
+rect m1 [expr {$bb_p_x - 100}] [expr {$y_gm + $bar_lo}] $gm_bar_x2 [expr {$y_gm + $bar_hi}]
+rect m1 [expr {$bb_p_x - 100}] [expr {$y_gm - $bar_hi}] $gm_bar_x2 [expr {$y_gm - $bar_lo}]
 dummy_ties gm $gm_xs $y_gm $bus_vss_gm
-set gm_bus_x1 [expr {$gm_left - 400}]
-set gm_bus_x2 [expr {$gm_right + 400}]
-bus $gm_bus_x1 $gm_bus_x2 $bus_vss_gm
-bus $gm_left $gm_right $bus_sp_gm
-bus $gm_left $gm_right $bus_sn_gm
+bus $vss_x2 [expr {$gm_right + 400}] $bus_vss_gm
+bus $source_x1 $source_x2 $bus_sp_gm
+bus $source_x1 $source_x2 $bus_sn_gm
 bus $gm_left $gm_right $bus_dp_gm
 bus $gm_left $gm_right $bus_dn_gm
 
-# sources: tail buses up to the transconductor buses
-foreach i {2 5 8} {
-    set x [lindex $tail_xs $i]
-    strap3 [expr {$x - 300}] $bus_sp_tail $bus_sp_gm
-    strap3 [expr {$x + 300}] $bus_sn_tail $bus_sn_gm
+# sources: tail buses up to the transconductor buses at both row ends, clear of every stripe,
+# each pair over the same span; source_p lies outermost at the left end and source_n at the right
+foreach x [list $source_left_p $source_right_p] {
+    strap $x $bus_sn_tail $bus_sp_gm [list $bus_sp_tail $bus_sp_gm]
+}
+foreach x [list $source_left_n $source_right_n] {
+    strap $x $bus_sn_tail $bus_sp_gm [list $bus_sn_tail $bus_sn_gm]
 }
 
 # ---- switching quad
-set bus_dp_sw {}
+# bus order sum_p, drain_p, drain_n, sum_n keeps the halves mirror images about each row's centre line
+set sum_p_off 420
+set dp_off 140
+set dn_off -140
+set sum_n_off -420
 foreach y_row [list $y_sw1 $y_sw2] roles [list $sw1_roles $sw2_roles] name {sw1 sw2} {
     set i 0
     foreach x $sw_xs role $roles {
-        place $cell(switch) ${name}_$i $x $y_row
-        incr i
+        # switches on sum_p are flipped, so their short output stripes reach the upper bus
         switch -- $role {
-            1 {set source [expr {$y_row + 420}]; set drain [expr {$y_row - 140}]}
-            2 {set source [expr {$y_row + 420}]; set drain [expr {$y_row - 420}]}
-            3 {set source [expr {$y_row + 140}]; set drain [expr {$y_row - 420}]}
-            4 {set source [expr {$y_row + 140}]; set drain [expr {$y_row - 140}]}
+            1 {set source $dp_off; set drain $sum_p_off}
+            2 {set source $dp_off; set drain $sum_n_off}
+            3 {set source $dn_off; set drain $sum_n_off}
+            4 {set source $dn_off; set drain $sum_p_off}
         }
-        stripes_to_bus switch $x 0 $source
-        stripes_to_bus switch $x 1 $drain
+        set flip [expr {$drain > 0}]
+        if {$flip} {
+            place $cell(switch) ${name}_$i $x $y_row v
+        } else {
+            place $cell(switch) ${name}_$i $x $y_row
+        }
+        incr i
+        stripes_to_bus switch $x 0 [expr {$y_row + $source}]
+        stripes_to_bus switch $x 1 [expr {$y_row + $drain}]
         foreach j {0 1 2 3} {
             set fx [finger_x switch $x $j]
-            if {$j % 2} {
+            if {($j % 2) != $flip} {
                 rect m1 [expr {$fx - $padhalf(switch)}] [expr {$y_row + $switch_pad_top - 10}] [expr {$fx + $padhalf(switch)}] [expr {$y_row + $switch_bar_hi}]
             } else {
                 rect m1 [expr {$fx - $padhalf(switch)}] [expr {$y_row - $switch_bar_hi}] [expr {$fx + $padhalf(switch)}] [expr {$y_row - $switch_pad_top + 10}]
             }
         }
     }
-    # both gate bars of a row carry one lo phase, joined at the left end
+    # both gate bars of a row carry one lo phase, joined at both ends
     set joint [expr {$sw_left - 300}]
-    rect m1 [expr {$joint - 40}] [expr {$y_row + $switch_bar_lo}] $sw_right [expr {$y_row + $switch_bar_hi}]
-    rect m1 [expr {$joint - 40}] [expr {$y_row - $switch_bar_hi}] $sw_right [expr {$y_row - $switch_bar_lo}]
-    rect m1 [expr {$joint - 40}] [expr {$y_row - $switch_bar_hi}] [expr {$joint + 40}] [expr {$y_row + $switch_bar_hi}]
-    foreach y [list [expr {$y_row + 420}] [expr {$y_row + 140}] [expr {$y_row - 140}] [expr {$y_row - 420}]] {
-        bus $sw_left $sw_right $y
+    set joint_r [expr {$sw_right + 300}]
+    rect m1 [expr {$joint - 40}] [expr {$y_row + $switch_bar_lo}] [expr {$joint_r + 40}] [expr {$y_row + $switch_bar_hi}]
+    rect m1 [expr {$joint - 40}] [expr {$y_row - $switch_bar_hi}] [expr {$joint_r + 40}] [expr {$y_row - $switch_bar_lo}]
+    foreach x [list $joint $joint_r] {
+        rect m1 [expr {$x - 40}] [expr {$y_row - $switch_bar_hi}] [expr {$x + 40}] [expr {$y_row + $switch_bar_hi}]
+    }
+    foreach offset [list $dp_off $dn_off] {
+        bus $sw_left $sw_right [expr {$y_row + $offset}]
     }
 }
 
 # ---- quad to the transconductor drains
-set sw_mid [expr {($sw_left + $sw_right) / 2}]
-foreach dx {-700 700} {
-    rect m3 [expr {$sw_mid + $dx - 300 - 40}] $bus_dp_gm [expr {$sw_mid + $dx - 300 + 40}] [expr {$y_sw2 + 420}]
-    via2 [expr {$sw_mid + $dx - 300}] $bus_dp_gm
-    via2 [expr {$sw_mid + $dx - 300}] [expr {$y_sw1 + 420}]
-    via2 [expr {$sw_mid + $dx - 300}] [expr {$y_sw2 + 420}]
-    rect m3 [expr {$sw_mid + $dx + 300 - 40}] $bus_dn_gm [expr {$sw_mid + $dx + 300 + 40}] [expr {$y_sw2 + 140}]
-    via2 [expr {$sw_mid + $dx + 300}] $bus_dn_gm
-    via2 [expr {$sw_mid + $dx + 300}] [expr {$y_sw1 + 140}]
-    via2 [expr {$sw_mid + $dx + 300}] [expr {$y_sw2 + 140}]
+# drain_p and drain_n straps over the same span, each over the centre stripe of a transconductor
+# segment of its own side (n left of the quad's centre, p right), at mirror positions
+set drain_lo [expr {$bus_sn_gm - 200}]
+set drain_hi [expr {$y_sw2 + 600}]
+foreach segment {25 24} {
+    set dx [expr {$sw_mid - [lindex $gm_xs $segment]}]
+    strap [expr {$sw_mid + $dx}] $drain_lo $drain_hi [list $bus_dp_gm [expr {$y_sw1 + $dp_off}] [expr {$y_sw2 + $dp_off}]]
+    strap [expr {$sw_mid - $dx}] $drain_lo $drain_hi [list $bus_dn_gm [expr {$y_sw1 + $dn_off}] [expr {$y_sw2 + $dn_off}]]
 }
 
-# ---- sum buses of the two rows joined, out to the centre edge
-set cell_right [expr {$gm_right + 400}]
-set sum_p_strap [expr {$sw_right + 300}]
-set sum_n_strap [expr {$sw_right + 700}]
-bus $sw_right [expr {$sum_p_strap + 40}] [expr {$y_sw1 - 140}]
-bus $sw_right $cell_right [expr {$y_sw2 - 140}]
-bus $sw_right $cell_right [expr {$y_sw1 - 420}]
-bus $sw_right [expr {$sum_n_strap + 40}] [expr {$y_sw2 - 420}]
-strap3 $sum_p_strap [expr {$y_sw1 - 140}] [expr {$y_sw2 - 140}]
-strap3 $sum_n_strap [expr {$y_sw1 - 420}] [expr {$y_sw2 - 420}]
+# ---- summing buses of both rows, joined by two straps of equal span
+set sum_p_x [expr {$sw_right + 700}]
+set sum_n_x [expr {$sw_right + 1100}]
+set y_sum_n [expr {$y_sw1 + $sum_n_off}]
+set y_sum_p [expr {$y_sw2 + $sum_p_off}]
+# the lagging row's sum_n bus starts 0.2 um short of the lo joint, so that the lo couples alike
+# into sum_p and sum_n. without it the rows' unequal surroundings left 0.026 fF of difference,
+# which alone held the nominal carrier near 78 dB
+set trim_reach 228
+foreach y_row [list $y_sw1 $y_sw2] {
+    set x1 $sw_left
+    if {$y_row == $y_sw2} {
+        set x1 [expr {$sw_left - $trim_reach}]
+    }
+    bus $sw_left [expr {$sum_p_x + 40}] [expr {$y_row + $sum_p_off}]
+    bus $x1 [expr {$sum_n_x + 40}] [expr {$y_row + $sum_n_off}]
+}
+strap $sum_p_x $y_sum_n $y_sum_p [list [expr {$y_sw1 + $sum_p_off}] $y_sum_p]
+strap $sum_n_x $y_sum_n $y_sum_p [list $y_sum_n [expr {$y_sw2 + $sum_n_off}]]
+# out to the centre edge at the load pads
+bus $sum_n_x $cell_right $y_sum_n
+bus $sum_p_x $cell_right $y_sum_p
 
 # ---- lo in from the left edge
 set joint [expr {$sw_left - 300}]
@@ -352,38 +436,28 @@ foreach y [list $y_sw1 $y_sw2] {
     via1 $joint $y
 }
 
-# ---- taps, and the vss strap along the left edge
-set vss_x [expr {$left - 300}]
-set tap_x1 [expr {$left - 500}]
+# ---- taps, tied to the two vss shields of the left margin
+set tap_x1 200
 # within 15 um of every point of the 25 um fingers (LU.2)
 set taps [list [expr {$y_tail - $bar_hi - 250}] [expr {($y_tail + $bar_hi + $y_gm - $bar_hi) / 2}] \
-    [expr {$y_gm + $bar_hi + 250}] [expr {$y_sw2 + $switch_bar_hi + 300}]]
+    [expr {$y_gm + $y_gm - ($y_tail + $bar_hi + $y_gm - $bar_hi) / 2}] [expr {$y_sw2 + $switch_bar_hi + 300}]]
 foreach y $taps {
     tap $tap_x1 [expr {$y - 34}] $cell_right [expr {$y + 34}]
-    via1 $vss_x $y
-    via2 $vss_x $y
+    foreach x [list $vss_x1 $vss_x2] {
+        stack $x $y
+    }
 }
-rect m3 [expr {$vss_x - 40}] [expr {[lindex $taps 0] - 100}] [expr {$vss_x + 40}] [expr {[lindex $taps end] + 100}]
-foreach y [list $bus_vss_hi $bus_vss_lo $bus_vss_gm] {
-    via2 $vss_x $y
+foreach x [list $vss_x1 $vss_x2] {
+    strap $x $y_rail [lindex $taps end] [list $y_rail] 80
 }
+via2 $vss_x2 $bus_vss_gm
 
-# ---- baseband and bias down to the bottom edge
-set bb_p_x [expr {$left + 500}]
-set bb_n_x [expr {$left + 900}]
-set nbt_sw_x [expr {$left + 1300}]
-set nbt_x [expr {$left + 1700}]
-foreach {x y} [list $bb_p_x [expr {$y_gm + 2640}] $bb_n_x [expr {$y_gm - 2640}] \
-        $nbt_sw_x [expr {$y_tail - 2640}] $nbt_x [expr {$y_tail + 2640}]] {
-    via1 $x $y
-    via2 $x $y
-}
-rect m3 [expr {$bb_p_x - 40}] 0 [expr {$bb_p_x + 40}] [expr {$y_gm + 2640}]
-rect m3 [expr {$bb_n_x - 40}] 0 [expr {$bb_n_x + 40}] [expr {$y_gm - 2640}]
-rect m3 [expr {$nbt_sw_x - 40}] 700 [expr {$nbt_sw_x + 40}] [expr {$y_tail - 2640}]
-rect m3 [expr {$nbt_x - 40}] 300 [expr {$nbt_x + 40}] [expr {$y_tail + 2640}]
-via2 $nbt_sw_x 700
-via2 $nbt_x 300
+# ---- baseband down to the bottom edge, both lines of equal length between the vss shields
+set bb_top [expr {$y_gm + 2640}]
+strap $bb_p_x 0 $bb_top [list $bb_top]
+via1 $bb_p_x $bb_top
+strap $bb_n_x 0 $bb_top [list [expr {$y_gm - 2640}]]
+via1 $bb_n_x [expr {$y_gm - 2640}]
 
 # net names for probes
 foreach {name x y layer} [list source_p $deg_x $bus_sp_tail m2 source_n $deg_x $bus_sn_tail m2 \
@@ -399,7 +473,7 @@ foreach {name x y layer} [list source_p $deg_x $bus_sp_tail m2 source_n $deg_x $
 load iq_core -silent
 units internal
 
-set centre_gap 1000
+set centre_gap 1400
 set offset [expr {-$centre_gap - $cell_right}]
 box values 0 0 0 0
 getcell gilbert_cell child 0 0 parent $offset 0
@@ -407,42 +481,62 @@ identify xi
 getcell gilbert_cell h child 0 0 parent [expr {-$offset}] 0
 identify xq
 
-# loads: sum pads below, vdd pads above
-set y_load_n [expr {$y_sw1 - 40}]
-set y_load_p [expr {$y_sw2 + 240}]
+# loads on the centre line, summing pads below and vdd pads above
+set y_load_n [expr {$y_sum_n + 380}]
+set y_load_p [expr {$y_sum_p + 380}]
 place $load_cell load_n 0 $y_load_n
 place $load_cell load_p 0 $y_load_p
-bus [expr {$offset + $cell_right}] [expr {-$offset - $cell_right}] [expr {$y_sw2 - 140}]
-bus [expr {$offset + $cell_right}] [expr {-$offset - $cell_right}] [expr {$y_sw1 - 420}]
-foreach dx {-300 300} {
-    via1 $dx [expr {$y_sw2 - 140}]
-    via1 $dx [expr {$y_sw1 - 420}]
+foreach y [list $y_sum_n $y_sum_p] {
+    bus [expr {$offset + $cell_right}] [expr {-$offset - $cell_right}] $y
+    foreach dx {-300 300} {
+        via1 $dx $y
+    }
 }
-foreach y [list [expr {$y_load_n + 380}] [expr {$y_load_p + 380}]] {
+set y_top [expr {$y_sw2 + 1700}]
+# vdd taken from the lower part of each top pad, clear of the summing bus that crosses load_n
+foreach y [list [expr {$y_load_n + 250}] [expr {$y_load_p + 250}]] {
     foreach dx {-300 300} {
         via1 $dx $y
     }
     rect m2 -340 [expr {$y - 40}] 340 [expr {$y + 40}]
     via2 0 $y
 }
-set y_top [expr {$y_sw2 + 1300 + 400}]
-rect m3 -200 [expr {$y_load_n + 380}] 200 $y_top
+# the vdd strap covers both summing pads alike
+rect m3 -200 [expr {$y_sum_n - 200}] 200 $y_top
 
-# vss of the two cells joined in metal, not only through the substrate
-foreach y [lrange $taps 0 1] {
-    rect m1 [expr {$offset + $cell_right}] [expr {$y - 40}] [expr {-$offset - $cell_right}] [expr {$y + 40}]
+# summing pins on the top edge, each strap over the same span
+set sum_pin_x 1000
+strap [expr {-$sum_pin_x}] $y_sum_n $y_top [list $y_sum_p] 80
+strap $sum_pin_x $y_sum_n $y_top [list $y_sum_n] 80
+
+# vss rail along the bottom edge, metal 1 and 2
+set rail_x1 $offset
+set rail_x2 [expr {-$offset}]
+rect m1 $rail_x1 0 $rail_x2 800
+rect m2 $rail_x1 0 $rail_x2 800
+for {set x [expr {$rail_x1 + 200}]} {$x < $rail_x2 - 100} {incr x 400} {
+    foreach y {200 600} {
+        via1 $x $y
+    }
 }
 
-# bias lines shared by both cells
-set x_far [expr {$offset + $left - 600}]
-bus $x_far [expr {-$x_far}] 300
-bus $x_far [expr {-$x_far}] 700
+# bias buses shared by both cells, out to the bottom edge at the centre
+set x_bias [expr {$offset + $nbt_sw_x - 100}]
+bus $x_bias [expr {-$x_bias}] $y_nbt
+bus $x_bias [expr {-$x_bias}] $y_nbt_sw
+strap -400 0 $y_nbt [list $y_nbt]
+strap 400 0 $y_nbt_sw [list $y_nbt_sw]
 
-# ports, on metal of this cell
+# ports, on metal of this cell; the centre vss pin comes first, where the bias mirror's ground joins
 set xi_bb_p [expr {$offset + $bb_p_x}]
 set xi_bb_n [expr {$offset + $bb_n_x}]
-pin vdd m3 -200 [expr {$y_top - 200}] 200 $y_top
-pin vss m3 [expr {$offset + $vss_x - 40}] [expr {[lindex $taps 0] - 100}] [expr {$offset + $vss_x + 40}] [lindex $taps 0]
+pin vss m2 -300 0 300 800
+foreach x [list $rail_x1 [expr {$rail_x2 - 400}]] {
+    box values $x 0 [expr {$x + 400}] 800
+    label vss c m2
+    port make
+}
+pin vdd m3 -200 [expr {$y_top - 400}] 200 $y_top
 pin bbi_p m3 [expr {$xi_bb_p - 40}] 0 [expr {$xi_bb_p + 40}] 200
 pin bbi_n m3 [expr {$xi_bb_n - 40}] 0 [expr {$xi_bb_n + 40}] 200
 pin bbq_p m3 [expr {-$xi_bb_p - 40}] 0 [expr {-$xi_bb_p + 40}] 200
@@ -451,10 +545,10 @@ pin lbi_p m2 $offset [expr {$y_sw1 - 40}] [expr {$offset + 200}] [expr {$y_sw1 +
 pin lbi_n m2 $offset [expr {$y_sw2 - 40}] [expr {$offset + 200}] [expr {$y_sw2 + 40}]
 pin lbq_p m2 [expr {-$offset - 200}] [expr {$y_sw1 - 40}] [expr {-$offset}] [expr {$y_sw1 + 40}]
 pin lbq_n m2 [expr {-$offset - 200}] [expr {$y_sw2 - 40}] [expr {-$offset}] [expr {$y_sw2 + 40}]
-pin sum_p m2 -100 [expr {$y_sw2 - 180}] 100 [expr {$y_sw2 - 100}]
-pin sum_n m2 -100 [expr {$y_sw1 - 460}] 100 [expr {$y_sw1 - 380}]
-pin nbt m2 -100 260 100 340
-pin nbt_sw m2 -100 660 100 740
+pin sum_p m3 [expr {-$sum_pin_x - 80}] [expr {$y_top - 400}] [expr {-$sum_pin_x + 80}] $y_top
+pin sum_n m3 [expr {$sum_pin_x - 80}] [expr {$y_top - 400}] [expr {$sum_pin_x + 80}] $y_top
+pin nbt m3 -440 0 -360 200
+pin nbt_sw m3 360 0 440 200
 
 gds write $out_dir/iq_core.gds
 quit -noprompt
