@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_buffer.tcl
-# writes build/layout/lo_buffer.gds; coordinates are magic internal units of 5 nm, origin at the lower left
+# writes build/layout/lo_buffer.gds, in magic internal units of 5 nm with the origin at the lower left
 
 if {![info exists out_dir]} {
     set out_dir build/layout
@@ -80,23 +80,21 @@ set cell(decoupling) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1
 load lo_buffer -silent
 units internal
 
-# generator geometry of the two transistor cells, upright:
-# stripes at -pitch, 0, +pitch; the pair's l of 0.15 forces alternating gate pads,
-# finger 1 (x +48) on top and finger 0 (x -48) below, the tail's both on top
+# generator geometry, upright cells with stripes at -pitch, 0 and +pitch
+# at l 0.15 the generator alternates the gate pads, finger 1 (x +48) on top and finger 0 (x -48)
+# below, so each pair gate gets a metal1 bar on one side of the row and a metal2 bar on the other
 set pair_pitch 96
 set pair_half 125
-set pair_stripe 1000
 set pair_pad_lo 1032
 set pair_pad_hi 1078
 set tail_pitch 158
 set tail_half 187
 set tail_stripe_lo -2031
-set tail_stripe_hi 1969
 set tail_pad_lo 2001
 set tail_pad_hi 2047
 set gap 84
 
-# floorplan: p half above the axis, n half its mirror image below
+# p half above the axis, n half its mirror image below
 set height 13840
 set axis [expr {$height / 2}]
 set rail 400
@@ -119,13 +117,13 @@ set width [expr {$x_load + 784}]
 set y_gate 2800
 set y_out 630
 
-# ---- capacitors
+# capacitors
 # the decoupling cap is mirrored left to right, so that its top plate leaves on the right
 place $cell(coupling) cc_p $x_cap [expr {$axis + $y_cap}]
 place $cell(coupling) cc_n $x_cap [expr {$axis - $y_cap}] v
 place $cell(decoupling) cdec $x_cap $axis h
 
-# ---- rails
+# rails
 tap_x 100 166 [expr {$width - 100}] 234
 rect m1 0 0 $width $rail
 rect m1 0 [expr {$height - $rail}] $width $height
@@ -140,10 +138,7 @@ rect m3 60 0 220 $height
 via2 140 200
 rect m3 220 [expr {$axis - 400}] [expr {$x_cap - 1700}] [expr {$axis + 400}]
 
-# ---- lo inputs to the top plates
-# ports are placed at the end, in the subcircuit's order
-
-# ---- gate bias and divider resistors
+# gate bias and divider resistors
 place $cell(divider_bottom) rdiv_bot $x_div_bot $axis
 place $cell(divider_top) rdiv_top $x_div_top [expr {$axis + 3330}]
 place $cell(gate_bias) rb_p $x_gate_bias [expr {$axis + 1640}]
@@ -176,7 +171,7 @@ foreach side {1 -1} strap [list $strap_p $strap_n] {
     via3 $strap $y
 }
 
-# ---- tail row: a segments upright on nbs, b segments mirrored on nbs_sw, common centroid
+# tail row: a segments upright on nbs, b segments mirrored on nbs_sw, common centroid
 set tail_roles {dummy a b a a b a dummy}
 set tail_xs {}
 for {set i 0} {$i < 8} {incr i} {
@@ -238,7 +233,7 @@ foreach x [list $x_nbs $x_nbs_sw] y [list [expr {$axis + 2140}] [expr {$axis - 2
     rect m3 [expr {$x - 40}] 0 [expr {$x + 40}] $y
 }
 
-# ---- pair row: ABBA twice with a dummy at each end, n segments mirrored
+# pair row: ABBA twice with a dummy at each end, n segments mirrored
 set pair_roles {dummy p n n p p n n p dummy}
 set pair_xs {}
 for {set i 0} {$i < 10} {incr i} {
@@ -299,12 +294,12 @@ rect m1 [expr {$pair_last + 100}] [expr {$axis - 300}] [expr {$tap_right + 10}] 
 # tail bus from the tail drains to the pair sources
 rect m2 [expr {[lindex $tail_xs 1] - 36}] [expr {$axis - 60}] $active_right [expr {$axis + 60}]
 
-# ---- tap strips beside the rows, within 15 um of every finger
+# tap strips beside the rows, within 15 um of every finger
 tap_y $tap_left 150 [expr {$tap_left + 68}] [expr {$axis + 2300}]
 tap_y $tap_mid 150 [expr {$tap_mid + 68}] [expr {$axis + 2300}]
 tap_y $tap_right 150 [expr {$tap_right + 68}] [expr {$axis + 1300}]
 
-# ---- loads and their dummies, stacked on the axis, vdd on the left contacts
+# loads and their dummies, stacked on the axis, vdd on the left contacts
 foreach name {dummy_top load_n load_p dummy_bottom} dy {1890 630 -630 -1890} {
     place $cell(load) $name $x_load [expr {$axis + $dy}] 90
 }
@@ -323,7 +318,7 @@ foreach side {1 -1} {
     }
 }
 
-# ---- ports
+# ports
 set lo_y [expr {$axis + $y_cap}]
 pin vdd m2 0 [expr {$height - $rail}] $width $height
 pin vss m2 0 0 $width $rail
