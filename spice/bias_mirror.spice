@@ -28,10 +28,4 @@ xoff_t nbt_sw range_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as
 xtg_sn nbs range_on nbs_sw vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xtg_sp nbs range_b nbs_sw nbs sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xoff_s nbs_sw range_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire estimates
-cw_nbt nbt vss 40f
-cw_nbs nbs vss 40f
-cw_nbt_sw nbt_sw vss 40f
-cw_nbs_sw nbs_sw vss 40f
 .ends bias_mirror

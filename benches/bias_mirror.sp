@@ -1,0 +1,109 @@
+bias_mirror: tail and sink currents of the modulator's loads, range_hi high, low and high again
+.include ../spice/bias_mirror.spice
+
+* supply, reference and range pin
+vsup vdd 0 {vdd}
+iref iref 0 50u
+.param fall=10n rise=110n stop=210n
+vrange range_src 0 pwl(0 {vdd} {fall} {vdd} {fall+100p} 0 {rise} 0 {rise+100p} {vdd})
+rrange range_src range_hi 1k
+
+xdut vdd 0 iref range_hi nbt nbt_sw nbs nbs_sw bias_mirror
+
+* wires from the mirror to the core, the lo buffers and the followers
+cw_nbt nbt 0 40f
+cw_nbt_sw nbt_sw 0 40f
+cw_nbs nbs 0 40f
+cw_nbs_sw nbs_sw 0 40f
+
+* gilbert tail segments of both cells, drains held where the transconductor sources sit
+vtail_a tail_a 0 0.25
+vtail_b tail_b 0 0.25
+xtail_ipa tail_a nbt 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_ina tail_a nbt 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_qpa tail_a nbt 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_qna tail_a nbt 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_ipb tail_b nbt_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_inb tail_b nbt_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_qpb tail_b nbt_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+xtail_qnb tail_b nbt_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43.5 as=58 pd=303.5 ps=404.6
+
+* lo buffer tails of the i and q buffers, drains at the pair's common source
+vbuffer buffer 0 0.35
+xbuffer_ia buffer nbs 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+xbuffer_qa buffer nbs 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=160 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+xbuffer_ib buffer nbs_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+xbuffer_qb buffer nbs_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+
+* follower sinks, drains at the output common mode
+vfollower follower 0 0.75
+xsink_pa follower nbs 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=10 ad=18.12 as=21.75 pd=127.9 ps=153.5
+xsink_na follower nbs 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=10 ad=18.12 as=21.75 pd=127.9 ps=153.5
+xsink_pb follower nbs_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=175 nf=10 ad=25.38 as=30.45 pd=177.9 ps=213.5
+xsink_nb follower nbs_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=175 nf=10 ad=25.38 as=30.45 pd=177.9 ps=213.5
+
+.control
+set num_threads=1
+save v(range_hi) i(vtail_a) i(vtail_b) i(vbuffer) i(vfollower) i(vsup)
+tran 20p 210n 0 50p
+
+* load currents, the tail per gilbert cell and the sinks in all
+let tail = -(i(vtail_a) + i(vtail_b)) / 2
+let sink = -(i(vbuffer) + i(vfollower))
+let edge_fall = 10.05e-9
+let edge_rise = 110.05e-9
+
+* settled levels over the last 5 ns before each edge and of the record
+let before = (time ge 5e-9) * (time le 10e-9)
+let lowwin = (time ge 105e-9) * (time le 110e-9)
+let endwin = (time ge 205e-9)
+let tail_first = mean(tail * before) / mean(before)
+let tail_low = mean(tail * lowwin) / mean(lowwin)
+let tail_full = mean(tail * endwin) / mean(endwin)
+let sink_low = mean(sink * lowwin) / mean(lowwin)
+let sink_full = mean(sink * endwin) / mean(endwin)
+
+* last time outside a 2 % band after each edge
+let fall_span = (time gt edge_fall) * (time lt edge_rise)
+let rise_span = time gt edge_rise
+let tail_out_lo = vecmax(fall_span * (abs(tail - tail_low) gt 0.02 * tail_low) * time)
+let tail_out_hi = vecmax(rise_span * (abs(tail - tail_full) gt 0.02 * tail_full) * time)
+let sink_out_lo = vecmax(fall_span * (abs(sink - sink_low) gt 0.02 * sink_low) * time)
+let sink_out_hi = vecmax(rise_span * (abs(sink - sink_full) gt 0.02 * sink_full) * time)
+
+let tail_hi_ma = tail_full * 1e3
+let tail_lo_ma = tail_low * 1e3
+let tail_ratio = tail_low / tail_full
+let tail_return_pct = 100 * (tail_full - tail_first) / tail_first
+let sink_hi_ma = sink_full * 1e3
+let sink_lo_ma = sink_low * 1e3
+print tail_hi_ma tail_lo_ma tail_ratio tail_return_pct sink_hi_ma sink_lo_ma
+
+* a current still outside its band in the window that gives its settled level has not settled,
+* so its figure is left unprinted and the row reads it as missing
+if tail_out_hi lt 205e-9
+  let settle_hi_ns = max(tail_out_hi - edge_rise, 0) * 1e9
+  print settle_hi_ns
+else
+  echo "tail current not settled after range_hi rises"
+end
+if tail_out_lo lt 105e-9
+  let settle_lo_ns = max(tail_out_lo - edge_fall, 0) * 1e9
+  print settle_lo_ns
+else
+  echo "tail current not settled after range_hi falls"
+end
+if sink_out_hi lt 205e-9
+  let sink_settle_hi_ns = max(sink_out_hi - edge_rise, 0) * 1e9
+  print sink_settle_hi_ns
+else
+  echo "sink current not settled after range_hi rises"
+end
+if sink_out_lo lt 105e-9
+  let sink_settle_lo_ns = max(sink_out_lo - edge_fall, 0) * 1e9
+  print sink_settle_lo_ns
+else
+  echo "sink current not settled after range_hi falls"
+end
+.endc
+.end
