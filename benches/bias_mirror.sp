@@ -1,11 +1,10 @@
 bias_mirror: tail and sink currents of the modulator's loads, range_hi high, low and high again
 .include ../spice/bias_mirror.spice
 
-* supply, reference and range pin
+* supply, reference and range pin, 100 ps edges through 1 kohm
 vsup vdd 0 {vdd}
 iref iref 0 50u
-.param fall=10n rise=110n stop=210n
-vrange range_src 0 pwl(0 {vdd} {fall} {vdd} {fall+100p} 0 {rise} 0 {rise+100p} {vdd})
+vrange range_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 110n 0 110.1n {vdd})
 rrange range_src range_hi 1k
 
 xdut vdd 0 iref range_hi nbt nbt_sw nbs nbs_sw bias_mirror
@@ -44,32 +43,34 @@ xsink_nb follower nbs_sw 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=175 nf=10 ad=25.38 
 
 .control
 set num_threads=1
-save v(range_hi) i(vtail_a) i(vtail_b) i(vbuffer) i(vfollower) i(vsup)
+save i(vtail_a) i(vtail_b) i(vbuffer) i(vfollower) i(vsup)
 tran 20p 210n 0 50p
 
-* load currents, the tail per gilbert cell and the sinks in all
+* tail current per gilbert cell, sink current of both buffers and the followers
 let tail = -(i(vtail_a) + i(vtail_b)) / 2
 let sink = -(i(vbuffer) + i(vfollower))
-let edge_fall = 10.05e-9
-let edge_rise = 110.05e-9
+let supply = -i(vsup)
+let fall = 10.05e-9
+let rise = 110.05e-9
 
-* settled levels over the last 5 ns before each edge and of the record
+* settled levels, the last 5 ns before each edge and of the record
 let before = (time ge 5e-9) * (time le 10e-9)
-let lowwin = (time ge 105e-9) * (time le 110e-9)
-let endwin = (time ge 205e-9)
+let low = (time ge 105e-9) * (time le 110e-9)
+let full = time ge 205e-9
 let tail_first = mean(tail * before) / mean(before)
-let tail_low = mean(tail * lowwin) / mean(lowwin)
-let tail_full = mean(tail * endwin) / mean(endwin)
-let sink_low = mean(sink * lowwin) / mean(lowwin)
-let sink_full = mean(sink * endwin) / mean(endwin)
+let tail_low = mean(tail * low) / mean(low)
+let tail_full = mean(tail * full) / mean(full)
+let sink_low = mean(sink * low) / mean(low)
+let sink_full = mean(sink * full) / mean(full)
+let supply_full = mean(supply * full) / mean(full)
 
-* last time outside a 2 % band after each edge
-let fall_span = (time gt edge_fall) * (time lt edge_rise)
-let rise_span = time gt edge_rise
-let tail_out_lo = vecmax(fall_span * (abs(tail - tail_low) gt 0.02 * tail_low) * time)
-let tail_out_hi = vecmax(rise_span * (abs(tail - tail_full) gt 0.02 * tail_full) * time)
-let sink_out_lo = vecmax(fall_span * (abs(sink - sink_low) gt 0.02 * sink_low) * time)
-let sink_out_hi = vecmax(rise_span * (abs(sink - sink_full) gt 0.02 * sink_full) * time)
+* last time outside 2 % of the settled level after each edge
+let after_fall = (time gt fall) * (time lt rise)
+let after_rise = time gt rise
+let tail_out_lo = vecmax(after_fall * (abs(tail - tail_low) gt 0.02 * tail_low) * time)
+let tail_out_hi = vecmax(after_rise * (abs(tail - tail_full) gt 0.02 * tail_full) * time)
+let sink_out_lo = vecmax(after_fall * (abs(sink - sink_low) gt 0.02 * sink_low) * time)
+let sink_out_hi = vecmax(after_rise * (abs(sink - sink_full) gt 0.02 * sink_full) * time)
 
 let tail_hi_ma = tail_full * 1e3
 let tail_lo_ma = tail_low * 1e3
@@ -77,33 +78,28 @@ let tail_ratio = tail_low / tail_full
 let tail_return_pct = 100 * (tail_full - tail_first) / tail_first
 let sink_hi_ma = sink_full * 1e3
 let sink_lo_ma = sink_low * 1e3
-print tail_hi_ma tail_lo_ma tail_ratio tail_return_pct sink_hi_ma sink_lo_ma
+let supply_ua = supply_full * 1e6
+print tail_hi_ma tail_lo_ma tail_ratio tail_return_pct sink_hi_ma sink_lo_ma supply_ua
 
-* a current still outside its band in the window that gives its settled level has not settled,
-* so its figure is left unprinted and the row reads it as missing
-if tail_out_hi lt 205e-9
-  let settle_hi_ns = max(tail_out_hi - edge_rise, 0) * 1e9
-  print settle_hi_ns
+* a current still outside its band inside the window of its settled level has not settled,
+* and its figures are left unprinted so that the row reads them as missing
+let settled_hi = (tail_out_hi lt 205e-9) * (sink_out_hi lt 205e-9)
+let settled_lo = (tail_out_lo lt 105e-9) * (sink_out_lo lt 105e-9)
+if settled_hi
+  let tail_settle_hi_ns = max(tail_out_hi - rise, 0) * 1e9
+  let sink_settle_hi_ns = max(sink_out_hi - rise, 0) * 1e9
+  let settle_hi_ns = max(tail_settle_hi_ns, sink_settle_hi_ns)
+  print settle_hi_ns tail_settle_hi_ns sink_settle_hi_ns
 else
-  echo "tail current not settled after range_hi rises"
+  echo "load currents not settled within 2 % after range_hi rises"
 end
-if tail_out_lo lt 105e-9
-  let settle_lo_ns = max(tail_out_lo - edge_fall, 0) * 1e9
-  print settle_lo_ns
+if settled_lo
+  let tail_settle_lo_ns = max(tail_out_lo - fall, 0) * 1e9
+  let sink_settle_lo_ns = max(sink_out_lo - fall, 0) * 1e9
+  let settle_lo_ns = max(tail_settle_lo_ns, sink_settle_lo_ns)
+  print settle_lo_ns tail_settle_lo_ns sink_settle_lo_ns
 else
-  echo "tail current not settled after range_hi falls"
-end
-if sink_out_hi lt 205e-9
-  let sink_settle_hi_ns = max(sink_out_hi - edge_rise, 0) * 1e9
-  print sink_settle_hi_ns
-else
-  echo "sink current not settled after range_hi rises"
-end
-if sink_out_lo lt 105e-9
-  let sink_settle_lo_ns = max(sink_out_lo - edge_fall, 0) * 1e9
-  print sink_settle_lo_ns
-else
-  echo "sink current not settled after range_hi falls"
+  echo "load currents not settled within 2 % after range_hi falls"
 end
 .endc
 .end

@@ -83,7 +83,8 @@ set cell(diode_s) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 10 l 0.5 nf 2 guard 0 topc 1 botc 0 full_metal 1]
 set cell(gate_n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 5 l 0.15 nf 4 guard 0 topc 1 botc 1 full_metal 1]
-# the pfet gates sit in guard rings of their own, with metal on the side that meets the line's bus
+# each transmission-gate pfet has an n-well and guard ring of its own, tied to its line,
+# with metal only on the ring's side that faces the line's bus
 set cell(gate_p_left) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 5 l 0.15 nf 8 guard 1 topc 1 botc 1 full_metal 1 viagr 100]
 set cell(gate_p_right) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
@@ -104,7 +105,6 @@ array set pitch {mirror 258 diode_t 158 dummy_t 158 diode_s 158 gate_n 96 gate_p
 array set fingers {mirror 2 diode_t 6 dummy_t 2 diode_s 2 gate_n 4 gate_p 8 off 1 inv_n 1 inv_p 1}
 array set stripe_bot {mirror -536 diode_t -2031 dummy_t -2031 diode_s -1031 gate_n -500 gate_p -500 off -231 inv_n -131 inv_p -236}
 array set stripe_top {mirror 464 diode_t 1969 dummy_t 1969 diode_s 969 gate_n 500 gate_p 500 off 169 inv_n 69 inv_p 164}
-array set pad_bot {mirror 505 diode_t 2001 dummy_t 2001 diode_s 1001 gate_n 532 gate_p 541 off 201 inv_n 101 inv_p 205}
 array set pad_top {mirror 551 diode_t 2047 dummy_t 2047 diode_s 1047 gate_n 578 gate_p 587 off 247 inv_n 147 inv_p 251}
 array set padhalf {mirror 96 diode_t 46 dummy_t 46 diode_s 46 gate_n 29 gate_p 29 off 29 inv_n 29 inv_p 29}
 
@@ -160,9 +160,8 @@ proc stripes_to_bus {kind x parity bus_y} {
     }
 }
 
-# ---------------------------------------------------------------
 # floorplan
-# ---------------------------------------------------------------
+# centre is the axis of the pre-mirror row and of the diodes, middle the cell's own
 set width 10500
 set height 6700
 set centre 4970
@@ -193,9 +192,7 @@ set x_nbt_sw [expr {$middle - 600}]
 set x_nbs_sw [expr {$middle + 600}]
 set x_iref [expr {$centre + 900}]
 
-# ---------------------------------------------------------------
 # rails
-# ---------------------------------------------------------------
 rect m1 0 0 $width $vdd_top
 rect m2 0 0 $width $vdd_top
 rect m1 0 $vss_bot $width $height
@@ -210,9 +207,7 @@ rect nwell 1300 60 10150 $well_top
 ntap 1400 166 10050 234
 ptap 100 [expr {$vss_bot + 166}] [expr {$width - 100}] [expr {$vss_bot + 234}]
 
-# ---------------------------------------------------------------
 # pfet pre-mirror: one row, common centroid, dummies at the ends
-# ---------------------------------------------------------------
 set mirror_roles {dummy t s t s r s t s t dummy}
 set mirror_pitch 660
 set i 0
@@ -248,10 +243,8 @@ rect m1 $mirror_first $mirror_bar_lo $mirror_last $mirror_bar_hi
 bus [expr {$centre - 4 * $mirror_pitch - 40}] [expr {$centre + 4 * $mirror_pitch + 40}] $bus_t_pre
 bus [expr {$centre - 3 * $mirror_pitch - 40}] [expr {$centre + 3 * $mirror_pitch + 40}] $bus_s_pre
 
-# ---------------------------------------------------------------
 # nfet diodes between dummies, sources and dummies down to the tap
 # the dummies are all 20 um fingers, so that the finger merge takes them as one device
-# ---------------------------------------------------------------
 ptap 100 $tap_lo 9040 $tap_hi
 set tap_m1_top [expr {$tap_hi + 6}]
 set y_diode_t [expr {$y_stripes + 2031}]
@@ -278,9 +271,7 @@ foreach {kind x y role} $diodes {
     incr i
 }
 
-# ---------------------------------------------------------------
 # transmission gates and hold-off devices, the tail line's on the left and the sink line's mirrored on the right
-# ---------------------------------------------------------------
 set y_gate 2900
 set y_off 2700
 set gate_bar_lo [expr {$y_gate - 690}]
@@ -334,8 +325,8 @@ foreach side {left right} {
 
     set line_end($name) [expr {$x_p - $dir * 420}]
     set switched_end($name) [expr {[stripe_x off $x_off $off_drain] - $dir * 40}]
-    set range_b_end($name) [expr {$join_p - $dir * 40}]
-    set range_on_end($name) [expr {$join_n - $dir * 40}]
+    set join_p_$name $join_p
+    set join_n_$name $join_n
 }
 
 # line and switched buses, split at the centre line
@@ -344,20 +335,20 @@ bus [expr {$x_nbs - 40}] $line_end(s) $bus_line
 bus $switched_end(t) [expr {$x_nbt_sw + 40}] $bus_switched
 bus [expr {$x_nbs_sw - 40}] $switched_end(s) $bus_switched
 
-# ---------------------------------------------------------------
 # range decode: two inverters, pfets on the vdd well and nfets turned over above them,
 # so that each gate runs straight from pad to pad
-# ---------------------------------------------------------------
 set y_inv_n 2000
 set small_tap_lo 2250
 set small_tap_hi 2318
 ptap 9140 $small_tap_lo 10300 $small_tap_hi
 set jog_lo 1200
-foreach x {9340 9940} name {1 2} {
+set x_inv1 9340
+set x_inv2 9940
+foreach x [list $x_inv1 $x_inv2] name {1 2} {
     place $cell(inv_p) inv${name}_p $x $y_mirror
     place $cell(inv_n) inv${name}_n $x $y_inv_n v
     stripe_down inv_p $x $y_mirror 0 0
-    # turned over: the source stripe runs up into the small tap
+    # turned over, so the source stripe runs up into the small tap
     rect m1 [expr {$x - 67}] [expr {$y_inv_n + 121}] [expr {$x - 21}] [expr {$small_tap_lo - 6}]
     rect m1 [expr {$x - 29}] [expr {$y_mirror + 241}] [expr {$x + 29}] [expr {$y_inv_n - 111}]
     # drains joined round the gate on the right
@@ -365,28 +356,30 @@ foreach x {9340 9940} name {1 2} {
     rect m1 [expr {$x + 110}] $jog_lo [expr {$x + 160}] [expr {$y_inv_n - 5}]
     rect m1 [expr {$x + 21}] [expr {$y_inv_n - 69}] [expr {$x + 160}] [expr {$y_inv_n - 5}]
 }
+
+# range_hi in from the bottom edge
 set range_hi_y 1550
-set range_b_y 1750
-set range_on_y 1600
-set x_range_hi 9090
-via1 9340 $range_hi_y
+set x_range_hi [expr {$x_inv1 - 250}]
+via1 $x_inv1 $range_hi_y
 via2 $x_range_hi $range_hi_y
-rect m2 $x_range_hi [expr {$range_hi_y - 40}] 9340 [expr {$range_hi_y + 40}]
+rect m2 $x_range_hi [expr {$range_hi_y - 40}] $x_inv1 [expr {$range_hi_y + 40}]
 strap3 $x_range_hi 0 $range_hi_y
 
 # range_b to the second gate and up to its bus, range_on up to its bus
-via1 9475 $range_b_y
-via1 9940 $range_b_y
-rect m2 9475 [expr {$range_b_y - 40}] 9940 [expr {$range_b_y + 40}]
-rect m2 9435 [expr {$range_b_y - 40}] 9515 [expr {$bus_range_b + 40}]
-via1 10075 $range_on_y
-rect m2 10035 [expr {$range_on_y - 40}] 10115 [expr {$bus_range_on + 40}]
-bus $range_b_end(t) 9515 $bus_range_b
-bus $range_on_end(t) 10115 $bus_range_on
+set range_b_y 1750
+set range_on_y 1600
+set x_range_b [expr {$x_inv1 + 135}]
+set x_range_on [expr {$x_inv2 + 135}]
+via1 $x_range_b $range_b_y
+via1 $x_inv2 $range_b_y
+rect m2 $x_range_b [expr {$range_b_y - 40}] $x_inv2 [expr {$range_b_y + 40}]
+rect m2 [expr {$x_range_b - 40}] [expr {$range_b_y - 40}] [expr {$x_range_b + 40}] [expr {$bus_range_b + 40}]
+via1 $x_range_on $range_on_y
+rect m2 [expr {$x_range_on - 40}] [expr {$range_on_y - 40}] [expr {$x_range_on + 40}] [expr {$bus_range_on + 40}]
+bus [expr {$join_p_t - 40}] [expr {$x_range_b + 40}] $bus_range_b
+bus [expr {$join_n_t - 40}] [expr {$x_range_on + 40}] $bus_range_on
 
-# ---------------------------------------------------------------
 # vertical straps: vss at both sides, the lines and iref in metal3
-# ---------------------------------------------------------------
 rect m1 0 [expr {$tap_lo - 6}] 200 $height
 rect m1 10300 [expr {$small_tap_lo - 6}] $width $height
 
@@ -404,9 +397,7 @@ via1 $x_iref [expr {($mirror_bar_lo + $mirror_bar_hi) / 2}]
 via2 $x_iref [expr {($mirror_bar_lo + $mirror_bar_hi) / 2}]
 strap3 $x_iref 0 [expr {($mirror_bar_lo + $mirror_bar_hi) / 2}]
 
-# ---------------------------------------------------------------
 # ports, on metal of this cell
-# ---------------------------------------------------------------
 pin vdd m2 0 0 $width $vdd_top
 pin vss m2 0 $vss_bot $width $height
 pin iref m3 [expr {$x_iref - 40}] 0 [expr {$x_iref + 40}] 200
