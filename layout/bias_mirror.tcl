@@ -302,9 +302,9 @@ foreach side {left right} {
     via1 [stripe_x off $x_off $off_drain] $bus_switched
     pads_up off $x_off $y_off $gate_bar_hi
 
-    # pfet: even stripes on the line, odd on the switched line, ring on the line
-    stripes_to_bus gate_p $x_p 0 $bus_line
-    stripes_to_bus gate_p $x_p 1 $bus_switched
+    # pfet: inner stripes on the line, the others and the ends on the switched line, ring on the line
+    stripes_to_bus gate_p $x_p 1 $bus_line
+    stripes_to_bus gate_p $x_p 0 $bus_switched
     via1 [expr {$x_p + $dir * 498}] $bus_line
     pads_up gate_p $x_p $y_gate $gate_bar_hi 1
     pads_down gate_p $x_p $y_gate $gate_bar_lo
@@ -314,8 +314,8 @@ foreach side {left right} {
     via1 $join_p $bus_range_b
 
     # nfet: the same stripes, gate on range_on
-    stripes_to_bus gate_n $x_n 0 $bus_line
-    stripes_to_bus gate_n $x_n 1 $bus_switched
+    stripes_to_bus gate_n $x_n 1 $bus_line
+    stripes_to_bus gate_n $x_n 0 $bus_switched
     pads_up gate_n $x_n $y_gate $gate_bar_hi 1
     pads_down gate_n $x_n $y_gate $gate_bar_lo
     rect m1 [expr {$x_n - $dir * 173}] [expr {$gate_bar_hi - 80}] [expr {$join_n + $dir * 40}] $gate_bar_hi

@@ -3,9 +3,10 @@
 
 * pfet pre-mirror, iref is drawn out of the pin
 * l 1 um for matching and output resistance, outputs 4 times the diode
+* drawn as two-finger units in common centroid, so no source is shared between units
 xref iref iref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpre_t nbt iref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpre_s nbs iref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpre_t nbt iref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=8 ad=5.8 as=11.6 pd=42.32 ps=84.64
+xpre_s nbs iref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=40 nf=8 ad=5.8 as=11.6 pd=42.32 ps=84.64
 
 * diodes at 4 iref
 * tail line: 600 um per mA at l 0.5 for low vdsat under the gilbert cells
