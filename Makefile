@@ -105,7 +105,7 @@ $(LAYOUT_DIR)/%.merged.spice: layout/%.tcl rawiqmodulator/fingers.py $$(sources_
 	$(MAGIC) layout/$*.tcl > $(LAYOUT_DIR)/$*.magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*.magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/$*.gds || { tail -20 $(LAYOUT_DIR)/$*.magic.log; echo "magic wrote no $*.gds" >&2; exit 1; }
 	signoff extract signoff/$*.toml $* -D merged=
-	$(PYTHON) -m rawiqmodulator.fingers build/extracted/$*.spice $@
+	$(PYTHON) -m rawiqmodulator.fingers build/extracted/$*.spice $@ --schematic $(sources_$*) --cell $*
 
 layout: draw
 	@for block in $(DRAWN); do \

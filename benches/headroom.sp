@@ -1,8 +1,8 @@
 headroom: saturation margins at the baseband trough, full range, lo 2.8 ghz
-* extraction renumbers the core's devices, so this deck takes the core from its own schematic files to keep
-* the device probes. rawiqmodulator.schematic runs it behind signoff's header (corner models, temperature,
-* seed and vdd) and netlist (the cells of the bench, here the blocks outside the core). core_headroom reads
-* the labelled nets of the core as voltages.
+* the core's extraction is flat, so this deck takes the core from its own schematic files to keep its
+* device probes. rawiqmodulator.schematic runs it behind signoff's header (corner models, temperature,
+* seed and vdd) and netlist (the cells of the bench, here the drawn blocks outside the core, whose merged
+* extractions keep the schematic's device names). core_headroom reads the labelled nets of the core.
 .include ../spice/gilbert_cell.spice
 .include ../spice/summing_load.spice
 .include ../spice/iq_core.spice

@@ -63,7 +63,7 @@ set cell(tail) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
 set cell(dummy) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 25 l 0.5 nf 2 guard 0 topc 1 botc 0 full_metal 1]
 set cell(switch) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 6 l 0.15 nf 4 guard 0 topc 1 botc 1 full_metal 1 viasrc +30 viadrn 50]
+    w 5 l 0.15 nf 4 guard 0 topc 1 botc 1 full_metal 1 viasrc +20 viadrn 40]
 set deg_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 4.0 guard 0]
 set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 1.8 guard 0]
 
@@ -77,7 +77,7 @@ array set fingers {gm 2 gm_dummy 2 tail 6 dummy 2 switch 4}
 array set padhalf {gm 31 gm_dummy 31 tail 46 dummy 46 switch 29}
 set pad_bot 2501
 set pad_top 2547
-set switch_pad_top 678
+set switch_pad_top 578
 
 set gap 84
 set bar_lo 2600
@@ -454,9 +454,9 @@ via2 $vss_x2 $bus_vss_gm
 
 # ---- baseband down to the bottom edge, both lines of equal length between the vss shields
 set bb_top [expr {$y_gm + 2640}]
-strap $bb_p_x 0 $bb_top [list $bb_top]
+strap $bb_p_x 40 $bb_top [list $bb_top]
 via1 $bb_p_x $bb_top
-strap $bb_n_x 0 $bb_top [list [expr {$y_gm - 2640}]]
+strap $bb_n_x 40 $bb_top [list [expr {$y_gm - 2640}]]
 via1 $bb_n_x [expr {$y_gm - 2640}]
 
 # net names for probes
@@ -473,7 +473,7 @@ foreach {name x y layer} [list source_p $deg_x $bus_sp_tail m2 source_n $deg_x $
 load iq_core -silent
 units internal
 
-set centre_gap 1400
+set centre_gap 1000
 set offset [expr {-$centre_gap - $cell_right}]
 box values 0 0 0 0
 getcell gilbert_cell child 0 0 parent $offset 0
@@ -505,9 +505,9 @@ foreach y [list [expr {$y_load_n + 250}] [expr {$y_load_p + 250}]] {
 rect m3 -200 [expr {$y_sum_n - 200}] 200 $y_top
 
 # summing pins on the top edge, each strap over the same span
-set sum_pin_x 1000
-strap [expr {-$sum_pin_x}] $y_sum_n $y_top [list $y_sum_p] 80
-strap $sum_pin_x $y_sum_n $y_top [list $y_sum_n] 80
+set sum_pin_x 700
+strap [expr {-$sum_pin_x}] $y_sum_n [expr {$y_top - 40}] [list $y_sum_p]
+strap $sum_pin_x $y_sum_n [expr {$y_top - 40}] [list $y_sum_n]
 
 # vss rail along the bottom edge, metal 1 and 2
 set rail_x1 $offset
@@ -524,18 +524,21 @@ for {set x [expr {$rail_x1 + 200}]} {$x < $rail_x2 - 100} {incr x 400} {
 set x_bias [expr {$offset + $nbt_sw_x - 100}]
 bus $x_bias [expr {-$x_bias}] $y_nbt
 bus $x_bias [expr {-$x_bias}] $y_nbt_sw
-strap -400 0 $y_nbt [list $y_nbt]
-strap 400 0 $y_nbt_sw [list $y_nbt_sw]
+strap -400 40 $y_nbt [list $y_nbt]
+strap 400 40 $y_nbt_sw [list $y_nbt_sw]
 
 # ports, on metal of this cell; the centre vss pin comes first, where the bias mirror's ground joins
 set xi_bb_p [expr {$offset + $bb_p_x}]
 set xi_bb_n [expr {$offset + $bb_n_x}]
-pin vss m2 -300 0 300 800
+# vss at both ends of the rail for the top level's rails, and at the centre, where the bias mirror's
+# ground joins and the tails' gate voltages are referred. The centre pin is made last, because the
+# resistance extraction takes the last label of a port as its node
 foreach x [list $rail_x1 [expr {$rail_x2 - 400}]] {
     box values $x 0 [expr {$x + 400}] 800
     label vss c m2
     port make
 }
+pin vss m2 -300 0 300 800
 pin vdd m3 -200 [expr {$y_top - 400}] 200 $y_top
 pin bbi_p m3 [expr {$xi_bb_p - 40}] 0 [expr {$xi_bb_p + 40}] 200
 pin bbi_n m3 [expr {$xi_bb_n - 40}] 0 [expr {$xi_bb_n + 40}] 200
@@ -545,8 +548,8 @@ pin lbi_p m2 $offset [expr {$y_sw1 - 40}] [expr {$offset + 200}] [expr {$y_sw1 +
 pin lbi_n m2 $offset [expr {$y_sw2 - 40}] [expr {$offset + 200}] [expr {$y_sw2 + 40}]
 pin lbq_p m2 [expr {-$offset - 200}] [expr {$y_sw1 - 40}] [expr {-$offset}] [expr {$y_sw1 + 40}]
 pin lbq_n m2 [expr {-$offset - 200}] [expr {$y_sw2 - 40}] [expr {-$offset}] [expr {$y_sw2 + 40}]
-pin sum_p m3 [expr {-$sum_pin_x - 80}] [expr {$y_top - 400}] [expr {-$sum_pin_x + 80}] $y_top
-pin sum_n m3 [expr {$sum_pin_x - 80}] [expr {$y_top - 400}] [expr {$sum_pin_x + 80}] $y_top
+pin sum_p m3 [expr {-$sum_pin_x - 40}] [expr {$y_top - 400}] [expr {-$sum_pin_x + 40}] $y_top
+pin sum_n m3 [expr {$sum_pin_x - 40}] [expr {$y_top - 400}] [expr {$sum_pin_x + 40}] $y_top
 pin nbt m3 -440 0 -360 200
 pin nbt_sw m3 360 0 440 200
 

@@ -39,19 +39,93 @@ def parse_mos(line, where):
     return drain, gate, source, bulk, fields[5], params
 
 
-def merge(lines, source_name="netlist"):
+def instance(line, where):
+    """Name, nodes, subcircuit and parameters of one x line of a schematic."""
+    fields = line.split()
+    names = [field for field in fields[1:] if "=" not in field]
+    params = {}
+    for field in fields[1 + len(names):]:
+        if "=" not in field:
+            raise NetlistError(f"{where}: node after a parameter: {line.strip()}")
+        key, value = field.split("=", 1)
+        params[key.lower()] = value
+    if not names:
+        raise NetlistError(f"{where}: instance without a subcircuit: {line.strip()}")
+    return fields[0].lower(), [name.lower() for name in names[:-1]], names[-1].lower(), params
+
+
+def subcircuits(paths):
+    """Every .subckt of the files, by name: its ports and its x lines with their places."""
+    found = {}
+    for path in paths:
+        current = None
+        for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
+            stripped = line.strip()
+            where = f"{path}:{line_number}"
+            if stripped.startswith("+"):
+                raise NetlistError(f"{where}: continuation lines are not handled")
+            words = stripped.lower().split()
+            if not words or stripped.startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                current = words[1]
+                found[current] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current and words[0].startswith("x"):
+                found[current][1].append((stripped, where))
+    return found
+
+
+def schematic_devices(paths, cell):
+    """The schematic's transistors, flattened as the extraction names them (x1/n becomes x1_n).
+
+    Returns a map from (model, gate, bulk, the two other nets, length) to the device's flat
+    name, drain and source.
+    """
+    cells = subcircuits(paths)
+    if cell.lower() not in cells:
+        raise NetlistError(f"no subcircuit {cell} in {', '.join(str(path) for path in paths)}")
+    devices = {}
+
+    def walk(name, nets, prefix):
+        ports, lines = cells[name]
+        for line, where in lines:
+            label, nodes, model, params = instance(line, where)
+            mapped = [nets.get(node, prefix + node) for node in nodes]
+            if model in cells:
+                inner = cells[model][0]
+                if len(inner) != len(mapped):
+                    raise NetlistError(f"{where}: {len(mapped)} nodes for the {len(inner)} ports of {model}")
+                walk(model, dict(zip(inner, mapped)), f"{prefix}{label}_")
+            elif MOS_MODEL.fullmatch(model):
+                if len(mapped) != 4 or "l" not in params:
+                    raise NetlistError(f"{where}: not a four-terminal transistor with a length: {line}")
+                drain, gate, source, bulk = mapped
+                key = (model, gate, bulk, frozenset((drain, source)), round(number(params["l"]), 6))
+                if key in devices:
+                    raise NetlistError(f"{where}: two transistors on the same nets: {devices[key][0]} and {prefix}{label}")
+                devices[key] = (prefix + label, drain, source)
+
+    walk(cell.lower(), {port: port for port in cells[cell.lower()][0]}, "")
+    return devices
+
+
+def merge(lines, source_name="netlist", schematic=None):
     """Return the netlist with parallel fingers of equal length as one device of nf fingers.
 
     Fingers are parallel when they share gate, bulk, model and length and connect the same
     two nets. The net that is also the bulk becomes the source, and each finger's areas and
     perimeters follow its own drain and source.
 
-    Where neither net is the bulk, the drain is the first of the two by name, whatever the
-    schematic's order. The order cannot change a simulated figure or the LVS match: the
-    kit's MOS models are symmetric in drain and source (ngspice takes the source from the
-    sign of vds), the junction areas and perimeters travel with their own net, a device's
-    mismatch draw does not depend on which terminal is called the drain, and netgen
-    permutes the two terminals of a MOS when it matches.
+    With the schematic's devices (schematic_devices), each merged device takes the name and
+    the drain and source order of the schematic device on the same nets, so that probes of
+    the schematic reach it; the dummies, which the schematic lacks, keep a number. Without
+    it, where neither net is the bulk, the drain is the first of the two by name. The order
+    cannot change a simulated figure or the LVS match: the kit's MOS models are symmetric in
+    drain and source (ngspice takes the source from the sign of vds), the junction areas
+    and perimeters travel with their own net, a device's mismatch draw does not depend on
+    which terminal is called the drain, and netgen permutes the two terminals of a MOS.
     """
     groups = {}
     body = []
@@ -81,11 +155,24 @@ def merge(lines, source_name="netlist"):
 
     merged = []
     count = 0
+    named = set()
     for item in body:
         if not isinstance(item, tuple):
             merged.append(item)
             continue
         model, gate, bulk, drain, source, length = item
+        label = None
+        if schematic is not None:
+            match = schematic.get((model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())), round(length, 6)))
+            if match:
+                label = match[0]
+                if label in named:
+                    raise NetlistError(f"{source_name}: two merged devices match {label}")
+                named.add(label)
+                if match[1] != drain.lower():
+                    fingers = [(params, not flipped) for params, flipped in groups[item]]
+                    groups[item] = fingers
+                    drain, source = source, drain
         fingers = groups[item]
         widths = {round(params["w"], 6) for params, _ in fingers}
         if len(widths) != 1:
@@ -97,11 +184,16 @@ def merge(lines, source_name="netlist"):
             total["pd"] += params["ps" if flipped else "pd"]
             total["ps"] += params["pd" if flipped else "ps"]
         width = fingers[0][0]["w"] * len(fingers)
+        if label is None:
+            label = f"XM{count}"
+            count += 1
         merged.append(
-            f"XM{count} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={len(fingers)} "
+            f"{label} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={len(fingers)} "
             f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
         )
-        count += 1
+    if schematic is not None and len(named) != len(schematic):
+        missing = sorted(name for name, _, _ in schematic.values() if name not in named)
+        raise NetlistError(f"{source_name}: no extracted device for {', '.join(missing)}")
     return merged
 
 
@@ -109,15 +201,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", type=Path, help="flat netlist written by the extraction")
     parser.add_argument("merged", type=Path, help="netlist to write")
+    parser.add_argument("--schematic", type=Path, nargs="+", help="the cell's schematic files, whose device names and terminal order the merged devices take")
+    parser.add_argument("--cell", help="the schematic's top subcircuit, with --schematic")
     args = parser.parse_args(argv)
+    if bool(args.schematic) != bool(args.cell):
+        parser.error("--schematic and --cell go together")
     try:
+        devices = schematic_devices(args.schematic, args.cell) if args.schematic else None
         lines = args.extracted.read_text().splitlines()
-        merged = merge(lines, str(args.extracted))
+        merged = merge(lines, str(args.extracted), devices)
     except (OSError, NetlistError) as err:
         print(f"fingers: {err}", file=sys.stderr)
         return 1
     before = sum(1 for line in lines if MOS_MODEL.search(line) and line.lstrip()[:1].lower() == "x")
-    after = sum(1 for line in merged if line.startswith("XM"))
+    after = sum(1 for line in merged if line[:1] in "xX" and MOS_MODEL.search(line))
     header = f"* merged from {args.extracted.name} by rawiqmodulator.fingers: {before} fingers as {after} devices"
     args.merged.write_text("\n".join([header, *merged]) + "\n")
     print(f"{args.merged}: {before} fingers merged into {after} devices")

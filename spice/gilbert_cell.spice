@@ -20,8 +20,8 @@ xtail_nb source_n nbt_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=300 nf=12 ad=43
 
 * switching quad
 * 48 um at minimum length: gm/id above 11 at 0.5 mA with about 50 fF of gate each
-xsw_1 out_p lo_p drain_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=10.44 pd=50.32 ps=75.48
-xsw_2 out_n lo_n drain_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=10.44 pd=50.32 ps=75.48
-xsw_3 out_n lo_p drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=10.44 pd=50.32 ps=75.48
-xsw_4 out_p lo_n drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=10.44 pd=50.32 ps=75.48
+xsw_1 out_p lo_p drain_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=9.5 pd=42.64 ps=63.8
+xsw_2 out_n lo_n drain_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=9.5 pd=42.64 ps=63.8
+xsw_3 out_n lo_p drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=9.5 pd=42.64 ps=63.8
+xsw_4 out_p lo_n drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=9.5 pd=42.64 ps=63.8
 .ends gilbert_cell
