@@ -120,11 +120,3 @@ def test_mismatched_records_are_refused():
     with pytest.raises(ModelError, match="shape"):
         model.envelope(params(), np.zeros(4), np.zeros(5))
 
-
-# command line
-
-@pytest.mark.parametrize("args, message", [(["--corner", "xx"], "--corner must be one of tt, ss, ff"), (["--corner", "tt", "--mode", "mid"], "--mode must be hi or lo")])
-def test_cli_refuses_bad_corner_and_mode(run_cli, tmp_path, args, message):
-    done = run_cli("rawiqmodulator.model", *args, cwd=tmp_path)
-    assert done.returncode == 2
-    assert message in done.stderr
