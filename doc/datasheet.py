@@ -38,7 +38,7 @@ GENERATOR = "doc/datasheet.py (make datasheet)"
 
 DPI = 90
 LONG_RECORD = 16384
-COMPRESSION_AMPLITUDES = (0.01, 0.4)
+COMPRESSION_START = 0.01
 NUMERICAL_FLOOR_DBC = -100
 NOMINAL_LO_AMP = 0.1
 DRIVE_KEYS = ("lo_amp_v", "gain_model_db", "gain_tx_db", "sideband_model_db", "sideband_tx_db")
@@ -721,10 +721,11 @@ def plot_mismatch(data):
 
 
 def compression(params):
-    record = records.compression(params, np.geomspace(*COMPRESSION_AMPLITUDES, 200))
-    point = record["p1db_v"]
-    inside = COMPRESSION_AMPLITUDES[0] <= point <= COMPRESSION_AMPLITUDES[1]
-    return np.array(record["amplitude_v"]), np.array(record["gain_db"]), point if inside else None
+    """The model's gain over the span of its c3 fit, its drop at the end of the span, and its 1 dB point if inside."""
+    record = records.compression(params, np.geomspace(COMPRESSION_START, model.FIT_AMPLITUDE, 200))
+    gains = np.array(record["gain_db"])
+    point = record["p1db_v"] if record["p1db_within_fit"] else None
+    return np.array(record["amplitude_v"]), gains, point, record["small_signal_db"] - gains[-1]
 
 
 def plot_drive(data):
@@ -744,16 +745,16 @@ def plot_drive(data):
     axis = axes[1]
     points = {}
     for bench, label in (("model", "full range"), ("model_lo", "low-power range")):
-        amplitudes, gains, point = compression(data["models"][bench, "tt"]["params"])
+        amplitudes, gains, point, drop = compression(data["models"][bench, "tt"]["params"])
         line, = axis.plot(amplitudes * 1e3, gains, lw=1.2, label=label)
         if point is not None:
             axis.plot(point * 1e3, model.ssb_gain_db(data["models"][bench, "tt"]["params"], point), "v", ms=6,
                       color=line.get_color())
-        points[bench] = point
+        points[bench] = point, drop
     axis.axvline(model.TONE_AMPLITUDE * 1e3, color="0.5", lw=0.8, ls=":")
     axis.set_xscale("log")
     axis.set_xlabel("tone amplitude, peak differential (mV)", fontsize=8)
-    axis.set_title("compression, model at tt", fontsize=9)
+    axis.set_title(f"compression, model at tt, fitted to {model.FIT_AMPLITUDE * 1e3:.0f} mV", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
@@ -841,7 +842,7 @@ def spec_table(data):
 
 def params_table(data):
     lines = [
-        "| range | corner | gain (dB) | gain phase (deg) | e (%) | phi (deg) | c3 (1/V2) | dI (mV) | dQ (mV) | noise (nV/rtHz) | pole (GHz) |",
+        "| range | corner | gain (dB) | gain phase (deg) | e (%) | phi (deg) | c3 (1/V2) | dI (mV) | dQ (mV) | noise (nV/rtHz) | fitted pole (GHz) |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (bench, corner), record in data["models"].items():
@@ -882,21 +883,37 @@ def describe_corner(corner):
     return f"{corner['name']} ({', '.join(parts)})"
 
 
+def compression_text(points):
+    """Sentences on the model's compression at tt, quoting no point beyond the fit of c3."""
+    fit = model.FIT_AMPLITUDE * 1e3
+    labels = {"model": "full range", "model_lo": "low-power range"}
+    drops = {bench: drop for bench, (_, drop) in points.items()}
+    inside = [f"at {point * 1e3:.0f} mV in the {labels[bench]}" for bench, (point, _) in points.items() if point is not None]
+    outside = [labels[bench] for bench, (point, _) in points.items() if point is None]
+
+    text = [
+        f"The model's third-order coefficient is fitted to DC levels up to {fit:.0f} mV, so the curves end there. At {fit:.0f} mV the model's gain lies "
+        f"{drops['model']:.2f} dB below its small-signal value in the full range and {drops['model_lo']:.2f} dB in the "
+        "low-power range."
+    ]
+    if inside:
+        text.append(f"The model's 1 dB compression point lies {' and '.join(inside)}, marked in the plot.")
+    if outside:
+        where = "both ranges" if len(outside) == len(points) else f"the {outside[0]}"
+        text.append(f"In {where} the model's 1 dB compression point lies beyond the fit, so it is not given, and these "
+                    "runs do not measure compression on the transistors.")
+    return " ".join(text)
+
+
 def document(data, pictures, layout_link):
     run, core_run = data["run"], data["core_run"]
     core, power = data["core"], data["power"]
-    tones, drive_points, qam_result = pictures["tones"], pictures["compression"], pictures["qam"]
+    tones, qam_result = pictures["tones"], pictures["qam"]
     drive = data["lo_drive"]
     worst_qam = data["qam"]
     corners = ", ".join(describe_corner(corner) for corner in data["corners"])
     tt_power = power["tt"]
     floor_note = ", at the numerical floor of the simulation without mismatch" if tones[2] < NUMERICAL_FLOOR_DBC else ""
-
-    def point_text(bench):
-        point = drive_points[bench]
-        if point is None:
-            return f"beyond {COMPRESSION_AMPLITUDES[1] * 1e3:.0f} mV"
-        return f"at {point * 1e3:.0f} mV"
 
     text = [
         "# rawiqmodulator",
@@ -926,8 +943,11 @@ def document(data, pictures, layout_link):
         "## Specification",
         "",
         f"Every figure in the table is from {run.names()}, which ended in SIGNOFF {data['verdict']}. The corners are "
-        f"{corners}. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the "
-        "nearest limit and is negative where the limit is missed. Stretch rows are printed and gate nothing.",
+        f"{corners}. Mismatch rows give the worst of their fixed-seed samples. Sample numbers of different rows are "
+        "different draws unless their decks have the same structure. The model's session in the full range has the "
+        "structure of tx_hi and draws the same values sample by sample, but `make mc` and benches of other structure "
+        "draw other values. The margin is the distance to the nearest limit and is negative where the limit is missed. "
+        "Stretch rows are printed and gate nothing.",
         "",
         *spec_table(data),
         "",
@@ -1001,9 +1021,7 @@ def document(data, pictures, layout_link):
         f"dotted line is the nominal {NOMINAL_LO_AMP * 1e3:.0f} mV per side ({NOMINAL_LO_AMP * 4e3:.0f} mVpp differential). On the right, SSB gain of the model "
         "against the tone amplitude with the tt parameters of both ranges (`model`, computed by `make datasheet` "
         f"from the parameters of {run.names()}). The dotted line is the {model.TONE_AMPLITUDE * 1e3:.0f} mV operating "
-        "level. The 1 dB "
-        f"compression point lies {point_text('model')} in the full range and {point_text('model_lo')} in the "
-        "low-power range, marked where it falls in the plot.",
+        f"level. {compression_text(pictures['compression'])}",
         "",
         "## Behavioural model",
         "",
@@ -1013,10 +1031,19 @@ def document(data, pictures, layout_link):
         "The output noise density is an estimate from .noise with the switches held in each of their four states, "
         "averaged in power.",
         "",
+        "dI and dQ are the carrier referred to the input. They are read at the LO frequency with both inputs at their "
+        "common mode, so they hold the input offsets and the LO feedthrough together. Without mismatch, as in the "
+        "table, they come from the drawn core's LO feedthrough through its wiring. The third-order coefficient c3 is "
+        f"fitted to DC levels up to {model.FIT_AMPLITUDE * 1e3:.0f} mV. The pole is an empirical single-pole fit of "
+        f"the gain against LO frequency and is valid only from {model.FIT_LOS[0] / 1e9:g} to "
+        f"{model.FIT_LOS[1] / 1e9:g} GHz.",
+        "",
         *params_table(data),
         "",
         "The model's SSB conversion gain against the extracted core's tone run in the same session, at 2.4 GHz and, "
-        f"moved along the model's pole, at the band edges (`model` against `extracted`, {run.names()}).",
+        f"moved along the model's pole, at the band edges (`model` against `extracted`, {run.names()}). The band "
+        "edges are the frequencies at which the pole was fitted, so the rows there check the fit and not a "
+        "prediction.",
         "",
         *agreement_table(data),
         "",

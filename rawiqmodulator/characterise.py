@@ -20,11 +20,11 @@ from .spectrum import SpectrumError, figures, tones
 
 F_LO = 2.4e9
 F_BB = 40e6
-POLE_LOS = (1.6e9, 2.8e9)
+POLE_LOS = model.FIT_LOS
 SWEEP_LOS = (1.6e9, 2.8e9)
 
 # differential dc on i for gain and compression, and on q for the i/q balance, V
-I_LEVELS = (0.05, 0.10, 0.15)
+I_LEVELS = (0.05, 0.10, model.FIT_AMPLITUDE)
 Q_LEVEL = I_LEVELS[-1]
 
 # each dc run settles for 3 ns and is measured over its last four lo periods
@@ -198,10 +198,10 @@ def solve(levels, responses, response_q, level_q, zero, pole_responses, noise_he
     phi = cmath.phase(balance)
     gain = k_i / (1 + e)
 
-    # carrier: conj(zero) = G (dI + j dQ)
+    # carrier referred to the input, offsets and lo feedthrough together: conj(zero) = G (dI + j dQ)
     offset = zero.conjugate() / gain
 
-    # single pole of |G| against the lo frequency, 1 / |G|^2 linear in f^2
+    # empirical single pole of |G| against the lo frequency, 1 / |G|^2 linear in f^2 over the fitted span
     los = [F_LO] + list(pole_responses)
     inverse_squares = [1 / abs(responses[-1]) ** 2] + [1 / abs(value) ** 2 for value in pole_responses.values()]
     beta, alpha = np.polyfit(np.square(los), inverse_squares, 1)

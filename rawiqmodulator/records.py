@@ -32,12 +32,40 @@ def load_params(path):
 
 
 def compression(params, amplitudes=AMPLITUDES):
-    """SSB gain against the tone's peak differential amplitude, and the input 1 dB compression point."""
+    """SSB gain against the tone's peak differential amplitude, and the input 1 dB compression point.
+
+    c3 is fitted up to model.FIT_AMPLITUDE, so gains above it and a point above it are extrapolations.
+    """
     small = model.ssb_gain_db(params, float(amplitudes[0]))
     gains = [model.ssb_gain_db(params, float(amplitude)) for amplitude in amplitudes]
     # 1 - c3 A^2 = 10^(-1/20) where the model gives it
     point = math.sqrt((1 - 10 ** (-1 / 20)) / params.c3) if params.c3 > 0 else math.inf
-    return {"amplitude_v": [float(a) for a in amplitudes], "gain_db": gains, "small_signal_db": small, "p1db_v": point}
+    return {
+        "amplitude_v": [float(a) for a in amplitudes], "gain_db": gains, "small_signal_db": small, "p1db_v": point,
+        "fit_v": model.FIT_AMPLITUDE, "p1db_within_fit": within_fit(point),
+    }
+
+
+def within_fit(amplitude):
+    return amplitude <= model.FIT_AMPLITUDE * (1 + 1e-9)
+
+
+def compression_lines(record):
+    """The compression record as printed, with every level beyond the fit marked."""
+    fit = record["fit_v"] * 1e3
+    lines = []
+    for amplitude, gain in zip(record["amplitude_v"], record["gain_db"]):
+        mark = "" if within_fit(amplitude) else "  beyond the fit"
+        lines.append(f"{amplitude * 1e3:5.0f} mV  {gain:8.3f} dB{mark}")
+    point = record["p1db_v"]
+    if not math.isfinite(point):
+        lines.append("the model does not compress (c3 is not positive), so it gives no 1 dB compression point")
+    elif record["p1db_within_fit"]:
+        lines.append(f"input 1 dB compression point = {point * 1e3:.1f} mV peak differential, within the fit to {fit:.0f} mV")
+    else:
+        lines.append(f"input 1 dB compression point = {point * 1e3:.1f} mV peak differential, beyond the fit to "
+                     f"{fit:.0f} mV, so an extrapolation of the model and not a figure of the transistors")
+    return lines
 
 
 def lo_drive(folder):
@@ -86,9 +114,8 @@ def main(argv=None):
         if args.record == "compression":
             record = compression(load_params(args.params))
             record["params"] = args.params
-            for amplitude, gain in zip(record["amplitude_v"], record["gain_db"]):
-                print(f"{amplitude * 1e3:5.0f} mV  {gain:8.3f} dB")
-            print(f"input 1 dB compression point = {record['p1db_v'] * 1e3:.1f} mV peak differential")
+            for line in compression_lines(record):
+                print(line)
         else:
             record = lo_drive(args.folder)
             record["run"] = args.run

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import re
 import shutil
 import tomllib
@@ -140,10 +141,27 @@ def test_complete_tree_writes_every_row_with_its_tag(datasheet, tree, out, capsy
     assert text.count("estimate from .noise") >= 2
     assert "| low-power | tt | -6.14 |" in text
     assert "ss_cold sample 2, the worst of the 3 samples" in text
-    assert "at 269 mV in the low-power range" in text
+    assert "269 mV" not in text
+    assert "In both ranges the model's 1 dB compression point lies beyond the fit, so it is not given" in text
+    assert "0.04 dB below its small-signal value in the full range and 0.30 dB in the low-power range" in text
+    assert "valid only from 1.6 to 2.8 GHz" in text
+    assert "dI and dQ are the carrier referred to the input" in text
+    assert "Sample numbers of different rows are different draws" in text
     assert "`make lo-drive` of " in text
     layout = re.search(r"!\[iq_core as drawn\]\(([^)]+)\)", text).group(1)
     assert (out / layout).resolve() == tree / "doc" / "iq_core_layout.png"
+
+
+def test_compression_point_within_the_fit_is_quoted(datasheet, tree, out, capsys):
+    path = tree / SPEC / "model_lo" / "tt" / "params.json"
+    params = json.loads(path.read_text())
+    params["c3"] = 6.0
+    path.write_text(json.dumps(params))
+    status, err = generate(datasheet, tree, out, capsys)
+    assert status == 0, err
+    text = (out / "datasheet.md").read_text()
+    assert "The model's 1 dB compression point lies at 135 mV in the low-power range, marked in the plot." in text
+    assert "In the full range the model's 1 dB compression point lies beyond the fit" in text
 
 
 # failures leave the output untouched

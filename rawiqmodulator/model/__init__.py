@@ -6,8 +6,16 @@ The complex output envelope is
 
 with I and Q the differential baseband voltages at the pins. y is taken against the LO so that the
 wanted lower sideband of a tone u = A exp(j w t) appears at +w: the output is Re{conj(y) exp(j wLO t)}.
-Each Gilbert cell compresses on its own input as 1 - k a^2; c3 = 3k/4 puts that on the envelope so that
-a constant-envelope tone sees the cells' own compression.
+Each Gilbert cell compresses on its own input as 1 - k a^2, and c3 = 3k/4 puts that on the envelope so
+that a constant-envelope tone sees the cells' own compression.
+
+dI + j dQ is the carrier referred to the input. It is read from the output at the LO frequency with both
+inputs at their common mode, so it holds the input offsets and the LO feedthrough together. Without
+mismatch the drawn core's carrier is feedthrough from its wiring, which the model carries in the same term.
+
+The parameters are fits and hold only over the span fitted. c3 comes from DC levels up to FIT_AMPLITUDE,
+so gain or compression figures at larger amplitudes are extrapolations. The pole is an empirical
+single-pole fit of |G| to runs at 1.6, 2.4 and 2.8 GHz and is valid only from 1.6 to 2.8 GHz (FIT_LOS).
 """
 
 import cmath
@@ -19,6 +27,10 @@ import numpy as np
 TONE_AMPLITUDE = 0.15
 QAM_SEED = 2402
 
+# spans of the fits
+FIT_AMPLITUDE = 0.15
+FIT_LOS = (1.6e9, 2.8e9)
+
 
 class ModelError(ValueError):
     """Parameters or a record that the model cannot use."""
@@ -29,12 +41,12 @@ class Parameters:
     G: complex  # ssb gain at f_lo, V/V
     e: float  # i/q gain error
     phi: float  # i/q phase error, rad
-    c3: float  # third-order coefficient on |u|^2, 1/V^2
-    dI: float  # input-referred offsets, V
+    c3: float  # third-order coefficient on |u|^2 up to FIT_AMPLITUDE, 1/V^2
+    dI: float  # carrier referred to the input (offsets and lo feedthrough), V
     dQ: float
     noise: float  # output noise density, differential, one-sided, V/sqrt(Hz)
     f_lo: float = 2.4e9
-    pole: float = math.inf  # single pole of |G| against the lo frequency, Hz
+    pole: float = math.inf  # empirical single pole of |G| against the lo frequency, over FIT_LOS only, Hz
 
     def __post_init__(self):
         values = [self.G.real, self.G.imag, self.e, self.phi, self.c3, self.dI, self.dQ, self.noise, self.f_lo]
@@ -64,7 +76,10 @@ class Parameters:
 
 
 def at_lo(params, f_lo):
-    """The same parameters with |G| moved along the single pole to another lo frequency."""
+    """The same parameters with |G| moved along the single pole to another lo frequency.
+
+    The pole is fitted over FIT_LOS, so a frequency outside that span gives an extrapolation.
+    """
     scale = math.sqrt((1 + (params.f_lo / params.pole) ** 2) / (1 + (f_lo / params.pole) ** 2))
     return replace(params, G=params.G * scale, f_lo=f_lo)
 
@@ -117,7 +132,10 @@ def carrier_db(params, amplitude=TONE_AMPLITUDE):
 
 
 def describe(params):
-    """Parameters and tone figures as printable name and value pairs."""
+    """Parameters and tone figures as printable name and value pairs.
+
+    offset_i_mv and offset_q_mv are dI and dQ, the carrier referred to the input.
+    """
     p = params
     return {
         "gain_db": 20 * math.log10(abs(p.G)),
