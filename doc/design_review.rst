@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture plan of rawiqmodulator was read before any circuit was designed, and each case below shows a way in which the plan as written would have failed. Cases 1 to 9 came from the first reading and cases 10 to 12 from a second reading of the same plan. Cases 13 to 17 came from a reading of the drawn-core and model parts of the plan, with the first circuit as built. The table gives the fix carried into the design or the reason why there is none yet, and the testbench or run that covers the case. No limit of the specification was relaxed to close a case.
+The architecture plan of rawiqmodulator was read before any circuit was designed, and each case below shows a way in which the plan as written, or later the design as built, would have failed. Cases 1 to 9 came from the first reading and cases 10 to 12 from a second reading of the same plan. Cases 13 to 17 came from a reading of the drawn-core and model parts of the plan, with the first circuit as built. Cases 18 to 22 came from a reading of the parts of the plan beyond the specification (every block drawn, the carrier-leakage trim, the model's fidelity and the datasheet) with the landed project, and cases 23 to 31 from a review of the drawn core, the model and the datasheet as landed. The table gives the fix carried into the design or the reason why there is none yet, and the testbench or run that covers the case. No limit of the specification was relaxed to close a case.
 
-Severity is major where a binding row or the function of a pin would fail, moderate where most of a margin would be lost or an interface level was wrong, and minor where a margin shrank but held. Measured figures are given only in the results table.
+Severity is major where a binding row or the function of a pin would fail, or where an integrator could not design from the datasheet, moderate where most of a margin would be lost or an interface level was wrong, and minor where a margin shrank but held. Measured figures are given only in the results table.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,73 @@ Severity is major where a binding row or the function of a pin would fail, moder
      - minor
      - The extracted summing node is measured by the sumcap testbench (a 2 GHz test current injected in antiphase while the modulator runs). It reads above the planned 200 fF ceiling, and the design notes give the cause. The follower inputs carry a 10 fF estimate for the wire from the core. Full-range gain at ff_hot stays above -7.5 dB, so the deep n-well followers were not needed.
      - gain, flatness_hi and flatness_lo on the extracted core at every corner, and the sumcap figure in the results table.
+   * - 18
+     - The plan mirrored the trim DAC's unit current from the switched tail line nbt_sw, which the bias mirror holds at vss in the low-power range. The unit would be zero there, the trim search would see no change of the carrier with the code, and every trimmed row of the low-power range would fail with its carrier left untrimmed.
+     - major
+     - Open, because the trim DAC is not built yet. The plan takes the unit's reference in equal halves from nbt and nbt_sw through a small replica and a local diode, which gives 0.5 uA in the full range and 0.25 uA in the low-power range, and counts the replica's gate area on nbt_sw against range settling.
+     - Once built, the trimmed-carrier rows in both ranges, the DAC's own transfer row in each range, and range_settle_hi.
+   * - 19
+     - A resistive drop in a ground return is invisible to a capacitance-only extraction, yet a few millivolts between the I and Q tail sources moves the tail currents by several per cent (5 mV is about 7 %, or 0.14 dB of I/Q gain error). The plan kept capacitance-only extraction for every row. Once each cell had a return of its own, the planted layout fault, which cut the tap-strip join, would isolate nothing and go uncaught.
+     - major
+     - Each Gilbert cell returns its tail current over a wide vss rail along the core's bottom edge (metal 1 and metal 2, 4 um), with vss pins at both ends and at the centre, where the bias mirror's ground joins. The configuration ``signoff/iq_core_rc.toml`` simulates the core's resistance extraction (parasitics "rc", with the centre vss pin as its port) in a DC run, ``benches/core_return.sp``, which reads the transfer from the I input and then from the Q input to the summing nodes with every switch held, in both ranges. The planted layout fault ``tests/faults/q_rail_narrow.patch`` draws the Q half of the rail 0.4 um tall.
+     - return_balance_hi and return_balance_lo, which hold the Q over I difference within 1 % at every corner, and the fault q_rail_narrow, caught by return_balance_hi.
+   * - 20
+     - One code word per cell was to serve both ranges, but the parts of the carrier scale differently between them (the transconductor offset by about 0.8, the tail mismatch through the always-on segments alone, the LO feedthrough by about 0.75 and the DAC by 0.5). Codes found in one range would leave only 37 to 42 dB in the other.
+     - moderate
+     - Open, because the trim DAC is not built yet. The plan gives each range codes of its own, which the integrator writes together with range_hi. The trim bench is to print, and the datasheet to state, the carrier with the other range's codes left in place.
+     - Once built, the trim bench's figure of the carrier with the other range's codes, printed in both ranges.
+   * - 21
+     - The estimates of the wires between blocks were to move into ``spice/rawiqmodulator.spice``, which is also the schematic of the top cell's LVS. LVS refuses ideal elements, so the top configuration would have failed LVS on every run.
+     - moderate
+     - The wire estimates are placed on the flattened nets in ``benches/wires.inc``, which only the whole modulator's decks include. The blocks' schematics carry no ideal element.
+     - The LVS of each drawn block against its schematic, and the top cell's LVS.
+   * - 22
+     - The CI budget counted only the DRC, LVS and extraction of each configuration. The trim bench adds 25 to 65 CPU minutes, and blocks simulated from Magic's extraction with one transistor a finger put about 145 more devices into every run (about 120 s instead of 30 s a run), which would take CI to 45 to 65 minutes.
+     - moderate
+     - Every drawn block is simulated from a netlist merged by ``rawiqmodulator.fingers``, which now also takes the schematic's device names and terminal order. The trim bench is not built, so its share of the budget is still open. The plan keeps its search to DC phasor runs with one tone per range and times one session before its rows are written.
+     - The time of each configuration, printed by ``.ci/run``, against the 30 minute aim.
+   * - 23
+     - The drawn core's nominal carrier was 60 dB below the wanted sideband, where the schematic reads above 110 dB. It came from one imbalance. In each cell drain_n carried 148.4 fF and drain_p 145.6 fF, because metal-3 straps crossed the p half only, the source straps differed in length, and the switch-row bus order (drain_p, drain_n, sum_p, sum_n) put drain_n beside sum_p. With every p/n capacitor pair set to its mean the carrier fell to 124.8 dB, and the imbalance also took 3 dB from the worst mismatch carrier.
+     - major
+     - Each cell is drawn so that its p and n halves are images of each other. The switch-row buses run in the order sum_p, drain_p, drain_n, sum_n, each switch row maps onto itself under a half turn with p and n exchanged, and the drain and source straps come in pairs over the same span. One sum_n bus is trimmed so that the LO couples alike into sum_p and sum_n.
+     - carrier_hi_nominal and carrier_lo_nominal, which hold tx_hi and tx_lo carrier_db at 80 dB or more with no mismatch at every corner, every block from its extraction.
+   * - 24
+     - The Q cell returned its tail current to the core's only vss pin, on the I cell's strap, through two 0.4 um metal-1 tap strips. Solved on a resistance extraction at full-range currents, the Q tails' sources sat 59 mV above the pin and the I tails' 14.5 mV. A two-port stand-in for that return, taken from the same DC solve, took the sideband suppression of tx_hi to 28.7 dB and of tx_lo to 26.8 dB at tt with no mismatch, below the 28 dB limit. No capacitance-only run could show it.
+     - major
+     - Both cells return their tail current over the wide vss rail of case 19, with pins at both ends and at the centre, and no longer through tap strips.
+     - return_balance_hi and return_balance_lo at every corner, as for case 19.
+   * - 25
+     - The summing node was 230 fF per side against the 200 fF ceiling. Of that, 38.5 fF was coupling between the sum buses and the drains, because every metal-2 bus crossed every full-height metal-1 stripe of both switch rows, and sum_p and sum_n ran side by side with 4.6 fF between them.
+     - moderate
+     - The output stripes of the switches carry metal 1 only near their own bus, and the common-source stripes only over the middle of the row. The bus order of case 23 keeps sum_p and sum_n apart. The switches were narrowed from 48 to 40 um, which also raised the gain.
+     - summing_node_cap, which holds the sumcap figure at 200 fF or less at every corner.
+   * - 26
+     - The baseband and source routes were not p/n symmetric either. The bb_p route on metal 3 was 26 um longer than bb_n's (12.83 against 10.10 fF to vss), and the tail buses had different neighbours (82.7 fF to vss on source_p against 77.3 fF on source_n). These alone would hold the carrier near 80 dB.
+     - moderate
+     - The source straps lie at the two ends of the rows, clear of every stripe. The transconductor row is ordered so that p and n have equal centroids and equal second moments, and each side has one source stripe beside a dummy. The baseband pair is drawn at equal length between vss shields.
+     - carrier_hi_nominal and carrier_lo_nominal, as for case 23.
+   * - 27
+     - The summing-node pins were 1 um metal-2 stubs in the middle of the core, vss was one 0.5 um stub on the I cell, and no pin lay on an edge that a follower could abut.
+     - moderate
+     - The core's summing, vdd, vss, LO, baseband and bias pins lie on its edges on wide metal.
+     - The LVS of the assembled top cell and its row on the extracted top (``signoff/rawiqmodulator_top.toml``).
+   * - 28
+     - The model compresses the envelope as a whole, ``(1 - c3 |u|^2)``, which puts nothing at fLO + 3 fbb, where the transistors' largest spur lies at 150 mV (-56.5 dBc in the full range and about -40 dBc in the low-power range). It also leaves out AM-to-PM (0.23 degree from 50 to 150 mV at tt), and its cubic, fitted up to 150 mV, puts the low-range 1 dB compression point at 311 mV, where the transistors give about 280 mV.
+     - major
+     - Open, because the model has not been rebuilt yet. The plan compresses each axis on its own input with a complex third-order coefficient fitted to DC levels up to 300 mV, and has the model print its counter-intermodulation (C-IM3). Until then no compression figure of the model is quoted beyond its fit (case 31).
+     - Once built, a project row comparing the model's C-IM3 with the tone runs' bin at fLO + 3 fbb, in both ranges.
+   * - 29
+     - The agreement rows cannot fail on compression or on the pole. Without c3 the model still agrees to 0.002 dB, c3 = k (the wrong factor) passes at 0.116 dB, and the pole is checked at 1.6 and 2.8 GHz, where it was fitted.
+     - major
+     - Open, because the new agreement rows are not built yet. The plan compares the gain at 300 mV peak in both ranges, where compression is about 0.1 dB, checks the pole at 2.0 GHz, and holds the sideband agreement over the ss_cold samples from which the evm row takes its parameters.
+     - Once built, the gain agreement rows at 300 mV in each range, the pole row at 2.0 GHz and the sideband agreement row over the ss_cold samples.
+   * - 30
+     - The datasheet gives every row at every corner but not what an integrator designs from: the test conditions (500 ohm and 50 ohm sources, the 2 kohm and 300 fF load), output level and carrier leakage in dBm, the noise floor (4.5 nV/rtHz is about -170 dBm/Hz, or -143 dBc/Hz), C-IM3 and LO harmonics, the baseband input capacitance (about 0.8 pF), supply current in each range, the low-range gain, the operating conditions, and min, typ and max columns.
+     - major
+     - Open, because the integrator's datasheet is not built yet. The plan adds the tables that the datasheet of a commercial quadrature modulator gives and that simulation can give, each naming its run.
+     - Once built, the datasheet generator's inputs and its tests.
+   * - 31
+     - Some statements went beyond their runs. The low-range 1 dB compression point (311 mV) was the model's extrapolation past its 150 mV fit, dI and dQ were called input-referred offsets while the drawn core's nominal carrier is LO feedthrough from its wiring, the datasheet did not say that sample numbers in different rows are different draws, and the single pole was given without the span over which it was fitted.
+     - moderate
+     - Each figure is named for what it is and given only within its fit. The datasheet shows the model's compression only up to 150 mV and quotes its 1 dB point only where it lies within the fit, and ``make compression`` marks every level beyond the fit as an extrapolation. dI and dQ are named the carrier referred to the input, from the offsets and the LO feedthrough together. The datasheet says that the model's full-range session and tx_hi draw the same values sample by sample and that other benches and ``make mc`` do not, and it gives the pole as an empirical fit valid from 1.6 to 2.8 GHz only. The model's own descriptions say the same.
+     - The datasheet generator's tests, and a reading of the datasheet once it is next generated from the sign-off runs.
