@@ -41,67 +41,67 @@ Running
    make crossings
    make crossings CROSSING=ff_hot_cm_0v80
 
-The target first runs ``make draw``, which draws the core from ``layout/iq_core.tcl`` in Magic, extracts it and writes ``build/layout/iq_core.merged.spice``, so it also works from a clean clone. It then runs ``signoff sim benches/crossings.toml headroom core_headroom tx_hi tx_lo --samples 0 -j 3``, three ngspice runs at a time, each on one thread. ``CROSSING`` takes one corner or several, with commas between them, and runs only those. Note that drawing empties ``build/layout`` first, so the target must not run while another simulation reads the extracted core. The whole target took 4 min 9 s, of which drawing and extraction took 15 s and the 44 runs the rest. Each run leaves its deck and log under ``build/signoff/crossings.sim.headroom+core_headroom+tx_hi+tx_lo/spec``, beside ``table.md``. The target ends with a non-zero status when a run fails or a row below is missed.
+The target first brings every drawn block up to date (``make drawn``): a block whose layout script, schematic or the finger merge is newer than its merged netlist is drawn in Magic, extracted, and has its gate fingers merged back into one device each, so it also works from a clean clone. It then runs ``signoff sim benches/crossings.toml headroom core_headroom tx_hi tx_lo --samples 0 -j 3``, three ngspice runs at a time, each on one thread. ``CROSSING`` takes one corner or several, with commas between them, and runs only those. The 44 runs took 4 min 35 s on 8 cores (12.9 CPU minutes of user time), with every block already drawn. Each run leaves its deck and log under ``build/signoff/crossings.sim.headroom+core_headroom+tx_hi+tx_lo/spec``, beside ``table.md``. The target ends with a non-zero status when a run fails or a row below is missed.
 
 Results
 -------
 
-Every figure below is from one whole run of ``make crossings`` on this tree. The core iq_core (both Gilbert cells and the summing load) is simulated from its extracted layout. ``make draw`` draws it from ``layout/iq_core.tcl``, signoff extracts it, and the gate fingers of each device are merged back into one device of nf fingers, with every extracted capacitor kept. The other blocks are schematics (transistors with junction areas and estimated wire loads, among them 10 fF at each follower input for the wire from the core's summing pins).
+Every figure below is from one whole run of ``make crossings`` on this tree, with every block simulated from its extracted layout: the LO buffers, the core (both Gilbert cells and the summing load), the followers and the bias mirror are each drawn by their own script in ``layout/``, extracted by signoff and merged back into one device per schematic device, with every extracted capacitor kept. The wires between the blocks are estimates on the modulator's flattened nets (``benches/wires.inc``), among them 3 fF at each follower input and 5 fF at each switch-gate input of the core.
 
-The headroom testbench is the exception. Extraction renumbers the core's devices that it probes, so it takes the core from its schematic files, which hold no wiring capacitance. core_headroom reads the same drain and source voltages on the extracted core from its labelled nets.
+The headroom testbench takes the core from its schematic files, which hold no wiring capacitance, because the core's extraction is flat and its device probes would find nothing. The other blocks' devices keep their schematic names in the merged extraction and are probed there. core_headroom reads the core's drain and source voltages from its labelled nets on the extraction.
 
-tx_hi (full range, LO 2.4 GHz, 40 MHz tone, extracted core):
-
-===================  =======  ===========  ==========  ========
-Corner               gain_db  sideband_db  carrier_db  out_cm_v
-===================  =======  ===========  ==========  ========
-ss_cold_1v62           -3.34        117.3        58.9     0.466
-ss_cold_1v98           -2.85        118.1        57.8     0.795
-ff_hot_1v62            -7.17        137.7        63.6     0.672
-ff_hot_1v62_rc_high    -5.99        108.3        59.1     0.595
-ss_cold_1v98_rc_low    -3.72        131.4        61.6     0.870
-tt_cold                -3.52        130.1        59.3     0.723
-tt_hot                 -5.41        126.6        60.5     0.726
-ss_cold_cm_0v80        -3.19        117.5        59.1     0.473
-ss_cold_cm_0v90        -3.41        116.9        58.8     0.461
-ff_hot_cm_0v80         -6.65        133.3        62.2     1.010
-ff_hot_cm_0v90         -6.71        137.1        62.2     1.004
-===================  =======  ===========  ==========  ========
-
-tx_lo (low-power range, same stimulus, extracted core):
+tx_hi (full range, LO 2.4 GHz, 40 MHz tone, every block extracted):
 
 ===================  =======  ===========  ==========  ========
 Corner               gain_db  sideband_db  carrier_db  out_cm_v
 ===================  =======  ===========  ==========  ========
-ss_cold_1v62           -4.98        113.5        64.0     0.665
-ss_cold_1v98           -4.44        116.8        62.8     0.999
-ff_hot_1v62            -9.31        133.0        68.4     0.851
-ff_hot_1v62_rc_high    -7.54        108.8        64.1     0.811
-ss_cold_1v98_rc_low    -5.89        129.8        66.9     1.037
-tt_cold                -5.30        126.7        64.6     0.905
-tt_hot                 -7.50        124.7        65.8     0.931
-ss_cold_cm_0v80        -4.98        113.4        64.1     0.667
-ss_cold_cm_0v90        -4.97        113.5        64.0     0.662
-ff_hot_cm_0v80         -8.81        137.8        67.2     1.190
-ff_hot_cm_0v90         -8.77        138.0        67.2     1.187
+ss_cold_1v62           -3.03        116.6        83.7     0.466
+ss_cold_1v98           -2.54        121.2        82.1     0.795
+ff_hot_1v62            -7.07        130.9        86.2     0.672
+ff_hot_1v62_rc_high    -5.79        127.0        82.4     0.595
+ss_cold_1v98_rc_low    -3.56        126.2        85.4     0.870
+tt_cold                -3.24        122.4        83.0     0.723
+tt_hot                 -5.13        127.7        83.9     0.726
+ss_cold_cm_0v80        -2.87        116.6        84.0     0.473
+ss_cold_cm_0v90        -3.09        116.6        83.6     0.462
+ff_hot_cm_0v80         -6.43        126.0        84.9     1.010
+ff_hot_cm_0v90         -6.49        130.6        84.7     1.004
 ===================  =======  ===========  ==========  ========
 
-headroom (full range, baseband trough, LO 2.8 GHz, core from its schematic), margins of VDS over the saturation voltage and the LO swing at the switch gates:
+tx_lo (low-power range, same stimulus, every block extracted):
+
+===================  =======  ===========  ==========  ========
+Corner               gain_db  sideband_db  carrier_db  out_cm_v
+===================  =======  ===========  ==========  ========
+ss_cold_1v62           -4.68        118.5        89.9     0.665
+ss_cold_1v98           -4.14        123.8        88.2     1.000
+ff_hot_1v62            -9.15        130.9        93.4     0.851
+ff_hot_1v62_rc_high    -7.28        126.1        88.9     0.812
+ss_cold_1v98_rc_low    -5.72        128.4        92.0     1.037
+tt_cold                -4.97        124.5        89.4     0.905
+tt_hot                 -7.35        128.5        91.0     0.931
+ss_cold_cm_0v80        -4.67        118.5        90.0     0.668
+ss_cold_cm_0v90        -4.67        118.6        89.8     0.663
+ff_hot_cm_0v80         -8.56        137.1        91.6     1.190
+ff_hot_cm_0v90         -8.52        137.3        91.5     1.188
+===================  =======  ===========  ==========  ========
+
+headroom (full range, baseband trough, LO 2.8 GHz, core from its schematic, the other blocks extracted), margins of VDS over the saturation voltage and the LO swing at the switch gates:
 
 ===================  =============  ===========  ===============  =============  ============
 Corner               tail_margin_v  gm_margin_v  switch_margin_v  sink_margin_v  lo_swing_vpp
 ===================  =============  ===========  ===============  =============  ============
-ss_cold_1v62                 0.087        0.199            0.443          0.051          0.58
-ss_cold_1v98                 0.090        0.506            0.466          0.250          0.62
-ff_hot_1v62                  0.164        0.226            0.422          0.117          0.47
-ff_hot_1v62_rc_high          0.156        0.181            0.314          0.112          0.56
-ss_cold_1v98_rc_low          0.098        0.549            0.585          0.254          0.52
-tt_cold                      0.114        0.391            0.479          0.191          0.57
-tt_hot                       0.138        0.340            0.408          0.181          0.53
-ss_cold_cm_0v80              0.047        0.243            0.450          0.051          0.58
-ss_cold_cm_0v90              0.128        0.156            0.439          0.051          0.58
-ff_hot_cm_0v80               0.126        0.597            0.446          0.332          0.50
-ff_hot_cm_0v90               0.209        0.508            0.440          0.332          0.50
+ss_cold_1v62                 0.090        0.188            0.522          0.054          0.64
+ss_cold_1v98                 0.093        0.495            0.556          0.254          0.68
+ff_hot_1v62                  0.165        0.199            0.466          0.118          0.48
+ff_hot_1v62_rc_high          0.159        0.154            0.394          0.115          0.60
+ss_cold_1v98_rc_low          0.099        0.534            0.627          0.256          0.54
+tt_cold                      0.117        0.378            0.537          0.194          0.60
+tt_hot                       0.141        0.312            0.482          0.183          0.55
+ss_cold_cm_0v80              0.050        0.231            0.528          0.054          0.64
+ss_cold_cm_0v90              0.131        0.144            0.517          0.054          0.64
+ff_hot_cm_0v80               0.127        0.568            0.491          0.333          0.50
+ff_hot_cm_0v90               0.211        0.480            0.486          0.333          0.50
 ===================  =============  ===========  ===============  =============  ============
 
 core_headroom (same conditions, extracted core), least VDS of the core's devices from its labelled nets:
@@ -109,17 +109,17 @@ core_headroom (same conditions, extracted core), least VDS of the core's devices
 ===================  ==============  ============  ================
 Corner               tail_vds_min_v  gm_vds_min_v  switch_vds_min_v
 ===================  ==============  ============  ================
-ss_cold_1v62                  0.157         0.266             0.511
-ss_cold_1v98                  0.159         0.572             0.537
-ff_hot_1v62                   0.262         0.320             0.495
-ff_hot_1v62_rc_high           0.253         0.275             0.400
-ss_cold_1v98_rc_low           0.168         0.615             0.642
-tt_cold                       0.183         0.457             0.530
-tt_hot                        0.237         0.433             0.499
-ss_cold_cm_0v80               0.117         0.309             0.515
-ss_cold_cm_0v90               0.198         0.224             0.506
-ff_hot_cm_0v80                0.224         0.688             0.516
-ff_hot_cm_0v90                0.307         0.601             0.512
+ss_cold_1v62                  0.161         0.255             0.599
+ss_cold_1v98                  0.164         0.561             0.634
+ff_hot_1v62                   0.264         0.293             0.557
+ff_hot_1v62_rc_high           0.257         0.248             0.500
+ss_cold_1v98_rc_low           0.170         0.600             0.694
+tt_cold                       0.187         0.444             0.598
+tt_hot                        0.240         0.406             0.586
+ss_cold_cm_0v80               0.121         0.298             0.603
+ss_cold_cm_0v90               0.202         0.212             0.596
+ff_hot_cm_0v80                0.226         0.659             0.580
+ff_hot_cm_0v90                0.309         0.572             0.577
 ===================  ==============  ============  ================
 
 Sideband suppression is above 100 dB at every crossing. With no mismatch this shows only that the I and Q phasing and the balance hold, and the mismatch rows at typical hold the figures that count.
@@ -127,27 +127,29 @@ Sideband suppression is above 100 dB at every crossing. With no mismatch this sh
 Rows at the crossings
 ---------------------
 
-The crossing configuration holds the figures that these testbenches print to the rows of the sign-off configuration that bind them, with the same bounds. No figure misses a row at any crossing. signoff marks every row "met on the schematic" because the blocks around the core have no layout.
+The crossing configuration holds the figures that these testbenches print to the rows of the sign-off configuration that bind them, with the same bounds. No figure misses a row at any crossing.
 
-=======================  ===================  =========  ===================  =========
-Row                      Limit                Worst      Where                Core
-=======================  ===================  =========  ===================  =========
-gain (tx_hi)             at least -8 dB       -7.17 dB   ff_hot_1v62          extracted
-sideband_hi              at least 28 dB       108.3 dB   ff_hot_1v62_rc_high  extracted
-sideband_lo              at least 28 dB       108.8 dB   ff_hot_1v62_rc_high  extracted
-output_common_mode_hi    0.4 to 1.3 V         0.461 V    ss_cold_cm_0v90      extracted
-output_common_mode_lo    0.4 to 1.3 V         1.190 V    ff_hot_cm_0v80       extracted
-tail_headroom            at least 0 V         0.047 V    ss_cold_cm_0v80      schematic
-transconductor_headroom  at least 0 V         0.156 V    ss_cold_cm_0v90      schematic
-switch_headroom          at least 0 V         0.314 V    ff_hot_1v62_rc_high  schematic
-sink_headroom            at least 0 V         0.051 V    ss_cold_cm_0v90      schematic
-=======================  ===================  =========  ===================  =========
+=======================  ===================  =========  ===================
+Row                      Limit                Worst      Where
+=======================  ===================  =========  ===================
+gain (tx_hi)             at least -8 dB       -7.07 dB   ff_hot_1v62
+sideband_hi              at least 28 dB       116.6 dB   ss_cold_cm_0v90
+sideband_lo              at least 28 dB       118.5 dB   ss_cold_cm_0v80
+carrier_hi_nominal       at least 80 dB       82.1 dB    ss_cold_1v98
+carrier_lo_nominal       at least 80 dB       88.2 dB    ss_cold_1v98
+output_common_mode_hi    0.4 to 1.3 V         0.462 V    ss_cold_cm_0v90
+output_common_mode_lo    0.4 to 1.3 V         1.190 V    ff_hot_cm_0v80
+tail_headroom            at least 0 V         0.050 V    ss_cold_cm_0v80
+transconductor_headroom  at least 0 V         0.144 V    ss_cold_cm_0v90
+switch_headroom          at least 0 V         0.394 V    ff_hot_1v62_rc_high
+sink_headroom            at least 0 V         0.054 V    ss_cold_1v62
+=======================  ===================  =========  ===================
 
 Some figures are held by no row and are recorded here:
 
-- The low-power gain (tx_lo ``gain_db``) falls to -9.31 dB at ff_hot_1v62, -8.81 dB at ff_hot_cm_0v80 and -8.77 dB at ff_hot_cm_0v90. The gain row binds the full range only.
-- The tail margin at ss_cold_cm_0v80 is 0.047 V, below the 50 mV target that the design review sets for the tail (case 3). A lower common mode moves the transconductor sources down with the gates, by 40 mV at the trough at ss_cold on the extracted core (core_headroom).
-- The LO swing at the switch gates is least at ff_hot_1v62 (0.47 Vpp differential).
-- Carrier suppression is 57.8 dB at worst (tx_hi at ss_cold_1v98) and at most 68.4 dB. It comes from the extracted wiring capacitance, which is not exactly symmetric between the two halves of each Gilbert cell. A copy of the tx_hi deck at tt_hot from this run, simulated by ngspice with the run's ``.spiceinit`` beside it, gives 60.5 dB as extracted and 126.6 dB with every extracted capacitor averaged over the cell's mirror images (transconductor sides exchanged with the LO phases, and LO phases with the summing nodes). Averaging only the capacitors at the LO gates, at the summing nodes or at the drains leaves it between 60 and 69 dB, so no single group accounts for it.
+- The low-power gain (tx_lo ``gain_db``) falls to -9.15 dB at ff_hot_1v62, -8.56 dB at ff_hot_cm_0v80 and -8.52 dB at ff_hot_cm_0v90. The gain row binds the full range only.
+- The full-range gain at ff_hot_1v62 is -7.07 dB, above the -7.5 dB at which the plan moves the followers into their own p-well on deep n-well, so that lever was not needed.
+- The tail margin at ss_cold_cm_0v80 is 0.050 V, at the 50 mV target that the design review sets for the tail (case 3). A lower common mode moves the transconductor sources down with the gates, by 40 mV at the trough at ss_cold on the extracted core (core_headroom).
+- The LO swing at the switch gates is least at ff_hot_1v62 (0.48 Vpp differential).
 
-The design review (case 2) expected the transconductor to enter triode at 85 C and 1.62 V with high resistors, and with the baseband common mode 50 mV high. Its margin in headroom is 0.181 V at ff_hot_1v62_rc_high and 0.156 V at ss_cold_cm_0v90, and the least transconductor VDS of the extracted core at the same corners is 0.275 V and 0.224 V.
+The design review (case 2) expected the transconductor to enter triode at 85 C and 1.62 V with high resistors, and with the baseband common mode 50 mV high. Its margin in headroom is 0.154 V at ff_hot_1v62_rc_high and 0.144 V at ss_cold_cm_0v90, and the least transconductor VDS of the extracted core at the same corners is 0.248 V and 0.212 V.

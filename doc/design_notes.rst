@@ -148,3 +148,74 @@ The second circuit fault
 ------------------------
 
 The fault q_lo_tail_always_on wires the Q LO buffer's switched tail segment to the always-on sink line in ``spice/rawiqmodulator.spice``. In the full range nothing changes, because both lines are on. In the low-power range the Q buffer keeps 2.4 mA of tail current while the I buffer drops to 1.6 mA, so the Q switches see a larger LO swing than the I switches. On tx_lo the sideband suppression falls to 24.0, 26.7 and 21.2 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rawiqmodulator.toml tx_lo`` on a patched copy), and the model's low-range parameters at tt move to a gain error of -11.0 % and a phase error of 2.9 degrees, from which the model reads 24.0 dB against the transistors' 24.0 dB in the same session. Two fault entries plant it: one is caught by the locked row sideband_lo and the other by the model's own row model_sideband_lo.
+
+Nominal carrier of the drawn core
+---------------------------------
+
+The first drawn core read a carrier 60 dB below the wanted sideband with no mismatch at all (tx_hi at tt), where the schematic reads above 110 dB.
+
+Cause: the two common-source nodes of each switch pair (drain_p and drain_n) carry a ripple at twice the LO, and any difference between their capacitances turns part of it into a current at the LO. drain_n carried 2.85 fF more than drain_p. The m3 straps from the quad to the transconductor buses crossed the p half only, the source straps had unequal lengths, and the switch rows ran their buses in the order drain_p, drain_n, sum_p, sum_n, which put drain_n beside sum_p.
+
+Fix: ``layout/iq_core.tcl`` was redrawn so that the p and n halves of each cell mirror each other. Each switch row runs sum_p, drain_p, drain_n and sum_n, and holds its two switches of one phase side by side (1 1 3 3 and 4 4 2 2), so the row is its own image under a half turn with p and n swapped, and the two switches on each common-source node sit diagonally across the rows. The drain straps of each pair span the same buses, each over the centre stripe of a transconductor segment of its own side, at mirror positions about the quad's centre. The transconductor pattern was chosen so that the four segments there read n n p p, with equal centroids and second moments for p and n. The baseband pair runs at equal length between two vss shields. The extracted p and n halves then differ by 0.13 fF on the drain nodes, 0.15 fF on the sources and 0.24 fF on the baseband lines (sums of the merged netlist's capacitors, excluding the capacitor between the pair).
+
+That alone gave 78.2 dB. The remaining cause was the LO's coupling into the summing nodes: the rows saw unequal surroundings (the gm row below the first, the top tap above the second), so (C(lo_p, sum_p) - C(lo_p, sum_n)) - (C(lo_n, sum_p) - C(lo_n, sum_n)) was -0.026 fF, and a copy of the merged netlist with those four capacitors set to their mean read 84.2 dB. The second row's sum_n bus now starts 0.2 um short of the row's LO joint (``trim_reach``), which brings that difference to 0.001 fF. Moving all four summing buses out to the centre instead changed it by only 0.002 fF and added 1.3 fF to sum_p, and was dropped. The rows carrier_hi_nominal and carrier_lo_nominal hold the result at 80 dB or more.
+
+Source stripes beside the transconductor dummies
+------------------------------------------------
+
+With the row p n n p seven times over, both ends of the transconductor row are p segments, so both dummies face a source_p stripe. source_p carried 4.8 fF more than source_n to vss. The row is now pnnp npnp ppnn npnp pnnp nppn nppn, which starts with p and ends with n, keeps equal centroids and second moments, and brings the difference to 0.15 fF. The source straps from the tail buses to the transconductor buses were also moved to the two ends of the rows, where they cross no device stripe, because over the row they coupled each side's source to the other side's drain.
+
+Transconductor dummies with gate contacts at both ends
+------------------------------------------------------
+
+Giving the dummies gate contacts at both ends, so that both gate bars would pass a dummy pad, failed Magic's met1.2 and met1.6 rules: the generator's two-ended finger is taller, and its pads came within 0.11 um of the gate bars. The dummies keep their single top contact.
+
+Summing node above 200 fF
+-------------------------
+
+After the symmetry repair the summing node read 219.5 fF per side at tt (``signoff sim signoff/rawiqmodulator.toml sumcap --corner tt``, every block from its extraction), against the plan's ceiling of 200 fF. The coupling between the switches' output stripes and their common-source stripes inside each device was most of the extracted wiring.
+
+Attempts, each with the same bench at tt:
+
+1. The output stripes of the switches carry metal 1 only near their own bus (the generator's ``viasrc +30``), the li stripe carrying the current the rest of the way: 230 to 219.5 fF (33 fF of wiring on sum_p, from 52 fF).
+2. The common-source stripes carry metal 1 only over their middle half (``viadrn 50``), so they no longer cross the summing buses in metal 1: 214.1 fF.
+3. The switches were narrowed from 48 to 40 um at the same eight fingers: 194.8 fF. The quad's gate load falls with it, and the full-range gain rose from -4.41 to -4.10 dB at tt, because the summing node's pole moved up more than the switches lost.
+
+Metal 1 was then cut to 20 % on the output stripes and 40 % on the common-source stripes, and the centre gap narrowed by 0.8 um: 192.7, 198.9 and 189.2 fF at tt, ss_cold and ff_hot. The row summing_node_cap holds it at 200 fF or less. The follower's gates and their own wiring now come from the follower's extraction, and the wire between the core's summing pins and the follower gates, which abut, is estimated at 3 fF per side (``benches/wires.inc``).
+
+Ground return through the tap strips
+------------------------------------
+
+The first drawn core returned the Q cell's tail current to the only vss pin, on the I cell's strap, through two 0.4 um metal 1 tap strips. A capacitance-only extraction cannot see the drop.
+
+Fix: a vss rail of metal 1 and 2, 4 um tall, runs along the core's bottom edge, and every tail segment and both vss shields of each cell reach it by a strap of their own. vss is labelled at both ends of the rail and at its centre, where the bias mirror's ground joins. ``signoff/iq_core_rc.toml`` simulates the core's resistance extraction in a DC run (``benches/core_return.sp``): the transfer from the I input and then from the Q input to the summing nodes with every switch held by a current pair, in both ranges. Its rows hold the Q over I difference within 1 %.
+
+The first run read 0.73 % in the full range and 0.62 % in the low-power range at tt. A solve of the extracted vss network with the tail currents put the I tails' sources further from the port than the Q tails': the extraction had taken the label at the right end of the rail as the port. The centre label is now made last, which the resistance extraction was seen to take as the port, and the same run reads 0.0001 %. Both cells' tails then sit about 3 mV above the centre pin at full-range current (the same solve, scaled to 2 mA a cell), which lowers both tail currents alike. The planted layout fault draws the Q half of the rail 0.4 um tall and reads -4.27 % on return_balance_hi at tt.
+
+Eight operating points on the resistance extraction took four minutes a corner, because each operating point of its 17,800 resistors takes about 24 s and ``reset`` reloads it. The bench now takes two transfer-function analyses a range, which gives the small-signal transconductance at the operating point itself, in two minutes.
+
+Device probes on the extracted blocks
+-------------------------------------
+
+Once the LO buffers, followers and bias mirror were drawn, the headroom testbench's probes of their sinks and tails (``@m.xdut.xout.xsink_pa...``) found nothing, because the merged extraction numbered its devices. Taking every block from its schematic inside the deck, without signoff's netlist, is refused by signoff, which requires a command bench to read the netlist it is given.
+
+Fix: ``rawiqmodulator.fingers`` takes the cell's schematic files (``--schematic``, ``--cell``), flattens them as the extraction names nets (x1/n becomes x1_n), and gives each merged device the name and the drain and source order of the schematic device on the same nets. The dummies, which the schematic lacks, keep a number. The headroom deck takes the core from its schematic, as before, and reaches the other blocks' devices in their merged extraction.
+
+LO buffer layout
+----------------
+
+The MIM bottom plates of the decoupling capacitor and the coupling capacitors were 1.0 um apart, under the kit's 1.2 um (capm.2b in the KLayout deck), and the left vss strap in metal 3 lay 0.6 um from the coupling capacitors' MIM, where Magic wants 1.34 um for unrelated metal 3 (capm.11). The capacitor column was moved 1.1 um right and the coupling capacitors 0.4 um further from the centre line. After that move the vss stub no longer reached the decoupling capacitor's bottom plate, which LVS showed as a floating plate, and the stub was extended to it. The metal 3 landings of the via stacks at the gate resistors were under the minimum area and have 0.6 um pads.
+
+On its extraction the buffer drives 0.561 Vpp into one cell's switch gates at 2.8 GHz at tt (``signoff sim signoff/lo_buffer.toml lo_buffer --corner tt``), about 3 % below the whole modulator's schematic. The extraction puts about 14 fF between each output and the tail, nearly all of it coupling between the pair's drain and source stripes. The row lo_swing (0.45 Vpp at least) still holds with 10 % margin at ff_hot.
+
+Output follower layout
+----------------------
+
+The always-on sinks (10 fingers of 12.5 um) and the switched sinks (10 fingers of 17.5 um) could not share a row, because their gate bars collided. The switched sink is drawn as 14 fingers of 12.5 um, the same width in all. A via2 pair at the very end of the vdd bus left a 0.12 um notch in metal 2, and the bus now runs 0.6 um past the strap. The followers' junction areas had been written the wrong way round: the layout puts vdd on the seven outer stripes, so the outputs carry the smaller junction, and the schematic now says so.
+
+On its extraction the low-power range's bandwidth is about 6 GHz (``signoff sim signoff/output_follower.toml follower``), against the 8 GHz of the plan. The schematic with its wire estimates read 6.8 GHz, so the plan's pole was optimistic before the layout took 0.8 GHz more. flatness_lo holds with its margin.
+
+Bias mirror layout
+------------------
+
+The reference unit's gate risers, its drain bridge and the gate bar enclosed a metal 1 hole of 0.11 um2, under the 0.14 um2 minimum of the KLayout deck, which Magic's rules do not check. The reference drain is drawn straight up to the bar. The top and bottom gate pads of a short-channel generator cell span different widths, so the mirrored transmission gate's bottom bar missed its outermost pad and LVS found an extra pfet; both bars run the full pad span. The diode dummies of 10 and 20 um fingers shared gate, bulk, nets and length, and the finger merge refused them for their unequal widths. Every diode dummy is drawn with 20 um fingers, and the two diodes share the middle one.

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from rawiqmodulator.fingers import NetlistError, main, merge, number
+from rawiqmodulator.fingers import NetlistError, main, merge, number, schematic_devices
 from conftest import ROOT
 
 CASE = ROOT / "tests" / "cases" / "fingers" / "core.spice"
@@ -94,4 +94,59 @@ def test_command_writes_the_merged_netlist(tmp_path, capsys):
 def test_missing_netlist_fails(tmp_path, capsys):
     assert main([str(tmp_path / "none.spice"), str(tmp_path / "merged.spice")]) == 1
     assert "none.spice" in capsys.readouterr().err
+    assert not (tmp_path / "merged.spice").exists()
+
+
+SCHEMATIC = ROOT / "tests" / "cases" / "fingers" / "core_schematic.spice"
+
+
+def named(lines):
+    """Merged transistors by their name, with their nets and parameters."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][:1] in "xX" and "fet" in line:
+            params = dict(field.split("=") for field in fields[6:])
+            found[fields[0]] = (tuple(fields[1:5]), {key: float(value) for key, value in params.items()})
+    return found
+
+
+def test_schematic_names_and_terminal_order():
+    merged = named(merge(CASE.read_text().splitlines(), schematic=schematic_devices([SCHEMATIC], "core")))
+    nets, params = merged["xa_xin"]
+    assert nets == ("tail", "in", "out", "vss")
+    assert (params["ad"], params["as"]) == pytest.approx((6, 3))
+    assert (params["pd"], params["ps"]) == pytest.approx((60, 30))
+    assert merged["xtail"][0] == ("tail", "vss", "vss", "vss")
+
+
+def test_dummies_keep_a_number():
+    merged = named(merge(CASE.read_text().splitlines(), schematic=schematic_devices([SCHEMATIC], "core")))
+    assert merged["XM0"][0] == ("vss", "vss", "vss", "vss")
+    assert set(merged) == {"xa_xin", "xtail", "XM0"}
+
+
+def test_schematic_device_missing_from_the_layout_fails(tmp_path):
+    schematic = tmp_path / "extra.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace(
+        "xtail tail", "xspare out vdd tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=1 as=1 pd=1 ps=1\nxtail tail"))
+    with pytest.raises(NetlistError, match="no extracted device for xspare"):
+        merge(CASE.read_text().splitlines(), schematic=schematic_devices([schematic], "core"))
+
+
+def test_unknown_schematic_cell_fails():
+    with pytest.raises(NetlistError, match="no subcircuit nocell"):
+        schematic_devices([SCHEMATIC], "nocell")
+
+
+def test_command_takes_the_schematic(tmp_path):
+    target = tmp_path / "merged.spice"
+    assert main([str(CASE), str(target), "--schematic", str(SCHEMATIC), "--cell", "core"]) == 0
+    assert re.search(r"^xa_xin tail in out vss ", target.read_text(), re.M)
+
+
+def test_schematic_needs_its_cell(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        main([str(CASE), str(tmp_path / "merged.spice"), "--schematic", str(SCHEMATIC)])
+    assert stop.value.code == 2
     assert not (tmp_path / "merged.spice").exists()
