@@ -378,6 +378,32 @@ def read_core(inputs):
     }
 
 
+def read_blocks(inputs):
+    """Area and verdict of every other drawn cell, from the last run of its configuration of kind analog."""
+    blocks = []
+    for path in sorted((inputs.root / "signoff").glob("*.toml")):
+        name = path.relative_to(inputs.root).as_posix()
+        if name.endswith(".limits.toml") or name == CORE_CONFIG:
+            continue
+        config = inputs.toml(name)
+        cells = config.get("library", {}).get("cells", [])
+        if config.get("kind") != "analog" or "iq_core" in cells:
+            continue
+        report_path = f"build/signoff/{path.stem}/report.json"
+        report = inputs.json(report_path)
+        check_inputs(inputs, report, report_path)
+        for cell in cells:
+            figure = report.get("figures", {}).get(f"{cell}.area_um2")
+            area = figure.get("value") if isinstance(figure, dict) else figure
+            if not isinstance(area, (int, float)) or not area > 0:
+                inputs.fail(inputs.root / report_path, f"gives no {cell}.area_um2 figure; run signoff run {name} in full")
+            blocks.append({
+                "cell": cell, "area": float(area), "verdict": report.get("verdict", "unknown"),
+                "run": Run(f"signoff run {name}", inputs.run_date(report_path)),
+            })
+    return blocks
+
+
 def read_core_rows(inputs):
     """The core configuration's own rows, each at every corner where its run gave a value."""
     config = load_config(inputs, CORE_CONFIG)
@@ -522,6 +548,7 @@ def load(root):
     data["run"] = Run(f"signoff run {CONFIG}", inputs.run_date(f"{RUN_DIR}/report.json"))
     data["core"] = read_core(inputs)
     data["core_run"] = Run(f"signoff run {CORE_CONFIG}", inputs.run_date(f"{CORE_RUN_DIR}/report.json"))
+    data["blocks"] = read_blocks(inputs)
     data["ports"] = read_ports(inputs)
     if not (inputs.root / LAYOUT_PICTURE).is_file():
         raise DatasheetError(f"{LAYOUT_PICTURE}: no such file; make it with make {LAYOUT_PICTURE}")
@@ -926,13 +953,15 @@ def document(data, pictures, layout_link):
         "50 uA reference sets every tail and sink current in one of two ranges. range_hi = 1 selects the full range "
         "(hi) and range_hi = 0 the low-power range (lo).",
         "",
-        "The drawn core iq_core contains both Gilbert cells and the summing load. Every testbench simulates it from "
-        "its extracted layout, and the LO buffers, the followers and the bias mirror from their schematics.",
+        "Every block is drawn: the core iq_core (both Gilbert cells and the summing load), the LO buffer, the "
+        "output followers and the bias mirror, each by a layout script of its own. Every testbench of the "
+        "modulator simulates each block from its extracted layout, with estimates of the wires between the blocks.",
         "",
         "Every figure in this datasheet is tagged with its origin. `extracted` is a testbench of the modulator with "
-        "iq_core from its extracted layout, `schematic` a testbench with every block from its schematic, and `model` "
-        "a figure of the Python behavioural model, whose parameters are taken from runs of the modulator with the "
-        "extracted core.",
+        "every block from its extracted layout, `schematic` a testbench with the core from its schematic (the "
+        "headroom margins, whose device probes need the core's schematic names; the other blocks are extracted), "
+        "and `model` a figure of the Python behavioural model, whose parameters are taken from runs of the "
+        "extracted modulator.",
         "",
         "## Ports",
         "",
@@ -1078,6 +1107,13 @@ def document(data, pictures, layout_link):
             f"`extracted`, core bench, {core_run.names()} |"
         )
     text += [
+        "",
+        "",
+        "| cell | area | source |",
+        "|---|---|---|",
+        f"| iq_core | {core['area']:,.0f} um2 | `extracted`, {core_run.names()} |",
+        *(f"| {block['cell']} | {block['area']:,.0f} um2 | `extracted`, {block['run'].names()}, "
+          f"SIGNOFF {block['verdict']} |" for block in data["blocks"]),
         "",
         f"![iq_core as drawn]({layout_link})",
         "",

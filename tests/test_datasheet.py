@@ -1,3 +1,4 @@
+import hashlib
 import importlib.util
 import json
 import re
@@ -215,3 +216,26 @@ def test_core_report_without_area_fails(datasheet, tree, out, capsys):
     path = tree / "build/signoff/iq_core/report.json"
     path.write_text(path.read_text().replace("area_um2", "width_um"))
     expect_failure(datasheet, tree, out, capsys, "iq_core/report.json", "no area_um2")
+
+
+def add_block(root, area):
+    """A drawn block's configuration of kind analog and its last run, with the given area figure."""
+    (root / "signoff" / "lo_buffer.toml").write_text('kind = "analog"\nkit = "sky130"\n[library]\ncells = ["lo_buffer"]\n')
+    folder = root / "build" / "signoff" / "lo_buffer"
+    folder.mkdir(parents=True)
+    figures = {} if area is None else {"lo_buffer.area_um2": {"value": area}}
+    digest = hashlib.sha256((root / "signoff" / "lo_buffer.toml").read_bytes()).hexdigest()
+    report = {"verdict": "PASS", "figures": figures, "inputs": {"signoff/lo_buffer.toml": digest}}
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def test_each_drawn_block_gives_its_area(datasheet, tree, out, capsys):
+    add_block(tree, 5539.5)
+    status, err = generate(datasheet, tree, out, capsys)
+    assert status == 0, err
+    assert re.search(r"^\| lo_buffer \| 5,540 um2 \| `extracted`, `signoff run signoff/lo_buffer.toml` of ", (out / "datasheet.md").read_text(), re.M)
+
+
+def test_drawn_block_without_its_area_fails(datasheet, tree, out, capsys):
+    add_block(tree, None)
+    expect_failure(datasheet, tree, out, capsys, "lo_buffer.area_um2", "lo_buffer/report.json")
