@@ -47,7 +47,7 @@ TOP_SECTION
 
 | cell | size | area | script | configuration |
 |---|---|---|---|---|
-| iq_core | 171.25 um by 94.0 um | 16,166 um2 | `layout/iq_core.tcl` | `signoff/iq_core.toml`, `signoff/iq_core_rc.toml` |
+| iq_core | 171.25 um by 94.0 um | 16,098 um2 | `layout/iq_core.tcl` | `signoff/iq_core.toml`, `signoff/iq_core_rc.toml` |
 | lo_buffer (two instances) | 80.05 um by 69.2 um | 5,540 um2 | `layout/lo_buffer.tcl` | `signoff/lo_buffer.toml` |
 | output_follower | 36.0 um by 55.0 um | 1,980 um2 | `layout/output_follower.tcl` | `signoff/output_follower.toml` |
 | bias_mirror | 52.5 um by 33.5 um | 1,759 um2 | `layout/bias_mirror.tcl` | `signoff/bias_mirror.toml` |
@@ -57,9 +57,9 @@ The areas are the figures CELL.area_um2 of the `signoff run` of each configurati
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| iq_core | core_sideband (tx_hi with this core between the other blocks' schematics) | at least 28 dB | CORE_SB |
-| iq_core_rc | return_balance_hi, Q cell's DC transconductance over the I cell's less one, on the resistance extraction, full range | within 1 % | RET_HI |
-| iq_core_rc | return_balance_lo, the same in the low-power range | within 1 % | RET_LO |
+| iq_core | core_sideband (tx_hi with this core between the other blocks' schematics) | at least 28 dB | 124 | 117 | 133 |
+| iq_core_rc | return_balance_hi, Q cell's DC transconductance over the I cell's less one, on the resistance extraction, full range | within 1 % | 1.0e-4 | 6.9e-5 | 1.5e-4 |
+| iq_core_rc | return_balance_lo, the same in the low-power range | within 1 % | 1.1e-4 | 1.0e-4 | 1.1e-4 |
 | lo_buffer | lo_swing, differential swing at one cell's switch gates at 2.8 GHz, full range | at least 0.45 Vpp | 0.561 | 0.618 | 0.493 |
 | output_follower | follower_loss, inputs into the PA driver load at 2.4 GHz, full range | at most 2.2 dB | 1.64 | 1.73 | 1.82 |
 | bias_mirror | settle_hi, tail and sink currents within 2 % after range_hi rises | at most 40 ns | 17.1 | 31.1 | 17.5 |
@@ -105,7 +105,7 @@ Every figure below is from `signoff run signoff/rawiqmodulator.toml` and `signof
 | carrier_lo_mismatch, worst of 16 | at least 25 dB | 35.9 (36.0) | | |
 | power_hi (power hi_mw) | at most 37 mW | 26.3 (26.3) | | |
 | power_lo_ratio (power lo_ratio) | at most 0.6 | 0.542 (0.542) | | |
-| core_sideband (core sideband_db, iq_core configuration) | at least 28 dB | CORE_SB_RESULTS |
+| core_sideband (core sideband_db, iq_core configuration) | at least 28 dB | 124 | 117 | 133 |
 | model_agreement (model gain_error_db) | at most 0.5 dB | 0.023 | 0.029 | 0.017 |
 | evm, stretch (qam16 evm_pct), worst of 16 | at most 4 % | | 0.78 | |
 
