@@ -99,7 +99,7 @@ draw:
 
 # signoff extract refuses a missing extracted file, so the block's merged path is emptied for it
 .SECONDEXPANSION:
-$(LAYOUT_DIR)/%.merged.spice: layout/%.tcl rawiqmodulator/fingers.py $$(sources_$$*)
+$(LAYOUT_DIR)/%.merged.spice: layout/%.tcl layout/draw.tcl rawiqmodulator/fingers.py $$(sources_$$*)
 	@mkdir -p $(LAYOUT_DIR)
 	rm -f $(LAYOUT_DIR)/$*.gds $@
 	$(MAGIC) layout/$*.tcl > $(LAYOUT_DIR)/$*.magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/$*.magic.log; exit 1; }

@@ -1,43 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias_mirror.tcl
 # writes build/layout/bias_mirror.gds; coordinates are magic internal units of 5 nm
 
-if {![info exists out_dir]} {
-    set out_dir build/layout
-}
-file mkdir $out_dir
-units internal
-drc off
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    sky130::via2_draw
-}
-
-proc place {cell name x y {orient 0}} {
-    box values 0 0 0 0
-    if {$orient eq "0"} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell $orient child 0 0 parent $x $y
-    }
-    identify $name
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source layout/draw.tcl
 
 proc bus {x1 x2 y} {
     rect m2 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
@@ -49,26 +13,6 @@ proc strap3 {x y1 y2} {
     set lo [expr {max(min($y1, $y2) - 40, 0)}]
     set hi [expr {min(max($y1, $y2) + 40, $height)}]
     rect m3 [expr {$x - 40}] $lo [expr {$x + 40}] $hi
-}
-
-# p-tap strip with li and metal1 over it
-proc ptap {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_draw
-    rect li [expr {$x1 - 24}] $y1 [expr {$x2 + 24}] $y2
-    box values [expr {$x1 + 20}] $y1 [expr {$x2 - 20}] $y2
-    paint mcon
-    rect m1 [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
-}
-
-# n-tap strip, drawn the same way inside an n-well
-proc ntap {x1 y1 x2 y2} {
-    rect nsd [expr {$x1 - 24}] $y1 [expr {$x2 + 24}] $y2
-    rect nsc $x1 $y1 $x2 $y2
-    rect li [expr {$x1 - 24}] $y1 [expr {$x2 + 24}] $y2
-    box values [expr {$x1 + 20}] $y1 [expr {$x2 - 20}] $y2
-    paint mcon
-    rect m1 [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
 }
 
 # devices
@@ -107,16 +51,6 @@ array set stripe_bot {mirror -536 diode_t -2031 dummy_t -2031 diode_s -1031 gate
 array set stripe_top {mirror 464 diode_t 1969 dummy_t 1969 diode_s 969 gate_n 500 gate_p 500 off 169 inv_n 69 inv_p 164}
 array set pad_top {mirror 551 diode_t 2047 dummy_t 2047 diode_s 1047 gate_n 578 gate_p 587 off 247 inv_n 147 inv_p 251}
 array set padhalf {mirror 96 diode_t 46 dummy_t 46 diode_s 46 gate_n 29 gate_p 29 off 29 inv_n 29 inv_p 29}
-
-proc stripe_x {kind x k} {
-    global pitch fingers
-    return [expr {$x + ($k * 2 - $fingers($kind)) * $pitch($kind) / 2}]
-}
-
-proc finger_x {kind x j} {
-    global pitch fingers
-    return [expr {$x + ($j * 2 + 1 - $fingers($kind)) * $pitch($kind) / 2}]
-}
 
 # stripe k of an upright instance carried down to a rail or tap at y
 proc stripe_down {kind x y k to} {

@@ -1,53 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/iq_core.tcl
 # writes build/layout/iq_core.gds; coordinates are magic internal units of 5 nm
 
-if {![info exists out_dir]} {
-    set out_dir build/layout
-}
-file mkdir $out_dir
-units internal
-drc off
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    sky130::via2_draw
-}
-
-proc place {cell name x y {orient 0}} {
-    box values 0 0 0 0
-    if {$orient eq "0"} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell $orient child 0 0 parent $x $y
-    }
-    identify $name
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# p-tap strip with li and metal1 over it
-proc tap {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_draw
-    rect li [expr {$x1 - 24}] $y1 [expr {$x2 + 24}] $y2
-    box values [expr {$x1 + 20}] $y1 [expr {$x2 - 20}] $y2
-    paint mcon
-    rect m1 [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
-}
+source layout/draw.tcl
 
 # devices
 # finger widths are the schematic's total width over nf: 700/28, 300/12, 48/8.
@@ -84,16 +38,6 @@ set bar_lo 2600
 set bar_hi 2680
 set switch_bar_lo 700
 set switch_bar_hi 780
-
-proc stripe_x {kind x k} {
-    global pitch fingers
-    return [expr {$x + ($k * 2 - $fingers($kind)) * $pitch($kind) / 2}]
-}
-
-proc finger_x {kind x j} {
-    global pitch fingers
-    return [expr {$x + ($j * 2 + 1 - $fingers($kind)) * $pitch($kind) / 2}]
-}
 
 # lays out a row left to right and returns the instance centres
 proc row {kinds x0} {
@@ -442,7 +386,7 @@ set tap_x1 200
 set taps [list [expr {$y_tail - $bar_hi - 250}] [expr {($y_tail + $bar_hi + $y_gm - $bar_hi) / 2}] \
     [expr {$y_gm + $y_gm - ($y_tail + $bar_hi + $y_gm - $bar_hi) / 2}] [expr {$y_sw2 + $switch_bar_hi + 300}]]
 foreach y $taps {
-    tap $tap_x1 [expr {$y - 34}] $cell_right [expr {$y + 34}]
+    ptap $tap_x1 [expr {$y - 34}] $cell_right [expr {$y + 34}]
     foreach x [list $vss_x1 $vss_x2] {
         stack $x $y
     }

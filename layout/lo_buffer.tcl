@@ -1,68 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_buffer.tcl
 # writes build/layout/lo_buffer.gds, in magic internal units of 5 nm with the origin at the lower left
 
-if {![info exists out_dir]} {
-    set out_dir build/layout
-}
-file mkdir $out_dir
-units internal
-drc off
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    sky130::via3_draw
-}
-
-proc place {cell name x y {orient 0}} {
-    box values 0 0 0 0
-    if {$orient eq "0"} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell $orient child 0 0 parent $x $y
-    }
-    identify $name
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# p-tap strip along x, with li and metal1 over it
-proc tap_x {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_draw
-    rect li [expr {$x1 - 24}] $y1 [expr {$x2 + 24}] $y2
-    box values [expr {$x1 + 20}] $y1 [expr {$x2 - 20}] $y2
-    paint mcon
-    rect m1 [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
-}
-
-# the same along y
-proc tap_y {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_draw
-    rect li $x1 [expr {$y1 - 24}] $x2 [expr {$y2 + 24}]
-    box values $x1 [expr {$y1 + 20}] $x2 [expr {$y2 - 20}]
-    paint mcon
-    rect m1 [expr {$x1 - 6}] [expr {$y1 - 12}] [expr {$x2 + 6}] [expr {$y2 + 12}]
-}
+source layout/draw.tcl
 
 # devices
 # finger widths are the schematic's total width over nf: 80/8, 160/8, 80/4
@@ -124,7 +63,7 @@ place $cell(coupling) cc_n $x_cap [expr {$axis - $y_cap}] v
 place $cell(decoupling) cdec $x_cap $axis h
 
 # rails
-tap_x 100 166 [expr {$width - 100}] 234
+ptap 100 166 [expr {$width - 100}] 234
 rect m1 0 0 $width $rail
 rect m1 0 [expr {$height - $rail}] $width $height
 for {set x 200} {$x < $width - 100} {incr x 400} {
@@ -295,9 +234,9 @@ rect m1 [expr {$pair_last + 100}] [expr {$axis - 300}] [expr {$tap_right + 10}] 
 rect m2 [expr {[lindex $tail_xs 1] - 36}] [expr {$axis - 60}] $active_right [expr {$axis + 60}]
 
 # tap strips beside the rows, within 15 um of every finger
-tap_y $tap_left 150 [expr {$tap_left + 68}] [expr {$axis + 2300}]
-tap_y $tap_mid 150 [expr {$tap_mid + 68}] [expr {$axis + 2300}]
-tap_y $tap_right 150 [expr {$tap_right + 68}] [expr {$axis + 1300}]
+ptap_y $tap_left 150 [expr {$tap_left + 68}] [expr {$axis + 2300}]
+ptap_y $tap_mid 150 [expr {$tap_mid + 68}] [expr {$axis + 2300}]
+ptap_y $tap_right 150 [expr {$tap_right + 68}] [expr {$axis + 1300}]
 
 # loads and their dummies, stacked on the axis, vdd on the left contacts
 foreach name {dummy_top load_n load_p dummy_bottom} dy {1890 630 -630 -1890} {

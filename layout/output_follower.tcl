@@ -1,12 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/output_follower.tcl
 # writes build/layout/output_follower.gds; coordinates are magic internal units of 5 nm
 
-if {![info exists out_dir]} {
-    set out_dir build/layout
-}
-file mkdir $out_dir
-units internal
-drc off
+source layout/draw.tcl
 
 # the p half is drawn at its own coordinates and the n half at their mirror image
 # about the centre line, so every shape goes through the side's x map
@@ -56,25 +51,9 @@ proc place {side cell name x y flip} {
     identify $name
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-    label $name c $layer
-    port make
-}
-
 # p-tap strip with li and metal1 over it
 proc tap {x1 x2 y} {
-    set y1 [expr {$y - 34}]
-    set y2 [expr {$y + 34}]
-    box values $x1 $y1 $x2 $y2
-    sky130::subconn_draw
-    box values [expr {$x1 - 24}] $y1 [expr {$x2 + 24}] $y2
-    paint li
-    box values [expr {$x1 + 20}] $y1 [expr {$x2 - 20}] $y2
-    paint mcon
-    box values [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
-    paint m1
+    ptap $x1 [expr {$y - 34}] $x2 [expr {$y + 34}]
 }
 
 # two vias a stripe, for the sink and follower currents
@@ -110,16 +89,6 @@ set cell(sink_dummy) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
 array set pitch {follower 96 follower_dummy 96 sink_a 158 sink_b 158 sink_dummy 158}
 array set fingers {follower 12 follower_dummy 2 sink_a 5 sink_b 7 sink_dummy 2}
 array set half {follower 605 follower_dummy 125 sink_a 424 sink_b 582 sink_dummy 187}
-
-proc stripe_x {kind x k} {
-    global pitch fingers
-    return [expr {$x + ($k * 2 - $fingers($kind)) * $pitch($kind) / 2}]
-}
-
-proc finger_x {kind x j} {
-    global pitch fingers
-    return [expr {$x + ($j * 2 + 1 - $fingers($kind)) * $pitch($kind) / 2}]
-}
 
 load output_follower -silent
 units internal
