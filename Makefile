@@ -9,6 +9,9 @@ LAYOUT_DIR := build/layout
 BLOCKS := iq_core lo_buffer output_follower bias_mirror
 DRAWN := $(filter $(BLOCKS),$(basename $(notdir $(wildcard layout/*.tcl))))
 MERGED_ALL := $(DRAWN:%=$(LAYOUT_DIR)/%.merged.spice)
+# the assembled top, placed from the blocks' gds
+TOP_MERGED := $(LAYOUT_DIR)/rawiqmodulator.merged.spice
+TOP_CONFIG := signoff/rawiqmodulator_top.toml
 
 # process corner to the configuration's corner of that process
 corner_tt := tt
@@ -88,14 +91,15 @@ sources_iq_core := spice/iq_core.spice spice/gilbert_cell.spice spice/summing_lo
 sources_lo_buffer := spice/lo_buffer.spice
 sources_output_follower := spice/output_follower.spice
 sources_bias_mirror := spice/bias_mirror.spice
+sources_top := spice/rawiqmodulator.spice $(sources_iq_core) $(sources_lo_buffer) $(sources_output_follower) $(sources_bias_mirror)
 
 .PHONY: draw drawn layout pex
-# every drawn block, redrawn only where older than its sources
-drawn: $(MERGED_ALL)
+# every drawn block and the top, redrawn only where older than their sources
+drawn: $(MERGED_ALL) $(TOP_MERGED)
 
 draw:
-	rm -f $(MERGED_ALL)
-	$(MAKE) $(MERGED_ALL)
+	rm -f $(MERGED_ALL) $(TOP_MERGED)
+	$(MAKE) $(MERGED_ALL) $(TOP_MERGED)
 
 # signoff extract refuses a missing extracted file, so the block's merged path is emptied for it
 .SECONDEXPANSION:
@@ -107,25 +111,44 @@ $(LAYOUT_DIR)/%.merged.spice: layout/%.tcl rawiqmodulator/fingers.py $$(sources_
 	signoff extract signoff/$*.toml $* -D merged=
 	$(PYTHON) -m rawiqmodulator.fingers build/extracted/$*.spice $@ --schematic $(sources_$*) --cell $*
 
+# the top's own configuration is named apart, because signoff/rawiqmodulator.toml holds the models.
+# the finger merge refuses one group of dummies in several widths, and the blocks' l 0.5 dummies
+# (12.5, 20 and 25 um fingers) all lie on vss once flattened, so transistors with all four
+# terminals on one net are dropped first; they carry no current and lvs drops them too
+$(TOP_MERGED): layout/rawiqmodulator.tcl rawiqmodulator/fingers.py $(sources_top) $(MERGED_ALL)
+	rm -f $(LAYOUT_DIR)/rawiqmodulator.gds $(LAYOUT_DIR)/rawiqmodulator.lef $@
+	$(MAGIC) layout/rawiqmodulator.tcl > $(LAYOUT_DIR)/rawiqmodulator.magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/rawiqmodulator.magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/rawiqmodulator.gds || { tail -20 $(LAYOUT_DIR)/rawiqmodulator.magic.log; echo "magic wrote no rawiqmodulator.gds" >&2; exit 1; }
+	test -s $(LAYOUT_DIR)/rawiqmodulator.lef || { tail -20 $(LAYOUT_DIR)/rawiqmodulator.magic.log; echo "magic wrote no rawiqmodulator.lef" >&2; exit 1; }
+	signoff extract $(TOP_CONFIG) rawiqmodulator -D merged=
+	awk '!(toupper(substr($$1, 1, 1)) == "X" && $$6 ~ /^sky130_fd_pr__[np]fet/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' \
+		build/extracted/rawiqmodulator.spice > $(LAYOUT_DIR)/rawiqmodulator.active.spice
+	$(PYTHON) -m rawiqmodulator.fingers $(LAYOUT_DIR)/rawiqmodulator.active.spice $@ --schematic $(sources_top) --cell rawiqmodulator
+
 layout: draw
-	@for block in $(DRAWN); do \
-		echo "signoff run signoff/$$block.toml --only drc,lvs"; \
-		signoff run signoff/$$block.toml --only drc,lvs || exit 1; \
+	@for config in $(DRAWN:%=signoff/%.toml) $(TOP_CONFIG); do \
+		echo "signoff run $$config --only drc,lvs"; \
+		signoff run $$config --only drc,lvs || exit 1; \
 	done
 
-# picture of the drawn core for the readme, rendered with kLayout's python module
+# pictures of the drawn core and the top for the readme, rendered with kLayout's python module
 PYTHON_EXE ?= /opt/eda/bin/python3
 doc/iq_core_layout.png: layout/render.py
 	test -s $(LAYOUT_DIR)/iq_core.gds || { echo "no drawn core: run make layout first" >&2; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/iq_core.gds $@ --width 900
+
+doc/rawiqmodulator_layout.png: layout/render.py
+	test -s $(LAYOUT_DIR)/rawiqmodulator.gds || { echo "no drawn top: run make layout first" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/rawiqmodulator.gds $@ --width 900 --cell rawiqmodulator
 
 # datasheet and its plots in doc/, from the last sign-off runs, make lo-drive and the model
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-pex: $(MERGED_ALL)
+pex: $(MERGED_ALL) $(TOP_MERGED)
 	signoff sim $(CONFIG) tx_hi tx_lo sweep_hi sweep_lo $(AT_CORNER)
+	signoff sim $(TOP_CONFIG) top_tx $(AT_CORNER)
 
 test: pytest signoff
 
