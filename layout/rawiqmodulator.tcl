@@ -68,6 +68,12 @@ proc srect {side layer x1 y1 x2 y2} {
     rect $layer [mx $side $x1] $y1 [mx $side $x2] $y2
 }
 
+proc via2 {x y} {
+    global ox oy
+    box values [expr {$x - 28 + $ox}] [expr {$y - 28 + $oy}] [expr {$x + 28 + $ox}] [expr {$y + 28 + $oy}]
+    sky130::via2_draw
+}
+
 proc via3 {x y} {
     global ox oy
     box values [expr {$x - 40 + $ox}] [expr {$y - 40 + $oy}] [expr {$x + 40 + $ox}] [expr {$y + 40 + $oy}]
@@ -156,7 +162,7 @@ via3 0 $y_nbs_sw_jog
 rect m3 -40 $y_nbs_sw 40 $y_nbs_sw_jog
 via3 0 $y_nbs_sw
 
-foreach line {nbs nbs_sw} y [list $y_nbs $y_nbs_sw] reach [list $nbs_to_buffer $nbs_sw_to_buffer] {
+foreach y [list $y_nbs $y_nbs_sw] reach [list $nbs_to_buffer $nbs_sw_to_buffer] {
     rect m4 [expr {$reach - 80}] [expr {$y - 80}] [expr {-$reach + 80}] [expr {$y + 80}]
     foreach side {i q} {
         via3 [mx $side $reach] $y
@@ -175,7 +181,6 @@ foreach side {i q} y [list $y_nbs $y_nbs_sw] top [list $follower_nbs_y $follower
 }
 
 # ---- supply rings
-set inner_right [expr {-$inner_left}]
 set outer_right [expr {-$outer_left}]
 foreach {left bottom top} [list $inner_left $inner_bottom [expr {$inner_top + $ring}] $outer_left $outer_bottom $cell_top] {
     set right [expr {-$left}]
@@ -188,32 +193,74 @@ foreach {left bottom top} [list $inner_left $inner_bottom [expr {$inner_top + $r
     }
 }
 
-# core vss rail out to the vss ring at both ends
+# ---- vss returns
+# the sink lines are referred to the mirror's ground at the core's centre, and 10 mV of return drop
+# at a lo buffer or follower sink costs about 10 % of its current. so a metal2 plate joins the core's
+# rail end to the whole of the buffer's vss rail, and a metal3 column rises from the vss pin through
+# the plate and the buffer's load end to the ring's top side, metal2 and metal4 over the followers
+set column_x1 -22000
+set column_x2 -18000
+set column_top_x1 -19560
+set plate_top [expr {$buffer_y + 40}]
+set inner_top_side [expr {$inner_top + $ring}]
 foreach side {i q} {
-    srect $side m2 $inner_left 0 [expr {-$core_half + 200}] 800
-    srect $side via2 [expr {$inner_left + 40}] 40 [expr {$inner_left + $ring - 40}] 760
+    srect $side m2 $inner_left 0 [expr {-$buffer_inner}] $plate_top
+    srect $side m2 [expr {-$buffer_inner}] 0 [expr {-$core_half + 200}] 800
+    srect $side via2 [expr {$inner_left + 40}] 40 [expr {$inner_left + $ring - 40}] [expr {$plate_top - 40}]
+
+    srect $side m3 $column_x1 $outer_bottom $column_x2 [expr {$buffer_y + 400}]
+    srect $side m3 $column_top_x1 $buffer_y $column_x2 $inner_top_side
+    srect $side via2 [expr {$column_x1 + 40}] [expr {$inner_bottom + 40}] [expr {$column_x2 - 40}] [expr {$inner_bottom + $ring - 40}]
+    srect $side via2 [expr {$column_x1 + 40}] 40 [expr {$column_x2 - 40}] [expr {$buffer_y + 360}]
+    srect $side via2 [expr {$column_top_x1 + 40}] [expr {$inner_top + 40}] [expr {$column_x2 - 40}] [expr {$inner_top_side - 40}]
+    srect $side via3 [expr {$column_top_x1 + 40}] [expr {$inner_top + 40}] [expr {$column_x2 - 40}] [expr {$inner_top_side - 40}]
+
+    # metal2 to metal4 above the follower, clear of its own metal3
+    srect $side m3 -3200 [expr {$inner_top + 500}] -1600 $inner_top_side
+    srect $side via2 -3160 [expr {$inner_top + 540}] -1640 [expr {$inner_top_side - 40}]
+    srect $side via3 -3160 [expr {$inner_top + 540}] -1640 [expr {$inner_top_side - 40}]
+}
+rect m4 $column_top_x1 $inner_top [expr {-$column_top_x1}] $inner_top_side
+
+# the lo buffer's tail returns over the 0.4 um metal1 of its tap strips, so its lower vss bus is
+# strapped down to the plate between the nbs and nbs_sw pins, with vias clear of the bus's via1s
+set tail_bus_y [expr {$buffer_y + 5720}]
+foreach side {i q} {
+    srect $side m3 -26335 6000 -24335 [expr {$tail_bus_y + 80}]
+    srect $side via2 -26295 6040 -24375 [expr {$buffer_y + 360}]
+    foreach x {-26024 -25566 -25108 -24650} {
+        via2 [mx $side $x] $tail_bus_y
+    }
 }
 
-# lo buffer rails: vss to the inner ring, vdd across it to the outer ring
+# the followers' sinks return over 1 um straps at the block's outer ends, so their source buses
+# also rise on a strap up the centre line, clear of the summing and output straps, to the ring
+set sink_rows [list [expr {$follower_y + 5300}] [expr {$follower_y + 8700}]]
+rect m3 -540 [expr {$follower_y + 4200}] 540 $inner_top_side
+foreach y $sink_rows {
+    rect via2 -100 [expr {$y - 60}] 100 [expr {$y + 60}]
+}
+rect via2 -500 [expr {$inner_top + 40}] 500 [expr {$inner_top_side - 40}]
+rect via3 -500 [expr {$inner_top + 540}] 500 [expr {$inner_top_side - 40}]
+
+# lo buffer vdd rails across the vss ring to the vdd ring
 foreach side {i q} {
-    set vss_y $buffer_y
     set vdd_y [expr {$buffer_y + $buffer_height - 400}]
-    srect $side m2 $inner_left $vss_y [expr {-$buffer_outer + 200}] [expr {$vss_y + 400}]
-    srect $side via2 [expr {$inner_left + 40}] [expr {$vss_y + 40}] [expr {$inner_left + $ring - 40}] [expr {$vss_y + 360}]
     srect $side m2 $outer_left $vdd_y [expr {-$buffer_outer + 200}] [expr {$vdd_y + 400}]
     srect $side via2 [expr {$outer_left + 40}] [expr {$vdd_y + 40}] [expr {$outer_left + $ring - 40}] [expr {$vdd_y + 360}]
 }
 
 # follower vdd rail, which also feeds the core's vdd pin, out to the vdd ring over the top
+# the core and the followers draw 10 mA here, so the straps are wide with vdd pins right above them
 rect m3 -200 18600 200 19200
 rect via2 -160 18840 160 19160
-set strap_x1 -6800
+set strap_x1 -7600
 set strap_x2 -5600
 foreach side {i q} {
-    srect $side m2 $strap_x1 $follower_y [expr {-$follower_half}] [expr {$follower_y + 800}]
+    srect $side m2 $strap_x1 $follower_y [expr {-$follower_half}] [expr {$follower_y + 2000}]
     srect $side m2 [expr {-$follower_half - 100}] $follower_y [expr {-$follower_half + 100}] [expr {$follower_y + 400}]
     srect $side m3 $strap_x1 $follower_y $strap_x2 $cell_top
-    srect $side via2 [expr {$strap_x1 + 40}] [expr {$follower_y + 40}] [expr {$strap_x2 - 40}] [expr {$follower_y + 760}]
+    srect $side via2 [expr {$strap_x1 + 40}] [expr {$follower_y + 40}] [expr {$strap_x2 - 40}] [expr {$follower_y + 1960}]
     srect $side via2 [expr {$strap_x1 + 40}] [expr {$outer_top + 40}] [expr {$strap_x2 - 40}] [expr {$cell_top - 40}]
 }
 
@@ -224,14 +271,6 @@ foreach side {i q} {
     srect $side m3 -3200 $outer_bottom -1600 [expr {$mirror_y + 400}]
     srect $side via2 -3160 [expr {$mirror_y + 40}] -1640 [expr {$mirror_y + 360}]
     srect $side via2 -3160 [expr {$outer_bottom + 40}] -1640 [expr {$outer_bottom + $ring - 40}]
-}
-
-# vss out to the bottom edge across the vdd ring
-set tab_x1 -31000
-set tab_x2 -29000
-foreach side {i q} {
-    srect $side m3 $tab_x1 $outer_bottom $tab_x2 [expr {$inner_bottom + $ring}]
-    srect $side via2 [expr {$tab_x1 + 40}] [expr {$inner_bottom + 40}] [expr {$tab_x2 - 40}] [expr {$inner_bottom + $ring - 40}]
 }
 
 # ---- signal pins on the cell's edges
@@ -273,13 +312,16 @@ foreach {name x} {bbi_p -16325 bbi_n -15925 bbq_p 16325 bbq_n 15925 iref 620 ran
 foreach {name x} {out_p -705 out_n 705} {
     edge_pin $name m3 output [expr {$x - 80}] [expr {$cell_top - 200}] [expr {$x + 80}] $cell_top
 }
-# supplies on the vdd ring's corners and on the vss tabs, both ends of the bottom edge
+# supplies on the vdd ring's corners and over the follower straps, and at the foot of each vss column
 foreach side {i q} {
+    set x1 [mx $side $strap_x1]
+    set x2 [mx $side $strap_x2]
+    pin vdd m2 inout power [expr {min($x1, $x2)}] $outer_top [expr {max($x1, $x2)}] $cell_top
     set x1 [mx $side [expr {$outer_left + $ring}]]
     set x2 [mx $side [expr {$outer_left + 3 * $ring}]]
     pin vdd m2 inout power [expr {min($x1, $x2)}] $outer_bottom [expr {max($x1, $x2)}] [expr {$outer_bottom + $ring}]
-    set x1 [mx $side $tab_x1]
-    set x2 [mx $side $tab_x2]
+    set x1 [mx $side $column_x1]
+    set x2 [mx $side $column_x2]
     pin vss m3 inout ground [expr {min($x1, $x2)}] $outer_bottom [expr {max($x1, $x2)}] [expr {$outer_bottom + 200}]
 }
 
