@@ -111,19 +111,14 @@ $(LAYOUT_DIR)/%.merged.spice: layout/%.tcl layout/draw.tcl rawiqmodulator/finger
 	signoff extract signoff/$*.toml $* -D merged=
 	$(PYTHON) -m rawiqmodulator.fingers build/extracted/$*.spice $@ --schematic $(sources_$*) --cell $*
 
-# the top's own configuration is named apart, because signoff/rawiqmodulator.toml holds the models.
-# the finger merge refuses one group of dummies in several widths, and the blocks' l 0.5 dummies
-# (12.5, 20 and 25 um fingers) all lie on vss once flattened, so transistors with all four
-# terminals on one net are dropped first; they carry no current and lvs drops them too
-$(TOP_MERGED): layout/rawiqmodulator.tcl rawiqmodulator/fingers.py $(sources_top) $(MERGED_ALL)
+# the top's own configuration is named apart, because signoff/rawiqmodulator.toml holds the models
+$(TOP_MERGED): layout/rawiqmodulator.tcl layout/draw.tcl rawiqmodulator/fingers.py $(sources_top) $(MERGED_ALL)
 	rm -f $(LAYOUT_DIR)/rawiqmodulator.gds $(LAYOUT_DIR)/rawiqmodulator.lef $@
 	$(MAGIC) layout/rawiqmodulator.tcl > $(LAYOUT_DIR)/rawiqmodulator.magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/rawiqmodulator.magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/rawiqmodulator.gds || { tail -20 $(LAYOUT_DIR)/rawiqmodulator.magic.log; echo "magic wrote no rawiqmodulator.gds" >&2; exit 1; }
 	test -s $(LAYOUT_DIR)/rawiqmodulator.lef || { tail -20 $(LAYOUT_DIR)/rawiqmodulator.magic.log; echo "magic wrote no rawiqmodulator.lef" >&2; exit 1; }
 	signoff extract $(TOP_CONFIG) rawiqmodulator -D merged=
-	awk '!(toupper(substr($$1, 1, 1)) == "X" && $$6 ~ /^sky130_fd_pr__[np]fet/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' \
-		build/extracted/rawiqmodulator.spice > $(LAYOUT_DIR)/rawiqmodulator.active.spice
-	$(PYTHON) -m rawiqmodulator.fingers $(LAYOUT_DIR)/rawiqmodulator.active.spice $@ --schematic $(sources_top) --cell rawiqmodulator
+	$(PYTHON) -m rawiqmodulator.fingers build/extracted/rawiqmodulator.spice $@ --schematic $(sources_top) --cell rawiqmodulator
 
 layout: draw
 	@for config in $(DRAWN:%=signoff/%.toml) $(TOP_CONFIG); do \

@@ -437,13 +437,19 @@ foreach y [list $y_sum_n $y_sum_p] {
     }
 }
 set y_top [expr {$y_sw2 + 1700}]
-# vdd taken from the lower part of each top pad, clear of the summing bus that crosses load_n
-foreach y [list [expr {$y_load_n + 250}] [expr {$y_load_p + 250}]] {
-    foreach dx {-300 300} {
-        via1 $dx $y
+# vdd over the whole of each top pad, nine via1 and three via2 a row, because a single via
+# stack put about 18 mV between the vdd pin and the loads at full-range current
+foreach y_load [list $y_load_n $y_load_p] {
+    set rows [list [expr {$y_load + 250}] [expr {$y_load + 450}]]
+    foreach y $rows {
+        for {set dx -480} {$dx <= 480} {incr dx 120} {
+            via1 $dx $y
+        }
+        foreach dx {-120 0 120} {
+            via2 $dx $y
+        }
     }
-    rect m2 -340 [expr {$y - 40}] 340 [expr {$y + 40}]
-    via2 0 $y
+    rect m2 -520 [expr {[lindex $rows 0] - 40}] 520 [expr {[lindex $rows 1] + 40}]
 }
 # the vdd strap covers both summing pads alike
 rect m3 -200 [expr {$y_sum_n - 200}] 200 $y_top

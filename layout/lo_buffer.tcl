@@ -163,6 +163,16 @@ foreach y [list $bus_vss_hi $bus_vss_lo] {
     via1 [expr {$tap_mid + 34}] $y
 }
 
+# the tails' current returns to the rail over four wide metal3 straps, because the tap strips
+# alone put the tail sources about 11 mV above the rail
+foreach i {2 3 4 5} {
+    set x [lindex $tail_xs $i]
+    rect m3 [expr {$x - 120}] 160 [expr {$x + 120}] [expr {$bus_vss_hi + 60}]
+    foreach y [list 200 $bus_vss_lo $bus_vss_hi] {
+        via2 $x $y
+    }
+}
+
 # bias pins down to the bottom edge
 set x_nbs [lindex $tail_xs 1]
 set x_nbs_sw [lindex $tail_xs 6]

@@ -222,17 +222,6 @@ foreach side {i q} {
 }
 rect m4 $column_top_x1 $inner_top [expr {-$column_top_x1}] $inner_top_side
 
-# the lo buffer's tail returns over the 0.4 um metal1 of its tap strips, so its lower vss bus is
-# strapped down to the plate between the nbs and nbs_sw pins, with vias clear of the bus's via1s
-set tail_bus_y [expr {$buffer_y + 5720}]
-foreach side {i q} {
-    srect $side m3 -26335 6000 -24335 [expr {$tail_bus_y + 80}]
-    srect $side via2 -26295 6040 -24375 [expr {$buffer_y + 360}]
-    foreach x {-26024 -25566 -25108 -24650} {
-        via2 [mx $side $x] $tail_bus_y
-    }
-}
-
 # the followers' sinks return over 1 um straps at the block's outer ends, so their source buses
 # also rise on a strap up the centre line, clear of the summing and output straps, to the ring
 set sink_rows [list [expr {$follower_y + 5300}] [expr {$follower_y + 8700}]]

@@ -114,8 +114,8 @@ def schematic_devices(paths, cell):
 def merge(lines, source_name="netlist", schematic=None):
     """Return the netlist with parallel fingers of equal length as one device of nf fingers.
 
-    Fingers are parallel when they share gate, bulk, model and length and connect the same
-    two nets. The net that is also the bulk becomes the source, and each finger's areas and
+    Fingers are parallel when they share gate, bulk, model, length and width and connect the
+    same two nets, so dummies of unequal fingers on one net stay apart. The net that is also the bulk becomes the source, and each finger's areas and
     perimeters follow its own drain and source.
 
     With the schematic's devices (schematic_devices), each merged device takes the name and
@@ -141,7 +141,7 @@ def merge(lines, source_name="netlist", schematic=None):
         if subckt and head == "x" and MOS_MODEL.search(stripped):
             drain, gate, source, bulk, model, params = parse_mos(stripped, where)
             first, second = sorted((drain, source), key=lambda net: (net == bulk, net))
-            key = (model, gate, bulk, first, second, params["l"])
+            key = (model, gate, bulk, first, second, params["l"], round(params["w"], 6))
             if key not in groups:
                 groups[key] = []
                 body.append(key)
@@ -160,7 +160,7 @@ def merge(lines, source_name="netlist", schematic=None):
         if not isinstance(item, tuple):
             merged.append(item)
             continue
-        model, gate, bulk, drain, source, length = item
+        model, gate, bulk, drain, source, length, _ = item
         label = None
         if schematic is not None:
             match = schematic.get((model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())), round(length, 6)))
@@ -174,9 +174,6 @@ def merge(lines, source_name="netlist", schematic=None):
                     groups[item] = fingers
                     drain, source = source, drain
         fingers = groups[item]
-        widths = {round(params["w"], 6) for params, _ in fingers}
-        if len(widths) != 1:
-            raise NetlistError(f"{source_name}: fingers of unequal width on {drain} {gate} {source}: {sorted(widths)}")
         total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for params, flipped in fingers:
             total["ad"] += params["as" if flipped else "ad"]

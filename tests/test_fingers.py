@@ -63,7 +63,6 @@ def test_number_suffixes(text, value):
 @pytest.mark.parametrize(
     "line, message",
     [
-        ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=6 l=0.5", "unequal width"),
         ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 w=5 l=0.5", "without ps"),
         ("X9 out in tail vss sky130_fd_pr__nfet_01v8 ad=1x pd=10 as=2 ps=20 w=5 l=0.5", "not a number"),
         ("X9 out in tail sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=5 l=0.5", "four-terminal"),
@@ -75,6 +74,13 @@ def test_garbled_lines_fail(line, message):
     lines.insert(3, line)
     with pytest.raises(NetlistError, match=message):
         merge(lines)
+
+
+def test_fingers_of_another_width_stay_apart():
+    lines = CASE.read_text().splitlines()
+    lines.insert(3, "X9 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=1 ps=1 w=6 l=0.5")
+    dummies = [line.split() for line in merge(lines) if line.startswith("XM") and line.split()[1:5] == ["vss"] * 4]
+    assert sorted(float(fields[7].split("=")[1]) for fields in dummies) == [5, 6]
 
 
 def test_netlist_without_transistors_fails():
