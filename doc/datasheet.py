@@ -1088,7 +1088,7 @@ def document(data, pictures, layout_link):
         ".noise with the switches held, averaged (`model`, computed by `make datasheet` from the parameters of "
         f"{run.names()}).",
         "",
-        "## Drawn core",
+        "## Layout",
         "",
         "| figure | value | source |",
         "|---|---|---|",
@@ -1107,7 +1107,6 @@ def document(data, pictures, layout_link):
             f"`extracted`, core bench, {core_run.names()} |"
         )
     text += [
-        "",
         "",
         "| cell | area | source |",
         "|---|---|---|",

@@ -219,3 +219,14 @@ Bias mirror layout
 ------------------
 
 The reference unit's gate risers, its drain bridge and the gate bar enclosed a metal 1 hole of 0.11 um2, under the 0.14 um2 minimum of the KLayout deck, which Magic's rules do not check. The reference drain is drawn straight up to the bar. The top and bottom gate pads of a short-channel generator cell span different widths, so the mirrored transmission gate's bottom bar missed its outermost pad and LVS found an extra pfet; both bars run the full pad span. The diode dummies of 10 and 20 um fingers shared gate, bulk, nets and length, and the finger merge refused them for their unequal widths. Every diode dummy is drawn with 20 um fingers, and the two diodes share the middle one.
+
+Top cell
+--------
+
+The finger merge refused the flattened top, because the l 0.5 dummies of three blocks (fingers of 12.5, 20 and 25 um) all lie on vss once flattened and formed one group of unequal widths. ``rawiqmodulator.fingers`` now groups fingers by their width as well, so each width of dummy merges on its own.
+
+The first top joined the core's 4 um rail straight to a metal 2 and 3 ring. A DC operating point on a resistance extraction of the whole top, with both vss pins at ground (run outside the project, not a row), put the LO buffers' tail sources about 25 mV above ground against about 8 mV at the bias mirror's diodes. A metal 2 plate under each buffer now joins the core rail's end to the buffer's whole vss rail, and a 20 um metal 3 column runs from each vss pin through the plate to the ring's top side, which carries metal 4 over the followers. The top's own drops are then 1 to 4 mV, with I and Q within 0.1 mV of each other. About 10 mA of vdd came round the ring from its bottom corners, and wider straps with vdd pins right above the core and followers brought the drop at the core's vdd pin to 6.5 mV. The pin class and use that Magic's port commands set landed on the iref label under the same box, and the vdd labels were moved.
+
+The same extraction showed two drops inside blocks. The LO buffer returned its tail current to its rail through its 0.4 um metal 1 tap strips, which left its tail sources about 11 mV above the mirror's diodes and its tail current about 5 % low. Four 1.2 um metal 3 straps now run from both tail vss buses to the buffer's rail. A solve of the buffer's own resistance extraction, with its tail current into the tail sources and its vss pin at ground, read 32 mV before and 22 mV after; most of what is left lies in the many 200 ohm resistors with which the extraction joins each finger's source terminal to its stripe, and it is the same for every tail of the design. The core fed each summing load from a single via stack, about 18 mV below the vdd pin at full-range current, which lowered the output common mode by about 50 mV where the sink headroom at ss_cold is 0.055 V. Each load pad now takes two rows of nine via1 and three via2, and the same solve on the core's resistance extraction reads 7.1 and 7.7 mV at the two loads.
+
+Open: the bias mirror's top pins (nbt_sw, nbt, nbs, nbs_sw from left to right) make nbt_sw cross nbt and nbs on metal 4 below the rail on their way to the core's nbt and nbt_sw pins, and the LO buffer's outputs are 6.3 um apart where the core's LO pins are 9.6 um apart, so each leg jogs 1.65 um. Both are wired round in the top. The resistance extraction of the whole top is read by hand only; no row holds it.
