@@ -115,8 +115,9 @@ def merge(lines, source_name="netlist", schematic=None):
     """Return the netlist with parallel fingers of equal length as one device of nf fingers.
 
     Fingers are parallel when they share gate, bulk, model, length and width and connect the
-    same two nets, so dummies of unequal fingers on one net stay apart. The net that is also the bulk becomes the source, and each finger's areas and
-    perimeters follow its own drain and source.
+    same two nets, so dummies of unequal fingers on one net stay apart. The net that is also
+    the bulk becomes the source, and each finger's areas and perimeters follow its own drain
+    and source.
 
     With the schematic's devices (schematic_devices), each merged device takes the name and
     the drain and source order of the schematic device on the same nets, so that probes of
@@ -161,6 +162,7 @@ def merge(lines, source_name="netlist", schematic=None):
             merged.append(item)
             continue
         model, gate, bulk, drain, source, length, _ = item
+        fingers = groups[item]
         label = None
         if schematic is not None:
             match = schematic.get((model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())), round(length, 6)))
@@ -170,10 +172,8 @@ def merge(lines, source_name="netlist", schematic=None):
                     raise NetlistError(f"{source_name}: two merged devices match {label}")
                 named.add(label)
                 if match[1] != drain.lower():
-                    fingers = [(params, not flipped) for params, flipped in groups[item]]
-                    groups[item] = fingers
+                    fingers = [(params, not flipped) for params, flipped in fingers]
                     drain, source = source, drain
-        fingers = groups[item]
         total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for params, flipped in fingers:
             total["ad"] += params["as" if flipped else "ad"]
