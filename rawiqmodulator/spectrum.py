@@ -73,16 +73,18 @@ def tones(plot, flo, fbb):
     grid = start + period * np.arange(points) / points
     out_p, out_n, bbi_p, bbi_n = (np.interp(grid, time, plot[name]) for name in ("v(out_p)", "v(out_n)", "v(bbi_p)", "v(bbi_n)"))
 
-    lower, carrier, upper = tone_amplitudes(out_p - out_n, [m - 1, m, m + 1])
+    # the counter-intermodulation of the lower sideband lies at fLO + 3 fbb
+    lower, carrier, upper, cim3 = tone_amplitudes(out_p - out_n, [m - 1, m, m + 1, m + 3])
     (wanted_input,) = tone_amplitudes(bbi_p - bbi_n, [1])
     result = {
         "in_v": wanted_input,
         "lower_v": lower,
         "carrier_v": carrier,
         "upper_v": upper,
+        "cim3_v": cim3,
         "out_cm_v": float(np.mean((out_p + out_n) / 2)),
     }
-    for name in ("in_v", "lower_v", "carrier_v", "upper_v"):
+    for name in ("in_v", "lower_v", "carrier_v", "upper_v", "cim3_v"):
         if not result[name] > 0:
             raise SpectrumError(f"{plot.path}: tone {name[:-2]} has zero amplitude, no ratio can be taken")
     return result
@@ -95,12 +97,13 @@ def figures(amplitudes):
         "gain_db": 20 * math.log10(lower / amplitudes["in_v"]),
         "sideband_db": 20 * math.log10(lower / amplitudes["upper_v"]),
         "carrier_db": 20 * math.log10(lower / amplitudes["carrier_v"]),
+        "cim3_db": 20 * math.log10(lower / amplitudes["cim3_v"]),
         "out_cm_v": amplitudes["out_cm_v"],
     }
 
 
 def measure(path, flo, fbb):
-    """Gain, sideband and carrier suppression, output common mode of one raw file."""
+    """Gain, sideband, carrier and counter-intermodulation suppression, output common mode of one raw file."""
     return figures(tones(read_raw(path), flo, fbb))
 
 
@@ -148,7 +151,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rawiqmodulator.spectrum", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    tx = commands.add_parser("tx", help="one LO: gain, sideband, carrier, output common mode")
+    tx = commands.add_parser("tx", help="one LO: gain, sideband, carrier, counter-intermodulation, output common mode")
     tx.add_argument("--fbb", type=float, required=True, help="baseband tone, Hz")
     tx.add_argument("--flo", type=float, required=True, help="LO, Hz")
     tx.add_argument("--raw", default="tx.raw", help="raw file, relative to SIGNOFF_DIR if set")

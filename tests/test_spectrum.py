@@ -30,6 +30,24 @@ def test_ssb_record_reads_its_set_figures(tmp_path, binary):
     assert result["out_cm_v"] == pytest.approx(1.1, abs=1e-6)
 
 
+@pytest.mark.parametrize("cim3_db", [30.0, 47.5])
+def test_counter_intermodulation_reads_its_set_level(tmp_path, cim3_db):
+    result = measure(write_ssb(tmp_path, cim3_db=cim3_db, upper_db=35, carrier_db=40), FLO, FBB)
+    assert result["cim3_db"] == pytest.approx(cim3_db, abs=0.2)
+    assert result["sideband_db"] == pytest.approx(35, abs=0.2)
+
+
+def test_counter_intermodulation_is_taken_above_the_lo(tmp_path):
+    # the same tone at fLO - 3 fbb is the lower sideband's own third harmonic, not its counter-intermodulation
+    record = synthetic.ssb_record(FLO, FBB, cim3_db=200)
+    time = record["time"]
+    spur = 0.1 * 10 ** (-30 / 20) * np.cos(2 * np.pi * (FLO - 3 * FBB) * time)
+    record["v(out_p)"] = record["v(out_p)"] + spur / 2
+    record["v(out_n)"] = record["v(out_n)"] - spur / 2
+    result = measure(synthetic.write_raw(tmp_path / "tx.raw", record), FLO, FBB)
+    assert result["cim3_db"] > 100
+
+
 def test_swapped_iq_flips_sideband_sign(tmp_path):
     straight = measure(write_ssb(tmp_path, "straight.raw"), FLO, FBB)
     swapped = measure(write_ssb(tmp_path, "swapped.raw", swapped=True), FLO, FBB)
@@ -47,7 +65,7 @@ def test_swapped_outputs_keep_gain(tmp_path):
     straight = measure(synthetic.write_raw(tmp_path / "straight.raw", record), FLO, FBB)
     record["v(out_p)"], record["v(out_n)"] = record["v(out_n)"], record["v(out_p)"]
     crossed = measure(synthetic.write_raw(tmp_path / "crossed.raw", record), FLO, FBB)
-    for name in ("gain_db", "sideband_db", "carrier_db", "out_cm_v"):
+    for name in ("gain_db", "sideband_db", "carrier_db", "cim3_db", "out_cm_v"):
         assert crossed[name] == pytest.approx(straight[name], abs=1e-9)
 
 
@@ -207,7 +225,7 @@ def test_cli_tx_prints_figures(tmp_path, run_cli):
     lines = result.stdout.splitlines()
     assert all(re.fullmatch(FIGURE_LINE, line) for line in lines), lines
     figures = dict(line.split(" = ") for line in lines)
-    assert list(figures) == ["gain_db", "sideband_db", "carrier_db", "out_cm_v"]
+    assert list(figures) == ["gain_db", "sideband_db", "carrier_db", "cim3_db", "out_cm_v"]
     assert float(figures["sideband_db"]) == pytest.approx(30, abs=0.2)
 
 

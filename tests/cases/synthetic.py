@@ -55,13 +55,14 @@ def ssb_record(
     lower_amplitude=0.1,
     upper_db=30.0,
     carrier_db=35.0,
+    cim3_db=60.0,
     swapped=False,
     input_cm=0.9,
     output_cm=1.1,
     step=1e-12,
     seed=1,
 ):
-    """Modulator record: lower sideband at lower_amplitude, upper and carrier that many dB below it."""
+    """Modulator record: lower sideband at lower_amplitude, upper, carrier and counter-intermodulation that many dB below it."""
     time = simulator_time(periods / fbb, step, seed)
     wb, wlo = 2 * np.pi * fbb, 2 * np.pi * flo
     i_norm, q_norm = np.cos(wb * time), np.sin(wb * time)
@@ -72,10 +73,12 @@ def ssb_record(
 
     upper_amplitude = lower_amplitude * 10 ** (-upper_db / 20)
     carrier_amplitude = lower_amplitude * 10 ** (-carrier_db / 20)
+    cim3_amplitude = lower_amplitude * 10 ** (-cim3_db / 20)
     out_diff = (
         lower_amplitude * (pin_i * loi + pin_q * loq)
         + upper_amplitude * (pin_i * loi - pin_q * loq)
         + carrier_amplitude * np.cos(wlo * time + 0.7)
+        + cim3_amplitude * np.cos((wlo + 3 * wb) * time + 1.1)
     )
 
     bbi_diff = input_amplitude * (q_norm if swapped else i_norm)
