@@ -1,0 +1,190 @@
+"""Carrier-trim search of the whole modulator in one ngspice session, and tone runs at the codes it finds."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .characterise import F_BB, F_LO, SAVE_FROM, CharacteriseError, phasor, stop_time
+from .ngspice import Session
+from .rawfile import RawFileError, read_raw, report
+from .schematic import SchematicError, run_deck, signoff_files
+from .spectrum import SpectrumError, figures, tones
+
+MAX_CODE = 63
+# each dac's gain is read at half scale, near the codes that the worst samples need
+PROBE_CODE = 32
+# the tone's peak differential input, which the carrier figures are referred to
+LEVEL = 0.15
+RANGES = {"hi": 1, "lo": 0}
+DRIFT_TEMPS = {"cold": -20, "hot": 85}
+TONE_STOP = 75e-9
+TONE_STEP = 5e-12
+# the dc runs' phasors at 5 ps agree with those at 2 ps within 0.5 %, at less than half the time
+DC_STEP = 5e-12
+SAVED = "v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)"
+
+
+class TrimError(ValueError):
+    """A search that cannot give its codes or figures."""
+
+
+def solve(carrier, step_i, step_q):
+    """Real codes (x, y) that make carrier + x step_i + y step_q zero.
+
+    The two steps are the output phasors of one code unit of each dac. Where they are parallel (a dac
+    with no effect, or both on one phase) the least-squares codes are returned, so that a faulty dac
+    leaves its carrier in place for the rows to read instead of stopping the search.
+    """
+    matrix = np.array([[step_i.real, step_q.real], [step_i.imag, step_q.imag]])
+    target = -np.array([carrier.real, carrier.imag])
+    codes, _, _, _ = np.linalg.lstsq(matrix, target, rcond=1e-6)
+    return float(codes[0]), float(codes[1])
+
+
+def rounded(code):
+    """Nearest whole code within the dac's span."""
+    return int(max(-MAX_CODE, min(MAX_CODE, round(code))))
+
+
+def carrier_db(wanted, carrier):
+    return math.inf if carrier == 0 else 20 * math.log10(wanted / abs(carrier))
+
+
+@dataclass
+class RangeResult:
+    zero: complex = 0j
+    step_i: complex = 0j
+    step_q: complex = 0j
+    codes: tuple = (0, 0)
+    residual: complex = 0j
+    wanted: float = 0.0
+    tone: dict = field(default_factory=dict)
+    wrong_range: complex = 0j
+    drift: dict = field(default_factory=dict)
+
+
+class TrimSession:
+    """The modulator loaded once; every run alters its parameters and keeps its mismatch draw."""
+
+    def __init__(self, session, folder):
+        self.session = session
+        self.folder = folder
+        self.count = 0
+
+    def run(self, name, stop, step, start=0.0, temperature=None, **parameters):
+        for key, value in parameters.items():
+            self.session.command(f"alterparam {key}={value:g}")
+        self.session.command("reset")
+        if temperature is not None:
+            # after the reset, which would restore the netlist's own temperature
+            self.session.command(f"option temp={temperature:g}")
+        self.session.command(f"tran {step:g} {stop:.6e} {start:g} {step:g}")
+        path = self.folder / f"{name}.raw"
+        self.session.command(f"write {path.name} {SAVED}")
+        if not path.is_file():
+            raise TrimError(f"{path}: ngspice wrote no record")
+        return path
+
+    def carrier(self, name, code_i, code_q, bi_dc=0.0, temperature=None):
+        """Output phasor at the lo with both basebands at their common mode, bi_dc on i."""
+        path = self.run(name, stop_time(F_LO), DC_STEP, SAVE_FROM, temperature, code_i=code_i, code_q=code_q, bi_dc=bi_dc, bb_amp=0)
+        return phasor(path, F_LO)[0]
+
+
+def search(trim, name):
+    """Codes of one range from its carrier at code zero and one probe code of each dac, then one correction."""
+    result = RangeResult()
+    result.zero = trim.carrier(f"{name}_zero", 0, 0)
+    result.step_i = (trim.carrier(f"{name}_probe_i", PROBE_CODE, 0) - result.zero) / PROBE_CODE
+    result.step_q = (trim.carrier(f"{name}_probe_q", 0, PROBE_CODE) - result.zero) / PROBE_CODE
+
+    # the probes see the dacs' mismatch at half scale only, so the first codes are corrected once
+    # from the carrier that they leave
+    first = tuple(rounded(code) for code in solve(result.zero, result.step_i, result.step_q))
+    left = trim.carrier(f"{name}_first", *first)
+    correction = solve(left, result.step_i, result.step_q)
+    second = tuple(rounded(code + delta) for code, delta in zip(first, correction))
+    result.codes, result.residual = first, left
+    if second != first:
+        after = trim.carrier(f"{name}_second", *second)
+        if abs(after) < abs(left):
+            result.codes, result.residual = second, after
+    return result
+
+
+def tone(trim, name, result):
+    """The tone run at the codes found, and its wanted sideband, to which every carrier of the range is referred."""
+    codes = result.codes
+    path = trim.run(f"{name}_tone", TONE_STOP, TONE_STEP, code_i=codes[0], code_q=codes[1], bi_dc=0, bb_amp=LEVEL / 2)
+    amplitudes = tones(read_raw(path), F_LO, F_BB)
+    result.tone = figures(amplitudes)
+    result.wanted = amplitudes["lower_v"]
+
+
+def session_figures(results):
+    printed = {}
+    for name, result in results.items():
+        wanted = result.wanted
+        printed[f"code_i_{name}"] = result.codes[0]
+        printed[f"code_q_{name}"] = result.codes[1]
+        printed[f"untrimmed_{name}_db"] = carrier_db(wanted, result.zero)
+        printed[f"carrier_{name}_db"] = result.tone["carrier_db"]
+        printed[f"sideband_{name}_db"] = result.tone["sideband_db"]
+        printed[f"gain_{name}_db"] = result.tone["gain_db"]
+        printed[f"wrong_range_{name}_db"] = carrier_db(wanted, result.wrong_range)
+        for label in DRIFT_TEMPS:
+            held, held_wanted = result.drift[label]
+            printed[f"drift_{label}_{name}_db"] = carrier_db(held_wanted, held)
+        printed[f"step_i_{name}_db"] = carrier_db(wanted, result.step_i)
+        printed[f"step_q_{name}_db"] = carrier_db(wanted, result.step_q)
+    return printed
+
+
+def trim_session(deck):
+    """Both ranges searched and toned in one session, then the wrong-range and drift runs."""
+    header, netlist, folder = signoff_files()
+    path = folder / f"{Path(deck).stem}_session.sp"
+    path.write_text(run_deck(Path(deck), header, netlist))
+    session = Session(folder, folder / f"{Path(deck).stem}_session.log")
+    session.load(path)
+    session.command(f"save {SAVED}")
+    trim = TrimSession(session, folder)
+
+    results = {}
+    for name, on in RANGES.items():
+        session.command(f"alterparam range_on={on}")
+        results[name] = search(trim, name)
+        tone(trim, name, results[name])
+
+    # each range with the other range's codes left in place
+    for name, on in RANGES.items():
+        other = next(key for key in RANGES if key != name)
+        session.command(f"alterparam range_on={on}")
+        results[name].wrong_range = trim.carrier(f"{name}_wrong", *results[other].codes)
+
+    # the codes held at the ends of the temperature range, in the same draw
+    for label, celsius in DRIFT_TEMPS.items():
+        for name, on in RANGES.items():
+            session.command(f"alterparam range_on={on}")
+            codes = results[name].codes
+            held = trim.carrier(f"{name}_{label}", *codes, temperature=celsius)
+            wanted = trim.carrier(f"{name}_{label}_wanted", *codes, bi_dc=LEVEL, temperature=celsius)
+            results[name].drift[label] = (held, abs(wanted - held))
+    session.close()
+    return session_figures(results)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rawiqmodulator.trim", description=__doc__)
+    parser.add_argument("deck", help="the trim session's deck (benches/trim.sp)")
+    args = parser.parse_args(argv)
+    errors = (TrimError, CharacteriseError, SchematicError, SpectrumError, RawFileError)
+    return report(parser.prog, lambda: trim_session(args.deck), errors)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
