@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -178,10 +179,59 @@ def trim_session(deck):
     return session_figures(results)
 
 
+# the make trim table: what each sample's session printed
+TABLE = (("code_i", "code i"), ("code_q", "code q"), ("untrimmed", "untrimmed (dB)"), ("carrier", "trimmed (dB)"))
+FIGURE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
+SAMPLE = re.compile(r"_sample_(\d+)$")
+
+
+def printed_figures(log):
+    values = {}
+    for number, line in enumerate(Path(log).read_text().splitlines(), start=1):
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise TrimError(f"{log}:{number}: '{line.strip()}' is not a figure line")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def table(folder):
+    """Codes and carrier before and after the trim in each range, a row per sample of a trim run."""
+    samples = sorted((int(SAMPLE.search(path.name).group(1)), path) for path in Path(folder).glob("spec/trim/*_sample_*") if SAMPLE.search(path.name))
+    if not samples:
+        raise TrimError(f"{folder}: no sample of the trim bench was run there")
+    names = [f"{key}_{name}" if key.startswith("code") else f"{key}_{name}_db" for name in RANGES for key, _ in TABLE]
+    heading = ["sample"] + [f"{title}, {name}" for name in RANGES for _, title in TABLE]
+    lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    for number, path in samples:
+        log = path / "command.log"
+        if not log.is_file():
+            raise TrimError(f"{log}: no such file; the sample's session did not finish")
+        values = printed_figures(log)
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise TrimError(f"{log}: {', '.join(missing)} not printed")
+        cells = [f"{values[name]:.0f}" if name.startswith("code") else f"{values[name]:.1f}" for name in names]
+        lines.append(f"| {number} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rawiqmodulator.trim", description=__doc__)
-    parser.add_argument("deck", help="the trim session's deck (benches/trim.sp)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    session = commands.add_parser("session", help="the trim bench: search, tones, wrong-range and drift runs")
+    session.add_argument("deck", help="the trim session's deck (benches/trim.sp)")
+    listing = commands.add_parser("table", help="codes and carrier of every sample of a trim run")
+    listing.add_argument("folder", help="the run's folder, as given to signoff sim --out")
     args = parser.parse_args(argv)
+
+    if args.command == "table":
+        try:
+            print(table(args.folder))
+        except (TrimError, OSError) as err:
+            print(f"{parser.prog}: error: {err}", file=sys.stderr)
+            return 1
+        return 0
     errors = (TrimError, CharacteriseError, SchematicError, SpectrumError, RawFileError)
     return report(parser.prog, lambda: trim_session(args.deck), errors)
 

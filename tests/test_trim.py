@@ -147,3 +147,51 @@ def test_session_command_that_ngspice_refuses_raises(tmp_path):
     with pytest.raises(SessionError, match="v\\(missing\\)"):
         session.command("print v(missing)")
     session.close()
+
+
+# the make trim table
+
+def sample_log(folder, number, code_i_hi=17, carrier_lo=64.6, extra=""):
+    path = folder / "spec" / "trim" / f"tt_sample_{number}"
+    path.mkdir(parents=True)
+    values = {
+        "code_i_hi": code_i_hi, "code_q_hi": -3, "untrimmed_hi_db": 40.1, "carrier_hi_db": 71.9,
+        "code_i_lo": 17, "code_q_lo": 16, "untrimmed_lo_db": 41.9, "carrier_lo_db": carrier_lo,
+    }
+    (path / "command.log").write_text("".join(f"{name} = {value:.4f}\n" for name, value in values.items()) + extra)
+    return path
+
+
+def test_table_lists_every_sample_in_order(tmp_path):
+    sample_log(tmp_path, 10, code_i_hi=-41)
+    sample_log(tmp_path, 2, carrier_lo=57.1)
+    rows = trim.table(tmp_path).splitlines()
+    assert len(rows) == 4
+    assert rows[2].startswith("| 2 | 17 | -3 | 40.1 | 71.9 | 17 | 16 | 41.9 | 57.1 |")
+    assert rows[3].startswith("| 10 | -41 |")
+
+
+def test_table_of_a_folder_without_samples_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="no sample"):
+        trim.table(tmp_path)
+
+
+def test_table_with_an_unfinished_sample_fails(tmp_path):
+    sample_log(tmp_path, 1)
+    (sample_log(tmp_path, 2) / "command.log").unlink()
+    with pytest.raises(trim.TrimError, match="did not finish"):
+        trim.table(tmp_path)
+
+
+def test_table_with_a_garbled_line_fails(tmp_path):
+    sample_log(tmp_path, 1, extra="carrier_hi_db = nan\n")
+    with pytest.raises(trim.TrimError, match="not a figure line"):
+        trim.table(tmp_path)
+
+
+def test_table_with_a_figure_missing_fails(tmp_path):
+    path = sample_log(tmp_path, 1)
+    log = path / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("carrier_lo_db")))
+    with pytest.raises(trim.TrimError, match="carrier_lo_db not printed"):
+        trim.table(tmp_path)
