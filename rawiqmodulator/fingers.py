@@ -80,8 +80,9 @@ def subcircuits(paths):
 def schematic_devices(paths, cell):
     """The schematic's transistors, flattened as the extraction names them (x1/n becomes x1_n).
 
-    Returns a map from (model, gate, bulk, the two other nets, length) to the device's flat
-    name, drain and source.
+    Returns a map from (model, gate, bulk, the two other nets, length) to a list of the devices
+    on those nets, each as its flat name, drain, source and number of fingers. Parallel devices
+    of one key are separate instances, each with a mismatch draw of its own.
     """
     cells = subcircuits(paths)
     if cell.lower() not in cells:
@@ -103,9 +104,10 @@ def schematic_devices(paths, cell):
                     raise NetlistError(f"{where}: not a four-terminal transistor with a length: {line}")
                 drain, gate, source, bulk = mapped
                 key = (model, gate, bulk, frozenset((drain, source)), round(number(params["l"]), 6))
-                if key in devices:
-                    raise NetlistError(f"{where}: two transistors on the same nets: {devices[key][0]} and {prefix}{label}")
-                devices[key] = (prefix + label, drain, source)
+                fingers = number(params.get("nf", "1"))
+                if fingers < 1 or fingers != int(fingers):
+                    raise NetlistError(f"{where}: nf is not a whole number of fingers: {line}")
+                devices.setdefault(key, []).append((prefix + label, drain, source, int(fingers)))
 
     walk(cell.lower(), {port: port for port in cells[cell.lower()][0]}, "")
     return devices
@@ -121,8 +123,11 @@ def merge(lines, source_name="netlist", schematic=None):
 
     With the schematic's devices (schematic_devices), each merged device takes the name and
     the drain and source order of the schematic device on the same nets, so that probes of
-    the schematic reach it; the dummies, which the schematic lacks, keep a number. Without
-    it, where neither net is the bulk, the drain is the first of the two by name. The order
+    the schematic reach it; the dummies, which the schematic lacks, keep a number. Where the
+    schematic draws several parallel instances on the same nets, the fingers are dealt out
+    to them in extraction order, as many to each as its nf, so that each keeps a device and
+    a mismatch draw of its own. Without the schematic, where neither net is the bulk, the
+    drain is the first of the two by name. The order
     cannot change a simulated figure or the LVS match: the kit's MOS models are symmetric in
     drain and source (ngspice takes the source from the sign of vds), the junction areas
     and perimeters travel with their own net, a device's mismatch draw does not depend on
@@ -163,35 +168,50 @@ def merge(lines, source_name="netlist", schematic=None):
             continue
         model, gate, bulk, drain, source, length, _ = item
         fingers = groups[item]
-        label = None
+        matches = None
         if schematic is not None:
-            match = schematic.get((model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())), round(length, 6)))
-            if match:
-                label = match[0]
-                if label in named:
-                    raise NetlistError(f"{source_name}: two merged devices match {label}")
-                named.add(label)
-                if match[1] != drain.lower():
-                    fingers = [(params, not flipped) for params, flipped in fingers]
-                    drain, source = source, drain
-        total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-        for params, flipped in fingers:
-            total["ad"] += params["as" if flipped else "ad"]
-            total["as"] += params["ad" if flipped else "as"]
-            total["pd"] += params["ps" if flipped else "pd"]
-            total["ps"] += params["pd" if flipped else "ps"]
-        width = fingers[0][0]["w"] * len(fingers)
-        if label is None:
+            matches = schematic.get((model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())), round(length, 6)))
+        if not matches:
             label = f"XM{count}"
             count += 1
-        merged.append(
-            f"{label} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={len(fingers)} "
-            f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
-        )
-    if schematic is not None and len(named) != len(schematic):
-        missing = sorted(name for name, _, _ in schematic.values() if name not in named)
+            merged.append(device_line(label, drain, gate, source, bulk, model, length, fingers))
+            continue
+        if len(matches) > 1 and sum(match[3] for match in matches) != len(fingers):
+            names = ", ".join(match[0] for match in matches)
+            raise NetlistError(
+                f"{source_name}: {len(fingers)} fingers on the nets of {names}, which have {sum(match[3] for match in matches)}")
+        start = 0
+        for label, schematic_drain, _, nf in matches:
+            if label in named:
+                raise NetlistError(f"{source_name}: two merged devices match {label}")
+            named.add(label)
+            share = fingers if len(matches) == 1 else fingers[start:start + nf]
+            start += nf
+            if schematic_drain != drain.lower():
+                share = [(params, not flipped) for params, flipped in share]
+                merged.append(device_line(label, source, gate, drain, bulk, model, length, share))
+            else:
+                merged.append(device_line(label, drain, gate, source, bulk, model, length, share))
+    expected = sum(len(matches) for matches in schematic.values()) if schematic is not None else 0
+    if schematic is not None and len(named) != expected:
+        missing = sorted(match[0] for matches in schematic.values() for match in matches if match[0] not in named)
         raise NetlistError(f"{source_name}: no extracted device for {', '.join(missing)}")
     return merged
+
+
+def device_line(label, drain, gate, source, bulk, model, length, fingers):
+    """One merged transistor from its fingers, each with its areas, perimeters and orientation."""
+    total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for params, flipped in fingers:
+        total["ad"] += params["as" if flipped else "ad"]
+        total["as"] += params["ad" if flipped else "as"]
+        total["pd"] += params["ps" if flipped else "pd"]
+        total["ps"] += params["pd" if flipped else "ps"]
+    width = fingers[0][0]["w"] * len(fingers)
+    return (
+        f"{label} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={len(fingers)} "
+        f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
+    )
 
 
 def main(argv=None):

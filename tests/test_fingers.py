@@ -156,3 +156,35 @@ def test_schematic_needs_its_cell(tmp_path):
         main([str(CASE), str(tmp_path / "merged.spice"), "--schematic", str(SCHEMATIC)])
     assert stop.value.code == 2
     assert not (tmp_path / "merged.spice").exists()
+
+
+ARRAY = ROOT / "tests" / "cases" / "fingers" / "array.spice"
+ARRAY_SCHEMATIC = ROOT / "tests" / "cases" / "fingers" / "array_schematic.spice"
+
+
+def test_parallel_instances_share_the_fingers_by_their_nf():
+    merged = named(merge(ARRAY.read_text().splitlines(), schematic=schematic_devices([ARRAY_SCHEMATIC], "array")))
+    assert set(merged) == {"xsink_0", "xsink_1", "XM0"}
+    nets, params = merged["xsink_0"]
+    assert nets == ("drain", "gate", "vss", "vss")
+    assert (params["nf"], params["w"]) == pytest.approx((2, 1.68))
+    # the second finger is drawn the other way round, so its drain area is its source field
+    assert (params["ad"], params["as"]) == pytest.approx((0.45, 0.7))
+    assert (params["pd"], params["ps"]) == pytest.approx((4.2, 5.2))
+    nets, params = merged["xsink_1"]
+    assert (params["nf"], params["w"]) == pytest.approx((1, 0.84))
+    assert (params["ad"], params["as"]) == pytest.approx((0.25, 0.5))
+
+
+def test_parallel_instances_need_every_finger(tmp_path):
+    schematic = tmp_path / "array.spice"
+    schematic.write_text(ARRAY_SCHEMATIC.read_text().replace("w=0.84 nf=1", "w=1.68 nf=2"))
+    with pytest.raises(NetlistError, match="3 fingers on the nets of xsink_0, xsink_1, which have 4"):
+        merge(ARRAY.read_text().splitlines(), schematic=schematic_devices([schematic], "array"))
+
+
+def test_fractional_fingers_fail(tmp_path):
+    schematic = tmp_path / "array.spice"
+    schematic.write_text(ARRAY_SCHEMATIC.read_text().replace("nf=1 ", "nf=1.5 "))
+    with pytest.raises(NetlistError, match="not a whole number"):
+        schematic_devices([schematic], "array")
