@@ -6,7 +6,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LAYOUT_DIR := build/layout
 # blocks drawn so far, each simulated from its merged extraction
-BLOCKS := iq_core lo_buffer output_follower bias_mirror
+BLOCKS := iq_core lo_buffer output_follower bias_mirror trim_dac
 DRAWN := $(filter $(BLOCKS),$(basename $(notdir $(wildcard layout/*.tcl))))
 MERGED_ALL := $(DRAWN:%=$(LAYOUT_DIR)/%.merged.spice)
 # the assembled top, placed from the blocks' gds
@@ -91,6 +91,7 @@ sources_iq_core := spice/iq_core.spice spice/gilbert_cell.spice spice/summing_lo
 sources_lo_buffer := spice/lo_buffer.spice
 sources_output_follower := spice/output_follower.spice
 sources_bias_mirror := spice/bias_mirror.spice
+sources_trim_dac := spice/trim_dac.spice
 sources_top := spice/rawiqmodulator.spice $(sources_iq_core) $(sources_lo_buffer) $(sources_output_follower) $(sources_bias_mirror)
 
 .PHONY: draw drawn layout pex
@@ -126,11 +127,15 @@ layout: draw
 		signoff run $$config --only drc,lvs || exit 1; \
 	done
 
-# pictures of the drawn core and the top for the readme, rendered with kLayout's python module
+# pictures of the drawn core, the trim dac and the top for the readme, rendered with kLayout's python module
 PYTHON_EXE ?= /opt/eda/bin/python3
 doc/iq_core_layout.png: layout/render.py
 	test -s $(LAYOUT_DIR)/iq_core.gds || { echo "no drawn core: run make layout first" >&2; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/iq_core.gds $@ --width 900
+
+doc/trim_dac_layout.png: layout/render.py
+	test -s $(LAYOUT_DIR)/trim_dac.gds || { echo "no drawn trim dac: run make layout first" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/trim_dac.gds $@ --width 600 --cell trim_dac
 
 doc/rawiqmodulator_layout.png: layout/render.py
 	test -s $(LAYOUT_DIR)/rawiqmodulator.gds || { echo "no drawn top: run make layout first" >&2; exit 1; }

@@ -230,3 +230,77 @@ The first top joined the core's 4 um rail straight to a metal 2 and 3 ring. A DC
 The same extraction showed two drops inside blocks. The LO buffer returned its tail current to its rail through its 0.4 um metal 1 tap strips, which left its tail sources about 11 mV above the mirror's diodes and its tail current about 5 % low. Four 1.2 um metal 3 straps now run from both tail vss buses to the buffer's rail. A solve of the buffer's own resistance extraction, with its tail current into the tail sources and its vss pin at ground, read 32 mV before and 22 mV after; most of what is left lies in the many 200 ohm resistors with which the extraction joins each finger's source terminal to its stripe, and it is the same for every tail of the design. The core fed each summing load from a single via stack, about 18 mV below the vdd pin at full-range current, which lowered the output common mode by about 50 mV where the sink headroom at ss_cold is 0.055 V. Each load pad now takes two rows of nine via1 and three via2, and the same solve on the core's resistance extraction reads 7.1 and 7.7 mV at the two loads.
 
 Open: the bias mirror's top pins (nbt_sw, nbt, nbs, nbs_sw from left to right) make nbt_sw cross nbt and nbs on metal 4 below the rail on their way to the core's nbt and nbt_sw pins, and the LO buffer's outputs are 6.3 um apart where the core's LO pins are 9.6 um apart, so each leg jogs 1.65 um. Both are wired round in the top. The resistance extraction of the whole top is read by hand only; no row holds it.
+
+Carrier-trim DAC
+----------------
+
+The entries below were met while the trim DAC (``spice/trim_dac.spice``) was sized and drawn. Unless an entry says otherwise, its figures come from ``signoff sim signoff/trim_dac.toml trim_dac`` at the corner named, on the schematic (``--schematic``) before the layout existed and on the merged extraction after it.
+
+Common-source nodes below the plan
+----------------------------------
+
+The rawiqmodulator architecture (section Headroom at ss_cold) puts the switch pairs' common-source nodes at 0.69 to 0.87 V at ss_cold. A copy of the core_headroom deck with the four drain nets' extremes printed (run beside signoff's ``.spiceinit``, full range, baseband at its trough, LO 2.8 GHz, drawn core extracted) reads 0.513 to 0.618 V at ss_cold, 0.732 to 0.836 V at tt and 0.973 to 1.073 V at ff_hot. The core's schematic reads the same within 10 mV.
+
+Fix: the sinks are sized for 0.51 V, and the testbench holds both drains at the lowest level of each corner (0.51, 0.73 and 0.97 V, the vdrain parameter of each corner in ``signoff/trim_dac.toml``). Their saturation voltage is about 0.25 V there, and the full-scale current at the lowest level is 99.2 % of its value 0.3 V higher at ss_cold.
+
+Narrow replica short of the tail density
+----------------------------------------
+
+The first replica was 1.2 um wide at L 0.5 um, 2 uA a half at the tails' 600 um per mA. A DC run of replicas and a 300 um tail segment on the bias mirror's tail line (outside the project, schematic) read the replica's current per micron at 81 %, 68 % and 94 % of the tail's at tt, ss_cold and ff_hot.
+
+Cause: the narrow-width shift of the threshold, which the tails' 25 um fingers do not see.
+
+Fix: a single finger of 4.6 um per half, which reads 102 %, 95 % and 109 % of the tail's density in the same run. The DAC's unit then reads 557, 489 and 626 ppm of one side's tail current at tt, ss_cold and ff_hot (``unit_per_tail_hi_ppm``), and the full scale 31.3, 27.1 and 35.6 uA against 31.5 uA.
+
+Bits of unequal width at the corners
+------------------------------------
+
+With each bit drawn as one instance of 1 to 8 fingers (0.84 um at L 4 um at the time), the least step in the low-power range was 0.48 units at ff_hot and 0.50 units at ss_cold, and the bits of one and two fingers read 2.5 to 9 % strong against the eight-finger bit at ff_hot.
+
+Cause: the kit's nfet scales each instance's corner shift of the threshold by (0.035 x 7 / w + 0.965), with w the instance's total width, so the same finger shifts 26 % more in a one-finger instance than in an eight-finger one.
+
+Fix: every sink finger and every diode finger is an instance of its own, so every finger takes the same shift and a mismatch draw of its own. ``rawiqmodulator.fingers`` deals the extracted fingers of such a parallel group out to the schematic's instances, as many to each as its nf, and refuses a group whose finger count differs from the schematic's. The same run then read 0.97 units at ff_hot, and the merged netlists of the other blocks are unchanged. ss_cold stayed near 0.5 units until the next entry's fix.
+
+Long fingers for the two lowest bits
+------------------------------------
+
+Bits 1 and 0 need two and one units, half and a quarter of a four-unit finger. As single fingers of twice and four times the length they read 3 to 7 % strong at tt and up to 12 % strong at ss_cold in the low-power range, because they fall in another length bin of the model. As series stacks of the base finger they read 7 to 11 % weak.
+
+Fix: single fingers whose lengths were trimmed against the base finger over the three corners, 0.84 um by 12.2 um for bit 1 and 0.42 um by 12.2 um for bit 0 with the final 0.84 um by 6 um finger. Bit 1 reads within 1.8 % and bit 0 within 6.8 % of their ratios at every corner in both ranges (schematic, per-bit currents from a copy of the bench deck).
+
+Drain capacitance of wide fingers
+---------------------------------
+
+The first sink fingers were 1.68 um wide at L 4 um, four units each, which put 28.6 um of sink width on each drain. The bench read 17.2 fF on each drain at tt before any wiring.
+
+Cause: about 0.42 fF of drain overlap and fringe per micron of width, most of a sink's drain capacitance.
+
+Fix: 0.84 um fingers, with the length set by matching (next entry). Each drain carries 14 um of sink width and reads 8.0 fF on the schematic and 13.6 fF on the extraction at tt (14.7 fF at ss_cold, 12.5 fF at ff_hot). The extraction's wiring is 5.83 fF on each drain net, equal to better than 0.001 fF between the two (sum of the capacitors on each net of ``build/extracted/trim_dac.spice``).
+
+Unit mismatch at L 4 um
+-----------------------
+
+A run of 200 separate fingers with the kit's mismatch (outside the project, schematic, tt) gave 2.35 % of current spread for a 0.84 um by 4 um finger at the low-power range's 1 uA, about 4.7 % per unit. The most significant bit against the sum of the others then spreads by about 0.38 units.
+
+Fix: L 6 um, 1.53 % per finger. Over 100 samples at tt on the extraction (``--samples 100``) the least step is 0.86 units on average and 0.62 at worst in the full range, 0.77 and 0.44 in the low-power range, and every sample is monotonic. 16 samples at ss_cold read 0.58 and 0.45 at worst.
+
+Bias line slow after a range change
+-----------------------------------
+
+With a two-finger local diode (4 uA) the full-scale current took 152 to 164 ns to come within 2 % after range_hi rose and 199 to 218 ns after it fell (a copy of the bench deck with a stepped range_hi, extracted).
+
+Cause: the bias line's pole, the diode's transconductance against the gates of every selected sink.
+
+Fix: four diode fingers at 8 uA, 4 uA more supply. The bench now reads 95 to 110 ns after range_hi rises and 123 to 145 ns after it falls (``settle_hi_ns``, ``settle_lo_ns``). Open: this is still slower than the tail and sink currents (17 to 33 ns, settle_hi of the bias mirror), so the trimmed carrier lags a range change by about 100 ns. No row holds it.
+
+Channel capacitance of the selected sinks
+-----------------------------------------
+
+At code 0 the two drains read equal capacitance within 0.0002 fF at every corner. At codes +63 and -63 the selected side reads more than the other, by 0.49 fF at tt, 2.87 fF at ss_cold and 1.02 fF at ff_hot (``cap_diff_plus_ff``, extracted), because a conducting sink adds channel capacitance at its drain that an idle one does not, and more so near the edge of saturation at ss_cold's 0.51 V. The dummy sinks cannot remove it. The difference grows with the number of selected units, about 0.035 fF per unit at ss_cold, except for the long fingers of bits 1 and 0, which add 0.43 and 0.29 fF on their own (an AC run at each code on a copy of the bench deck, ss_cold, extracted).
+
+Fix: none. The part that grows with the code moves with the DAC's own current, so the trim search measures it as part of the DAC's gain. The excess of bits 1 and 0 is worth about a quarter of a unit at ss_cold (0.3 fF of difference being a carrier 80 dB below the wanted sideband, about 73 nA against a 0.43 uA unit), which is inside the search's rounding.
+
+Trim DAC layout
+---------------
+
+The gate pads of each switch's nfet and of the lvt pfet above it were drawn 0.1 um apart, under the spacings of their contacts (licon.2, mcon.2, li.3 in Magic's full rules). The pfets were moved 0.15 um up and their polysilicon joined to the nfets' with a bridge. The drain trunk's lowest via2 landing left a 0.045 um notch in metal 3 above the drop to the pin (met3.2), and the drop now covers the landing. The cell is 44 um by 38 um, with the p half drawn as the n half mirrored about the centre line.
