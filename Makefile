@@ -58,9 +58,11 @@ sumcap: $(MERGED_ALL)
 	signoff sim $(CONFIG) sumcap $(AT_CORNER)
 
 # the model at one corner, with a 16-qam record through it
-.PHONY: model lo-drive compression
+.PHONY: model lo-drive compression evm-drive
 MODEL_DIR := build/model
 LO_AMPS := 0.05,0.075,0.1,0.125,0.15
+qam_bench_hi := qam16
+qam_bench_lo := qam16_lo
 
 model: check-mode $(MERGED_ALL)
 	$(PYTHON) -m rawiqmodulator.model --corner $(CORNER) --mode $(MODE) --qam16
@@ -74,6 +76,12 @@ lo-drive: $(MERGED_ALL)
 compression: $(MERGED_ALL)
 	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --out $(MODEL_DIR)/compression
 	$(PYTHON) -m rawiqmodulator.records compression $(MODEL_DIR)/compression/spec/model/$(CORNER_NAME)/params.json --out $(MODEL_DIR)/compression.json
+
+# the model's 16-qam evm against the record's peak level, up to the top of the compression fit
+evm-drive: check-mode $(MERGED_ALL)
+	signoff sim $(CONFIG) $(qam_bench_$(MODE)) --corner $(CORNER_NAME) --samples 0 --out $(MODEL_DIR)/evm_drive_$(MODE)
+	$(PYTHON) -m rawiqmodulator.records evm-drive $(MODEL_DIR)/evm_drive_$(MODE)/spec/$(qam_bench_$(MODE))/$(CORNER_NAME)/params.json \
+		--run "make evm-drive CORNER=$(CORNER) MODE=$(MODE)" --out $(MODEL_DIR)/evm_drive_$(MODE).json
 
 # crossing runs, outside ci
 # CROSSING=name,... runs only those corners. The core is drawn first and simulated from its extraction

@@ -748,7 +748,7 @@ def plot_mismatch(data):
 
 
 def compression(params):
-    """The model's gain over the span of its c3 fit, its drop at the end of the span, and its 1 dB point if inside."""
+    """The model's gain over the span of its compression fit, its drop at the end of the span, and its 1 dB point if inside."""
     record = records.compression(params, np.geomspace(COMPRESSION_START, model.FIT_AMPLITUDE, 200))
     gains = np.array(record["gain_db"])
     point = record["p1db_v"] if record["p1db_within_fit"] else None
@@ -869,8 +869,9 @@ def spec_table(data):
 
 def params_table(data):
     lines = [
-        "| range | corner | gain (dB) | gain phase (deg) | e (%) | phi (deg) | c3 (1/V2) | dI (mV) | dQ (mV) | noise (nV/rtHz) | fitted pole (GHz) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| range | corner | gain (dB) | gain phase (deg) | e (%) | phi (deg) | kI (1/V2) | kI phase (deg) | kQ (1/V2) | kQ phase (deg) "
+        "| dI (mV) | dQ (mV) | noise (nV/rtHz) | fitted pole (GHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (bench, corner), record in data["models"].items():
         params = record["params"]
@@ -879,7 +880,8 @@ def params_table(data):
         lines.append(
             f"| {'full' if bench == 'model' else 'low-power'} | {corner} | {figures['gain_db']:.2f} "
             f"| {math.degrees(np.angle(params.G)):.1f} | {figures['gain_error_pct']:.3f} | {figures['phase_error_deg']:.3f} "
-            f"| {params.c3:.3f} | {figures['offset_i_mv']:.3f} | {figures['offset_q_mv']:.3f} "
+            f"| {figures['k_i_per_v2']:.3f} | {figures['k_i_deg']:.1f} | {figures['k_q_per_v2']:.3f} | {figures['k_q_deg']:.1f} "
+            f"| {figures['offset_i_mv']:.3f} | {figures['offset_q_mv']:.3f} "
             f"| {figures['noise_nv_rthz']:.2f} | {'none' if not math.isfinite(pole) else f'{pole:.2f}'} |"
         )
     return lines
@@ -911,7 +913,7 @@ def describe_corner(corner):
 
 
 def compression_text(points):
-    """Sentences on the model's compression at tt, quoting no point beyond the fit of c3."""
+    """Sentences on the model's compression at tt, quoting no point beyond the fit of kI and kQ."""
     fit = model.FIT_AMPLITUDE * 1e3
     labels = {"model": "full range", "model_lo": "low-power range"}
     drops = {bench: drop for bench, (_, drop) in points.items()}
@@ -919,7 +921,7 @@ def compression_text(points):
     outside = [labels[bench] for bench, (point, _) in points.items() if point is None]
 
     text = [
-        f"The model's third-order coefficient is fitted to DC levels up to {fit:.0f} mV, so the curves end there. At {fit:.0f} mV the model's gain lies "
+        f"The model's third-order coefficients are fitted to DC levels up to {fit:.0f} mV, so the curves end there. At {fit:.0f} mV the model's gain lies "
         f"{drops['model']:.2f} dB below its small-signal value in the full range and {drops['model_lo']:.2f} dB in the "
         "low-power range."
     ]
@@ -1054,16 +1056,16 @@ def document(data, pictures, layout_link):
         "",
         "## Behavioural model",
         "",
-        "The model gives the output envelope as y = G [(1 + e) I + j exp(-j phi) Q] (1 - c3 |u|^2) + G (dI + j dQ) + n "
-        "with u = I + j Q. Its parameters are taken at each corner from one session of the whole modulator with the "
+        "The model gives the output envelope as y = G [(1 + e) I (1 - kI I^2) + j exp(-j phi) Q (1 - kQ Q^2) + dI + j dQ] + n "
+        "with the trim DACs at zero. Its parameters are taken at each corner from one session of the whole modulator with the "
         f"extracted core, by the benches model (full range) and model_lo (low-power range) (`model`, {run.names()}). "
         "The output noise density is an estimate from .noise with the switches held in each of their four states, "
         "averaged in power.",
         "",
         "dI and dQ are the carrier referred to the input. They are read at the LO frequency with both inputs at their "
         "common mode, so they hold the input offsets and the LO feedthrough together. Without mismatch, as in the "
-        "table, they come from the drawn core's LO feedthrough through its wiring. The third-order coefficient c3 is "
-        f"fitted to DC levels up to {model.FIT_AMPLITUDE * 1e3:.0f} mV. The pole is an empirical single-pole fit of "
+        "table, they come from the drawn core's LO feedthrough through its wiring. The complex third-order coefficients "
+        f"kI and kQ of each cell on its own input are fitted to DC levels up to {model.FIT_AMPLITUDE * 1e3:.0f} mV. The pole is an empirical single-pole fit of "
         f"the gain against LO frequency and is valid only from {model.FIT_LOS[0] / 1e9:g} to "
         f"{model.FIT_LOS[1] / 1e9:g} GHz.",
         "",

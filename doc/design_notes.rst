@@ -135,14 +135,33 @@ Fix: the model's c3 is 3k/4, so the tone sees the cells' own compression. The sa
 Held switches for the noise estimate
 ------------------------------------
 
-ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the switching quads held in each state. The LO buffers are AC coupled, so no DC level at the LO pins can steer them. The model's deck instead places a pair of ideal current sources at the outputs of each LO buffer (``xdut.lbi_p`` and the other three, reached by their flattened names), which moves the switch gates to where the LO peak puts them while keeping the buffer's own 155 ohm output resistance on them. The session first measures the LO peak at the gates in the 150 mV DC run (0.292 V at tt, full range, extracted core, ``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0``) and the buffer's output resistance with a 1 mA test pair, then holds each of the four gate states at that peak and takes one .noise point at 2.36 GHz. The four densities are averaged in power. The current sources carry zero in every other run of the session. The estimate counts the noise of every device at 2.36 GHz through the held network. It misses the folding of baseband noise by the LO harmonics, and the noise of the switches in transit.
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the switching quads held in each state. The LO buffers are AC coupled, so no DC level at the LO pins can steer them. The model's deck instead places a pair of ideal current sources at the outputs of each LO buffer (``xdut.lbi_p`` and the other three, reached by their flattened names), which moves the switch gates to where the LO peak puts them while keeping the buffer's own 155 ohm output resistance on them. The session first measures the LO peak at the gates in the DC run with both inputs at their common mode (0.290 V at tt, full range, extracted core, ``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0``) and the buffer's output resistance with a 1 mA test pair, then holds each of the four gate states at that peak and takes one .noise point at 2.36 GHz. The four densities are averaged in power. The current sources carry zero in every other run of the session. The estimate counts the noise of every device at 2.36 GHz through the held network. It misses the folding of baseband noise by the LO harmonics, and the noise of the switches in transit.
 
 Bounds of the model's own rows
 ------------------------------
 
 The row model_sideband_agreement holds the model's sideband suppression within 1.5 dB of the transistors' in each of the 16 samples at tt. The model's I/Q balance comes from DC runs and the transistors' image from a 40 MHz tone, and in the nominal run their difference leaves a residue near 86 dB below the wanted sideband. In the best of the 16 samples (66 dB) that residue moves the image by up to 0.9 dB, so 1.5 dB leaves room for it. A model that lost its phase error or its gain error reads several dB apart in most samples. On the first 16-sample run the largest difference was 0.73 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``).
 
-The row model_sweep_agreement holds the model's SSB gain at LO 1.6 and 2.8 GHz, moved along its single pole, within 0.25 dB of the transistors' tone runs at those frequencies. A model without the pole reads 0.64 dB high at 1.6 GHz and 0.40 dB low at 2.8 GHz at tt, so it fails the row, while the pole fitted from the DC runs at 1.6, 2.4 and 2.8 GHz reads within 0.01 dB (``signoff sim signoff/rawiqmodulator.toml model_sweep --corner tt --samples 0``).
+The row model_sweep_agreement first held the model's SSB gain at LO 1.6 and 2.8 GHz, where the pole is fitted, so it checked the fit and not a prediction. It now holds the gain at 2.0 GHz, moved along the pole, against a tone run at 2.0 GHz, at every corner. The model reads 0.007, 0.014 and 0.002 dB from the transistors at tt, ss_cold and ff_hot, and without its pole 0.29, 0.33 and 0.29 dB, so the limit was tightened from 0.25 to 0.1 dB (``signoff sim signoff/rawiqmodulator.toml model_sweep --corner CORNER --samples 0``, model against the extracted blocks, for this and the next paragraphs).
+
+The rows model_full_scale_hi and model_full_scale_lo compare the SSB gain with a 300 mV peak differential tone, the top of the compression fit. Two wrong models were tried on the same runs: one that takes each cell's DC k as the compression of the envelope (the gain falling as 1 - k A^2 rather than 1 - (3/4) k A^2), and one without compression. All figures are the model's gain less the transistors', in dB:
+
+=================  ===========  =============  ================
+Run                Model        k on envelope  No compression
+=================  ===========  =============  ================
+full range, tt     -0.021       -0.088         +0.176
+full range, ss     -0.022       -0.058         +0.085
+full range, ff     -0.017       -0.119         +0.286
+low-power, tt      -0.033       -0.533         +1.315
+low-power, ss      -0.030       -0.498         +1.245
+low-power, ff      -0.033       -0.561         +1.383
+=================  ===========  =============  ================
+
+The full range compresses by only about 0.2 dB at 300 mV, so a limit of 0.1 dB would pass both wrong models at ss_cold. Its row is held at 0.04 dB and the low-power range's at 0.1 dB, and both wrong models fail at every corner. About 0.02 dB of the model's own difference is already present with the 150 mV tone (model_agreement), and comes from the 40 MHz tone against DC runs rather than from compression.
+
+The rows model_cim3_hi and model_cim3_lo compare the wanted sideband over the spur at fLO + 3 fbb with a 150 mV tone, where the model reads 2.9, 4.5 and 1.4 dB more spur than the transistors in the full range at tt, ss_cold and ff_hot, and 1.5, 1.8 and 0.8 dB in the low-power range. The limit of 6 dB fails a model without the spur (such as the compression of the envelope), a spur of 3k/4 rather than k/4, and a doubled k (7.2 to 10.5 dB), but not a halved k (1.6 to 5.4 dB), because the transistors' spur already lies below the model's. The entry Counter-intermodulation of a memoryless model gives the cause.
+
+The row model_sideband_slow holds the sideband agreement of the row model_sideband_agreement over the 16 samples at ss_cold from which the evm row takes its parameters, with the tone run in the qam16 testbench's session. The largest difference was 0.91 dB, in sample 11 (``signoff sim signoff/rawiqmodulator.toml qam16 qam16_lo --corner ss_cold --samples 16``). The row model_sideband_agreement read 1.32 dB at its worst, in sample 11 at tt, on the model with its cells' own k (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``).
 
 The second circuit fault
 ------------------------
@@ -230,3 +249,29 @@ The first top joined the core's 4 um rail straight to a metal 2 and 3 ring. A DC
 The same extraction showed two drops inside blocks. The LO buffer returned its tail current to its rail through its 0.4 um metal 1 tap strips, which left its tail sources about 11 mV above the mirror's diodes and its tail current about 5 % low. Four 1.2 um metal 3 straps now run from both tail vss buses to the buffer's rail. A solve of the buffer's own resistance extraction, with its tail current into the tail sources and its vss pin at ground, read 32 mV before and 22 mV after; most of what is left lies in the many 200 ohm resistors with which the extraction joins each finger's source terminal to its stripe, and it is the same for every tail of the design. The core fed each summing load from a single via stack, about 18 mV below the vdd pin at full-range current, which lowered the output common mode by about 50 mV where the sink headroom at ss_cold is 0.055 V. Each load pad now takes two rows of nine via1 and three via2, and the same solve on the core's resistance extraction reads 7.1 and 7.7 mV at the two loads.
 
 Open: the bias mirror's top pins (nbt_sw, nbt, nbs, nbs_sw from left to right) make nbt_sw cross nbt and nbs on metal 4 below the rail on their way to the core's nbt and nbt_sw pins, and the LO buffer's outputs are 6.3 um apart where the core's LO pins are 9.6 um apart, so each leg jogs 1.65 um. Both are wired round in the top. The resistance extraction of the whole top is read by hand only; no row holds it.
+
+Counter-intermodulation of the model
+------------------------------------
+
+The model compressed the envelope, as 1 - c3 |u|^2, which gives a constant-envelope tone no product at all at fLO + 3 fbb, while that spur is the transistors' largest at 150 mV: 56.3 dB below the wanted sideband in the full range and 39.5 dB in the low-power range at tt (tx_hi and tx_lo's ``cim3_db``). Nor did the model turn its phase with the level, and its agreement rows could not fail on compression: the full range read within 0.002 dB of the transistors without any c3.
+
+Cause: each Gilbert cell compresses on its own input. A cubic on I alone and on Q alone puts k A^2 / 4 of the wanted sideband at -3 fbb in the envelope, which is fLO + 3 fbb at the output, and a compression of the envelope cannot.
+
+Fix: each cell now has its own complex coefficient (kI, kQ), fitted as r(a) = r0 (1 - k a^2) to its response per volt at DC levels of 100, 200 and 300 mV on that cell alone. Each cell's small-signal response r0 then gives the I/Q balance, so the level at which the two cells are compared no longer matters (entry The model's I/Q balance read across levels). The 16-QAM record now sees each cell's compression on its own input too.
+
+The two cells' coefficients agree to 0.02 % without mismatch, but over the 16 samples at tt they differ by up to 2.5 %. A model with one mean k for both cells reads 1.58 dB from the transistors' sideband suppression in sample 11, past the 1.5 dB of model_sideband_agreement, against 1.32 dB with each cell's own (offline, from the parameters and DC runs of ``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``), so each cell keeps its own.
+
+Counter-intermodulation of a memoryless model
+---------------------------------------------
+
+With kI and kQ fitted from DC levels, the model's spur at fLO + 3 fbb lies 0.8 to 4.5 dB above the transistors' with a 150 mV tone at 40 MHz (entry Bounds of the model's own rows), and its phase does not follow. The spur's phase against the wanted sideband (the phase of k in a memoryless cubic, after a sign) is -2 degrees on the full range's tone at tt, once the path's group delay of 0.07 ns is removed (read from the wanted sideband's phase against the DC runs), and 27 degrees in the model. The transistors' AM-to-PM from 50 to 300 mV is -1.00 degrees in the full range and +0.42 degrees in the low-power range, against -0.66 and +0.88 degrees from the model, with the signs right.
+
+Cause: the transistors' distortion has memory at 40 MHz. Runs of the whole modulator outside the project at tt, in sessions of their own with DC levels every 25 mV up to 300 mV and tones from 50 to 300 mV (extracted blocks), showed it. With a 10 MHz tone the full range's spur is 55.3 dB below the wanted sideband against 56.3 dB at 40 MHz, its phase moves by about 40 degrees between the two, and the low-power range's AM-to-PM from 50 to 150 mV is 0.19 degrees at 10 MHz, as the model gives, against 0.06 degrees at 40 MHz. DC runs with I and Q at the same level together read within 0.01 dB of the sum of the two cells' own runs at 300 mV in the full range and 0.11 dB in the low-power range, where each cell alone has compressed by 1.8 dB, so the compression is the cells' own to within a few percent and no compression of the envelope hides beside it.
+
+Attempts, each on the same runs:
+
+1. A fit over all twelve DC levels from 25 to 300 mV in place of three: the full range's spur at tt moved from 2.9 to 2.6 dB above the transistors', the low-power range's from 1.5 to 0.9 dB.
+2. A fifth-order term, fitted exactly to the three levels: 2.3, 4.0 and 0.8 dB above in the full range at tt, ss_cold and ff_hot, but 1.4, 1.5 and 1.2 dB below in the low-power range, and within about 0.3 dB of the cubic's figures with the 300 mV tone.
+
+Neither closes the gap, which a memoryless model cannot, so the cubic on three levels stays and model_cim3_hi and model_cim3_lo hold the spur within 6 dB.
+

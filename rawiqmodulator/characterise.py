@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .qam import play, qam16_record
+from .qam import peak_to_average_db, play, qam16_record
 from .rawfile import RawFileError, read_raw, report
 from .schematic import SchematicError, run_deck, signoff_files, simulate
 from .spectrum import SpectrumError, figures, tones
@@ -21,11 +21,11 @@ from .spectrum import SpectrumError, figures, tones
 F_LO = 2.4e9
 F_BB = 40e6
 POLE_LOS = model.FIT_LOS
-SWEEP_LOS = (1.6e9, 2.8e9)
+CHECK_LO = 2.0e9
 
-# differential dc on i for gain and compression, and on q for the i/q balance, V
-I_LEVELS = (0.05, 0.10, model.FIT_AMPLITUDE)
-Q_LEVEL = I_LEVELS[-1]
+# differential dc on each cell alone for its gain and compression, V; the pole runs take the lowest
+LEVELS = (0.1, 0.2, model.FIT_AMPLITUDE)
+POLE_LEVEL = LEVELS[0]
 
 # each dc run settles for 3 ns and is measured over its last four lo periods
 SETTLE = 3e-9
@@ -52,15 +52,30 @@ class DcRun:
     f_lo: float = F_LO
 
 
+@dataclass(frozen=True)
+class ToneRun:
+    f_lo: float
+    amplitude: float  # peak differential, V
+
+    @property
+    def name(self):
+        return f"tx_{round(self.f_lo / 1e6)}_{round(self.amplitude * 1e3):03d}"
+
+
+def level_tag(level):
+    return f"{round(level * 1e3):03d}"
+
+
 def dc_runs():
     runs = []
-    for level in I_LEVELS:
-        runs += [DcRun(f"i_p{level * 1e3:03.0f}", level, 0), DcRun(f"i_n{level * 1e3:03.0f}", -level, 0)]
-    runs += [DcRun("q_p", 0, Q_LEVEL), DcRun("q_n", 0, -Q_LEVEL)]
+    for cell in ("i", "q"):
+        for level in LEVELS:
+            i_dc, q_dc = (level, 0) if cell == "i" else (0, level)
+            runs += [DcRun(f"{cell}_p{level_tag(level)}", i_dc, q_dc), DcRun(f"{cell}_n{level_tag(level)}", -i_dc, -q_dc)]
     runs += [DcRun("zero", 0, 0)]
     for f_lo in POLE_LOS:
         mhz = round(f_lo / 1e6)
-        runs += [DcRun(f"i_p_{mhz}", I_LEVELS[-1], 0, f_lo), DcRun(f"i_n_{mhz}", -I_LEVELS[-1], 0, f_lo)]
+        runs += [DcRun(f"i_p_{mhz}", POLE_LEVEL, 0, f_lo), DcRun(f"i_n_{mhz}", -POLE_LEVEL, 0, f_lo)]
     return runs
 
 
@@ -68,8 +83,8 @@ def stop_time(f_lo):
     return SETTLE + PERIODS / f_lo
 
 
-def control(tx_los=()):
-    """The session's control block: dc runs, held-switch noise runs and tone runs at tx_los."""
+def control(tone_runs=()):
+    """The session's control block: dc runs, held-switch noise runs and the tone runs on the transistors."""
     lines = [
         ".control",
         "set num_threads=1",
@@ -87,7 +102,7 @@ def control(tx_los=()):
             f"tran {STEP:g} {stop_time(run.f_lo):.6e} {SAVE_FROM:g} {STEP:g}",
             f"write {run.name}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)",
         ]
-        if run.name == f"i_p{I_LEVELS[-1] * 1e3:03.0f}":
+        if run.name == "zero":
             # the lo peak at the switch gates, which the noise runs hold
             lines += [
                 "let lo_i = v(xdut.lbi_p) - v(xdut.lbi_n)",
@@ -129,24 +144,24 @@ def control(tx_los=()):
         ]
 
     # tone runs on the transistors, as the tx and sweep benches make them
-    lines += ["alterparam hold_i=0", "alterparam hold_q=0", "alterparam bb_amp=0.075"]
-    for f_lo in tx_los:
-        mhz = round(f_lo / 1e6)
+    lines += ["alterparam hold_i=0", "alterparam hold_q=0"]
+    for run in tone_runs:
         lines += [
-            f"alterparam fmhz={mhz}",
+            f"alterparam bb_amp={run.amplitude / 2:g}",
+            f"alterparam fmhz={run.f_lo / 1e6:g}",
             "reset",
             f"tran {STEP:g} {TX_STOP:g} 0 {STEP:g}",
-            f"write tx_{mhz}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)",
+            f"write {run.name}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)",
         ]
     lines += [".endc"]
     return lines
 
 
-def session_deck(deck, header, netlist, tx_los=()):
+def session_deck(deck, header, netlist, tone_runs=()):
     text = run_deck(Path(deck), header, netlist).rstrip("\n").splitlines()
     if not text or text[-1].strip().lower() != ".end":
         raise CharacteriseError(f"{deck}: the built deck does not end with .end")
-    return "\n".join(text[:-1] + control(tx_los) + [".end"]) + "\n"
+    return "\n".join(text[:-1] + control(tone_runs) + [".end"]) + "\n"
 
 
 def phasor(path, f_lo):
@@ -174,37 +189,40 @@ def cell_response(folder, positive, negative, f_lo, column):
     return (plus[0] - minus[0]).conjugate() / 2 / level, level
 
 
-def solve(levels, responses, response_q, level_q, zero, pole_responses, noise_held):
-    """Model parameters from the cells' responses per volt (envelope convention) and the noise points.
-
-    levels and responses are the i cell's at each dc level, response_q the q cell's at level_q, zero the
-    output phasor with both inputs at the common mode, pole_responses maps other lo frequencies to the
-    i cell's response at the last level, and noise_held holds the output noise density of each held state.
-    """
-    # each cell compresses on its own input as 1 - k a^2, which a constant-envelope tone sees as
-    # 1 - (3k/4) A^2, so the envelope's c3 is 3k/4
+def cell_fit(levels, responses):
+    """Small-signal response r0 and complex k of one cell from its responses per volt, r = r0 (1 - k a^2)."""
     levels = np.asarray(levels, dtype=float)
-    slope, intercept = np.polyfit(np.square(levels), np.abs(responses), 1)
-    k = -slope / intercept
-    c3 = 0.75 * k
+    if len(levels) < 2 or len(set(np.round(levels, 6))) != len(levels):
+        raise CharacteriseError(f"a cell's fit needs two or more distinct dc levels, has {', '.join(f'{a:g}' for a in levels)} V")
+    basis = np.column_stack([np.ones(len(levels)), np.square(levels)]).astype(complex)
+    (r0, slope), *_ = np.linalg.lstsq(basis, np.asarray(responses, dtype=complex), rcond=None)
+    return complex(r0), complex(-slope / r0)
 
-    # both cells at the full level, so that compression and its phase shift cancel in their ratio
-    k_i = responses[-1] / (1 - k * levels[-1] ** 2)
-    k_q = response_q / (1 - k * level_q**2)
 
-    # k_i = G (1 + e) and k_q = G j exp(-j phi)
-    balance = 1j * k_i / k_q
+def solve(cells, zero, pole_responses, noise_held):
+    """Model parameters from each cell's responses per volt (envelope convention) and the noise points.
+
+    cells maps "i" and "q" to the levels and responses of that cell alone, zero is the output phasor with both
+    inputs at the common mode, pole_responses maps lo frequencies to the i cell's response at one level, and
+    noise_held holds the output noise density of each held state.
+    """
+    r0_i, k_i = cell_fit(*cells["i"])
+    r0_q, k_q = cell_fit(*cells["q"])
+
+    # r0_i = G (1 + e) and r0_q = G j exp(-j phi), each the cell's own small-signal response
+    balance = 1j * r0_i / r0_q
     e = abs(balance) - 1
     phi = cmath.phase(balance)
-    gain = k_i / (1 + e)
+    gain = r0_i / (1 + e)
 
     # carrier referred to the input, offsets and lo feedthrough together: conj(zero) = G (dI + j dQ)
     offset = zero.conjugate() / gain
 
     # empirical single pole of |G| against the lo frequency, 1 / |G|^2 linear in f^2 over the fitted span
-    los = [F_LO] + list(pole_responses)
-    inverse_squares = [1 / abs(responses[-1]) ** 2] + [1 / abs(value) ** 2 for value in pole_responses.values()]
-    beta, alpha = np.polyfit(np.square(los), inverse_squares, 1)
+    los = sorted(pole_responses)
+    if len(los) < 2:
+        raise CharacteriseError(f"the pole needs responses at two or more lo frequencies, has {len(los)}")
+    beta, alpha = np.polyfit(np.square(los), [1 / abs(pole_responses[f_lo]) ** 2 for f_lo in los], 1)
     pole = math.sqrt(alpha / beta) if beta > 0 and alpha > 0 else math.inf
 
     # held states averaged in power
@@ -213,26 +231,28 @@ def solve(levels, responses, response_q, level_q, zero, pole_responses, noise_he
     noise = math.sqrt(float(np.mean(np.square(noise_held))))
 
     return model.Parameters(
-        G=complex(gain), e=float(e), phi=float(phi), c3=float(c3),
+        G=gain, e=float(e), phi=float(phi), kI=k_i, kQ=k_q,
         dI=float(offset.real), dQ=float(offset.imag), noise=noise, f_lo=F_LO, pole=pole,
     )
 
 
 def parameters(folder, noise_held):
     """Model parameters from the session's dc runs and held-switch noise points."""
-    levels, responses = [], []
-    for level in I_LEVELS:
-        tag = f"{level * 1e3:03.0f}"
-        response, measured = cell_response(folder, f"i_p{tag}", f"i_n{tag}", F_LO, 1)
-        levels.append(measured)
-        responses.append(response)
-    response_q, level_q = cell_response(folder, "q_p", "q_n", F_LO, 2)
+    cells = {}
+    for cell, column in (("i", 1), ("q", 2)):
+        levels, responses = [], []
+        for level in LEVELS:
+            tag = level_tag(level)
+            response, measured = cell_response(folder, f"{cell}_p{tag}", f"{cell}_n{tag}", F_LO, column)
+            levels.append(measured)
+            responses.append(response)
+        cells[cell] = (levels, responses)
     zero, _, _ = phasor(folder / "zero.raw", F_LO)
-    pole_responses = {}
+    pole_responses = {F_LO: cells["i"][1][LEVELS.index(POLE_LEVEL)]}
     for f_lo in POLE_LOS:
         mhz = round(f_lo / 1e6)
         pole_responses[f_lo], _ = cell_response(folder, f"i_p_{mhz}", f"i_n_{mhz}", f_lo, 1)
-    return solve(levels, responses, response_q, level_q, zero, pole_responses, noise_held)
+    return solve(cells, zero, pole_responses, noise_held)
 
 
 def printed(text, name):
@@ -251,7 +271,7 @@ def tx_figures(log):
     """The transistors' tone figures that a model bench printed into its log, each exactly once."""
     text = Path(log).read_text()
     tx = {}
-    for name in ("gain", "sideband", "carrier"):
+    for name in ("gain", "sideband", "carrier", "cim3"):
         values = printed(text, f"{name}_tx_db")
         if len(values) != 1:
             raise CharacteriseError(f"{log}: {name}_tx_db is printed {len(values)} times, needs exactly one")
@@ -264,64 +284,96 @@ def tone_figures(path, f_lo):
     return amplitudes["in_v"], figures(amplitudes)
 
 
-def characterise(deck, tx_los=(), timeout=3600):
-    """One session: the model's parameters, and the transistors' tone figures at tx_los."""
+def characterise(deck, tone_runs=(), timeout=3600):
+    """One session: the model's parameters, and the transistors' figures of each tone run."""
     header, netlist, folder = signoff_files()
     path = folder / f"{Path(deck).stem}_session.sp"
-    path.write_text(session_deck(deck, header, netlist, tx_los))
+    path.write_text(session_deck(deck, header, netlist, tone_runs))
     text = simulate(path, timeout)
     params = parameters(folder, printed(text, "noise_held"))
     (folder / "params.json").write_text(json.dumps(params.to_json(), indent=1) + "\n")
 
     tx = {}
-    for f_lo in tx_los:
-        tx[round(f_lo / 1e6)] = tone_figures(folder / f"tx_{round(f_lo / 1e6)}.raw", f_lo)
+    for run in tone_runs:
+        tx[run] = tone_figures(folder / f"{run.name}.raw", run.f_lo)
     return params, tx
 
 
 # benches
 
-def bench_model(deck):
-    """Model against the transistors at 2.4 GHz in the same session."""
-    params, tx = characterise(deck, (F_LO,))
-    amplitude, measured = tx[round(F_LO / 1e6)]
-    result = {
-        "gain_error_db": abs(model.ssb_gain_db(params, amplitude) - measured["gain_db"]),
-        "sideband_error_db": abs(model.sideband_db(params, amplitude) - measured["sideband_db"]),
-        "gain_model_db": model.ssb_gain_db(params, amplitude),
-        "gain_tx_db": measured["gain_db"],
-        "sideband_model_db": model.sideband_db(params, amplitude),
-        "sideband_tx_db": measured["sideband_db"],
-        "carrier_model_db": model.carrier_db(params, amplitude),
-        "carrier_tx_db": measured["carrier_db"],
-    }
-    result.update(model_figures(params))
-    return result
+NOMINAL_TONE = ToneRun(F_LO, model.TONE_AMPLITUDE)
+FULL_SCALE_TONE = ToneRun(F_LO, model.FIT_AMPLITUDE)
 
 
-def bench_sweep(deck):
-    """Model at the band edges, moved along its pole, against tone runs there."""
-    params, tx = characterise(deck, SWEEP_LOS)
+def tone_agreement(params, found):
+    """Model against one tone run on the transistors, at the amplitude that the run measured at the pins."""
+    amplitude, measured = found
     result = {}
-    for f_lo in SWEEP_LOS:
-        mhz = round(f_lo / 1e6)
-        amplitude, measured = tx[mhz]
-        predicted = model.ssb_gain_db(model.at_lo(params, f_lo), amplitude)
-        result[f"gain_model_{mhz}_db"] = predicted
-        result[f"gain_tx_{mhz}_db"] = measured["gain_db"]
-        result[f"error_{mhz}_db"] = predicted - measured["gain_db"]
-    result["sweep_error_db"] = max(abs(result[f"error_{round(f / 1e6)}_db"]) for f in SWEEP_LOS)
+    for name, figure in (("gain", model.ssb_gain_db), ("sideband", model.sideband_db), ("cim3", model.cim3_db)):
+        predicted = figure(params, amplitude)
+        result[f"{name}_model_db"] = predicted
+        result[f"{name}_tx_db"] = measured[f"{name}_db"]
+        result[f"{name}_error_db"] = abs(predicted - measured[f"{name}_db"])
+    return result
+
+
+def full_scale(params, found):
+    """Gain and counter-intermodulation at the top of the compression fit, model against the transistors."""
+    agreement = tone_agreement(params, found)
+    return {
+        "full_scale_gain_model_db": agreement["gain_model_db"],
+        "full_scale_gain_tx_db": agreement["gain_tx_db"],
+        "full_scale_error_db": agreement["gain_error_db"],
+        "full_scale_cim3_model_db": agreement["cim3_model_db"],
+        "full_scale_cim3_tx_db": agreement["cim3_tx_db"],
+    }
+
+
+def bench_model(deck, full_scale_tone=False):
+    """Model against the transistors at 2.4 GHz in the same session, and at the fit's top if asked."""
+    runs = [NOMINAL_TONE] + ([FULL_SCALE_TONE] if full_scale_tone else [])
+    params, tx = characterise(deck, runs)
+    amplitude, measured = tx[NOMINAL_TONE]
+    result = tone_agreement(params, tx[NOMINAL_TONE])
+    result["carrier_model_db"] = model.carrier_db(params, amplitude)
+    result["carrier_tx_db"] = measured["carrier_db"]
+    if full_scale_tone:
+        result.update(full_scale(params, tx[FULL_SCALE_TONE]))
     result.update(model_figures(params))
     return result
 
 
-def bench_qam16(deck):
-    """16-QAM record through the model with this sample's parameters."""
-    params, _ = characterise(deck)
+def bench_sweep(deck, full_scale_tone=False):
+    """Model moved along its pole to an lo between the fitted ones against a tone run there, and at the fit's top if asked."""
+    check = ToneRun(CHECK_LO, model.TONE_AMPLITUDE)
+    runs = [check] + ([FULL_SCALE_TONE] if full_scale_tone else [])
+    params, tx = characterise(deck, runs)
+    mhz = round(CHECK_LO / 1e6)
+    amplitude, measured = tx[check]
+    predicted = model.ssb_gain_db(model.at_lo(params, CHECK_LO), amplitude)
+    result = {
+        f"gain_model_{mhz}_db": predicted,
+        f"gain_tx_{mhz}_db": measured["gain_db"],
+        f"error_{mhz}_db": predicted - measured["gain_db"],
+        "sweep_error_db": abs(predicted - measured["gain_db"]),
+    }
+    if full_scale_tone:
+        result.update(full_scale(params, tx[FULL_SCALE_TONE]))
+    result.update(model_figures(params))
+    return result
+
+
+def bench_qam16(deck, tone=False):
+    """16-QAM record through the model with this sample's parameters, and the model against the sample's tone run if asked."""
+    runs = [NOMINAL_TONE] if tone else []
+    params, tx = characterise(deck, runs)
     record = qam16_record()
     rng = np.random.default_rng(QAM_SEED)
     result = play(lambda i, q: model.envelope(params, i, q, fs=record.sample_rate, rng=rng), record)
-    printed_figures = {"evm_pct": result.evm_pct, "symbols": result.count}
+    printed_figures = {"evm_pct": result.evm_pct, "symbols": result.count, "papr_db": peak_to_average_db(record)}
+    if tone:
+        agreement = tone_agreement(params, tx[NOMINAL_TONE])
+        printed_figures.update({name: value for name, value in agreement.items() if not name.startswith("cim3")})
     printed_figures.update(model_figures(params))
     return printed_figures
 
@@ -363,9 +415,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rawiqmodulator.characterise", description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("deck", help="the modulator deck of one range (benches/model_hi.sp or model_lo.sp)")
+    parser.add_argument("--full-scale", action="store_true", help="model and sweep: also a tone at the top of the compression fit")
+    parser.add_argument("--tone", action="store_true", help="qam16: also the nominal tone on the transistors, against the model")
     args = parser.parse_args(argv)
+    if args.full_scale and args.bench == "qam16" or args.tone and args.bench != "qam16":
+        parser.error(f"bench {args.bench} takes {'--tone' if args.bench == 'qam16' else '--full-scale'} only")
+    options = {"tone": args.tone} if args.bench == "qam16" else {"full_scale_tone": args.full_scale}
     errors = (CharacteriseError, SchematicError, SpectrumError, RawFileError, model.ModelError)
-    return report(parser.prog, lambda: BENCHES[args.bench](args.deck), errors)
+    return report(parser.prog, lambda: BENCHES[args.bench](args.deck, **options), errors)
 
 
 if __name__ == "__main__":

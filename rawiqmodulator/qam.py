@@ -124,6 +124,13 @@ def qam16_record(
     )
 
 
+def peak_to_average_db(record):
+    """Peak over mean power of the record's envelope from its first to its last symbol instant."""
+    used = record.u[record.delay : record.delay + len(record.symbols) * record.samples_per_symbol]
+    power = np.abs(used) ** 2
+    return float(10 * np.log10(np.max(power) / np.mean(power)))
+
+
 def evm(record, y):
     """EVM in percent of the complex envelope y after gain, phase and carrier are fitted out."""
     y = np.asarray(y)

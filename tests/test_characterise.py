@@ -11,7 +11,8 @@ from rawiqmodulator.characterise import CharacteriseError
 GAIN = 0.62 * cmath.exp(-1.1j)
 E = 0.02
 PHI = math.radians(1.5)
-K = 0.4
+K_I = 0.4 * cmath.exp(0.6j)
+K_Q = 0.37 * cmath.exp(0.5j)
 OFFSET = 1e-3 - 2e-3j
 POLE = 4.2e9
 NOISE = (4.4e-9, 4.6e-9, 4.5e-9, 4.5e-9)
@@ -21,52 +22,71 @@ def pole_factor(f_lo):
     return math.sqrt((1 + (characterise.F_LO / POLE) ** 2) / (1 + (f_lo / POLE) ** 2))
 
 
+def envelope(i, q, f_lo=characterise.F_LO):
+    """The set cubic cells at dc levels i and q, in the model's envelope convention."""
+    cells = (1 + E) * i * (1 - K_I * i**2) + 1j * cmath.exp(-1j * PHI) * q * (1 - K_Q * q**2)
+    return GAIN * pole_factor(f_lo) * (cells + OFFSET)
+
+
 def cell_records():
     """Responses per volt of cells that compress as 1 - k a^2 on their own input."""
-    levels = list(characterise.I_LEVELS)
-    responses = [GAIN * (1 + E) * (1 - K * level**2) for level in levels]
-    level_q = characterise.Q_LEVEL
-    response_q = GAIN * 1j * cmath.exp(-1j * PHI) * (1 - K * level_q**2)
+    levels = list(characterise.LEVELS)
+    cells = {
+        "i": (levels, [GAIN * (1 + E) * (1 - K_I * level**2) for level in levels]),
+        "q": (levels, [GAIN * 1j * cmath.exp(-1j * PHI) * (1 - K_Q * level**2) for level in levels]),
+    }
     zero = (GAIN * OFFSET).conjugate()
-    poles = {f_lo: responses[-1] * pole_factor(f_lo) for f_lo in characterise.POLE_LOS}
-    return levels, responses, response_q, level_q, zero, poles
+    level = characterise.POLE_LEVEL
+    poles = {f_lo: GAIN * (1 + E) * (1 - K_I * level**2) * pole_factor(f_lo) for f_lo in (characterise.F_LO, *characterise.POLE_LOS)}
+    return cells, zero, poles
+
+
+def check_set_parameters(p, rel=1e-9):
+    for name, value in (("G", GAIN), ("kI", K_I), ("kQ", K_Q)):
+        found = getattr(p, name)
+        assert found.real == pytest.approx(value.real, rel=rel), name
+        assert found.imag == pytest.approx(value.imag, rel=rel), name
+    assert p.e == pytest.approx(E, rel=rel)
+    assert p.phi == pytest.approx(PHI, rel=rel)
+    assert p.dI == pytest.approx(OFFSET.real, rel=rel)
+    assert p.dQ == pytest.approx(OFFSET.imag, rel=rel)
+    assert p.pole == pytest.approx(POLE, rel=max(rel, 1e-6))
 
 
 def test_solve_gives_back_set_parameters():
     p = characterise.solve(*cell_records(), NOISE)
-    assert p.G.real == pytest.approx(GAIN.real, rel=1e-9)
-    assert p.G.imag == pytest.approx(GAIN.imag, rel=1e-9)
-    assert p.e == pytest.approx(E, rel=1e-9)
-    assert p.phi == pytest.approx(PHI, rel=1e-9)
-    assert p.c3 == pytest.approx(0.75 * K, rel=1e-9)
-    assert p.dI == pytest.approx(OFFSET.real, rel=1e-9)
-    assert p.dQ == pytest.approx(OFFSET.imag, rel=1e-9)
-    assert p.pole == pytest.approx(POLE, rel=1e-6)
+    check_set_parameters(p)
     assert p.noise == pytest.approx(math.sqrt(np.mean(np.square(NOISE))), rel=1e-12)
+    assert p.trim_i == 0 and p.trim_q == 0
 
 
 def test_solved_model_reads_the_set_tone_figures():
     p = characterise.solve(*cell_records(), NOISE)
     amplitude = 0.15
-    rotation = cmath.exp(-1j * PHI)
-    wanted = abs(GAIN) * amplitude / 2 * abs(1 + E + rotation) * (1 - 0.75 * K * amplitude**2)
-    image = abs(GAIN) * amplitude / 2 * abs(1 + E - rotation) * (1 - 0.75 * K * amplitude**2)
+    cell_i = (1 + E) * (1 - 0.75 * K_I * amplitude**2)
+    cell_q = cmath.exp(-1j * PHI) * (1 - 0.75 * K_Q * amplitude**2)
+    wanted = abs(GAIN) * amplitude / 2 * abs(cell_i + cell_q)
+    image = abs(GAIN) * amplitude / 2 * abs(cell_i - cell_q)
+    spur = abs(GAIN) * amplitude**3 / 8 * abs((1 + E) * K_I + cmath.exp(-1j * PHI) * K_Q)
     assert model.ssb_gain_db(p, amplitude) == pytest.approx(20 * math.log10(wanted / amplitude), abs=1e-9)
     assert model.sideband_db(p, amplitude) == pytest.approx(20 * math.log10(wanted / image), abs=1e-9)
     assert model.carrier_db(p, amplitude) == pytest.approx(20 * math.log10(wanted / abs(GAIN * OFFSET)), abs=1e-9)
+    assert model.cim3_db(p, amplitude) == pytest.approx(20 * math.log10(wanted / spur), abs=1e-9)
 
 
 def test_q_cell_on_the_leading_lo_reads_as_a_half_turn_phase_error():
-    levels, responses, response_q, level_q, zero, poles = cell_records()
-    p = characterise.solve(levels, responses, -response_q, level_q, zero, poles, NOISE)
+    cells, zero, poles = cell_records()
+    levels, responses = cells["q"]
+    cells["q"] = (levels, [-response for response in responses])
+    p = characterise.solve(cells, zero, poles, NOISE)
     assert abs(p.phi) == pytest.approx(math.pi - PHI, rel=1e-9)
     assert model.sideband_db(p) < 0
 
 
 def test_flat_gain_gives_no_pole():
-    levels, responses, response_q, level_q, zero, _ = cell_records()
-    flat = {f_lo: responses[-1] for f_lo in characterise.POLE_LOS}
-    assert characterise.solve(levels, responses, response_q, level_q, zero, flat, NOISE).pole == math.inf
+    cells, zero, poles = cell_records()
+    flat = dict.fromkeys(poles, poles[characterise.F_LO])
+    assert characterise.solve(cells, zero, flat, NOISE).pole == math.inf
 
 
 def test_missing_noise_point_is_an_error():
@@ -74,24 +94,67 @@ def test_missing_noise_point_is_an_error():
         characterise.solve(*cell_records(), NOISE[:3])
 
 
+def test_a_cell_needs_two_distinct_levels():
+    cells, zero, poles = cell_records()
+    levels, responses = cells["i"]
+    cells["i"] = ([levels[0], levels[0]], responses[:2])
+    with pytest.raises(CharacteriseError, match="two or more distinct dc levels"):
+        characterise.solve(cells, zero, poles, NOISE)
+
+
 # phasor of a run
 
-def lo_run(path, phasor_value, f_lo=2.4e9, input_i=0.15, stop=None):
+def lo_run(path, phasor_value, f_lo=2.4e9, input_i=0.15, stop=None, input_q=0.0):
     stop = stop or characterise.stop_time(f_lo)
     time = np.arange(characterise.SAVE_FROM, stop, 1e-12)
     time = np.append(time, stop)
     out = abs(phasor_value) * np.cos(2 * np.pi * f_lo * time + cmath.phase(phasor_value)) + 0.02 * np.cos(6 * np.pi * f_lo * time)
-    half = np.full_like(time, input_i / 2)
     vectors = {
         "time": time,
         "v(out_p)": 0.9 + out / 2,
         "v(out_n)": 0.9 - out / 2,
-        "v(bbi_p)": 0.85 + half,
-        "v(bbi_n)": 0.85 - half,
-        "v(bbq_p)": np.full_like(time, 0.85),
-        "v(bbq_n)": np.full_like(time, 0.85),
+        "v(bbi_p)": np.full_like(time, 0.85 + input_i / 2),
+        "v(bbi_n)": np.full_like(time, 0.85 - input_i / 2),
+        "v(bbq_p)": np.full_like(time, 0.85 + input_q / 2),
+        "v(bbq_n)": np.full_like(time, 0.85 - input_q / 2),
     }
     return write_raw(path, vectors)
+
+
+def session_runs(folder):
+    """Every dc run of a session from the set cubic cells, as the output phasor conj(y) at the lo."""
+    for run in characterise.dc_runs():
+        value = envelope(run.bi_dc, run.bq_dc, run.f_lo).conjugate()
+        lo_run(folder / f"{run.name}.raw", value, run.f_lo, input_i=run.bi_dc, input_q=run.bq_dc)
+
+
+def test_set_cubic_is_read_back_from_the_dc_runs(tmp_path):
+    session_runs(tmp_path)
+    check_set_parameters(characterise.parameters(tmp_path, NOISE), rel=2e-4)
+
+
+def test_am_to_pm_keeps_its_sign_from_the_dc_runs_to_the_tone(tmp_path):
+    # the set cells' output at the lo leads more at a larger dc level, and so must the model's lower sideband
+    session_runs(tmp_path)
+    p = characterise.parameters(tmp_path, NOISE)
+    leads = []
+    for cell, column in (("i", 1), ("q", 2)):
+        responses = [characterise.cell_response(tmp_path, f"{cell}_p{level}", f"{cell}_n{level}", 2.4e9, column)[0] for level in ("100", "300")]
+        leads.append(-cmath.phase(responses[1] / responses[0]))
+    assert min(leads) > 0
+
+    # to first order each cell's dc runs lead by Im(k) (0.3^2 - 0.1^2), and the tone by (3/4) Im(k) 0.3^2
+    # of the two cells' mean; conj(y) makes the envelope's lag the output's lead
+    tone_lead = -math.radians(model.am_pm_deg(p, 0.3))
+    assert tone_lead == pytest.approx(0.75 * 0.09 / 0.08 * np.mean(leads), rel=0.03)
+
+
+def test_dc_runs_reach_the_top_of_the_fit_on_both_cells():
+    runs = {run.name: run for run in characterise.dc_runs()}
+    top = characterise.level_tag(model.FIT_AMPLITUDE)
+    assert runs[f"i_p{top}"].bi_dc == model.FIT_AMPLITUDE and runs[f"i_n{top}"].bi_dc == -model.FIT_AMPLITUDE
+    assert runs[f"q_p{top}"].bq_dc == model.FIT_AMPLITUDE and runs[f"q_p{top}"].bi_dc == 0
+    assert max(abs(run.bi_dc) + abs(run.bq_dc) for run in runs.values()) == model.FIT_AMPLITUDE
 
 
 def test_phasor_reads_amplitude_phase_and_input(tmp_path):
@@ -131,11 +194,13 @@ def test_runs_without_input_difference_are_an_error(tmp_path):
 # the session
 
 def test_session_holds_every_run_once():
-    lines = characterise.control((2.4e9,))
+    tones = (characterise.NOMINAL_TONE, characterise.FULL_SCALE_TONE)
+    lines = characterise.control(tones)
     writes = [line for line in lines if line.startswith("write ")]
     names = [line.split()[1] for line in writes]
-    assert names == [f"{run.name}.raw" for run in characterise.dc_runs()] + ["tx_2400.raw"]
-    assert lines.count("reset") == len(characterise.dc_runs()) + 1 + len(characterise.NOISE_STATES) + 1
+    assert names == [f"{run.name}.raw" for run in characterise.dc_runs()] + ["tx_2400_150.raw", "tx_2400_300.raw"]
+    assert lines.count("reset") == len(characterise.dc_runs()) + 1 + len(characterise.NOISE_STATES) + len(tones)
+    assert [line for line in lines if line.startswith("alterparam bb_amp")] == ["alterparam bb_amp=0", "alterparam bb_amp=0.075", "alterparam bb_amp=0.15"]
     assert sum(line.startswith("noise ") for line in lines) == len(characterise.NOISE_STATES)
     assert not any(line.startswith(("source", ".include")) for line in lines)
 
@@ -144,3 +209,11 @@ def test_printed_values_are_parsed_and_garbage_refused():
     assert characterise.printed("noise_held = 4.5e-09\nother = 1\nnoise_held = 4.6e-09\n", "noise_held") == [4.5e-9, 4.6e-9]
     with pytest.raises(CharacteriseError, match="not a number"):
         characterise.printed("noise_held = nan(ind)x\n", "noise_held")
+
+
+@pytest.mark.parametrize("args", [["qam16", "benches/model_hi.sp", "--full-scale"], ["model", "benches/model_lo.sp", "--tone"]])
+def test_options_of_another_bench_are_refused(args, capsys):
+    with pytest.raises(SystemExit) as stop:
+        characterise.main(args)
+    assert stop.value.code == 2
+    assert "takes" in capsys.readouterr().err

@@ -142,9 +142,9 @@ def test_complete_tree_writes_every_row_with_its_tag(datasheet, tree, out, capsy
     assert text.count("estimate from .noise") >= 2
     assert "| low-power | tt | -6.14 |" in text
     assert "ss_cold sample 2, the worst of the 3 samples" in text
-    assert "269 mV" not in text
-    assert "In both ranges the model's 1 dB compression point lies beyond the fit, so it is not given" in text
-    assert "0.04 dB below its small-signal value in the full range and 0.30 dB in the low-power range" in text
+    assert "The model's 1 dB compression point lies at 269 mV in the low-power range, marked in the plot." in text
+    assert "In the full range the model's 1 dB compression point lies beyond the fit, so it is not given" in text
+    assert "0.17 dB below its small-signal value in the full range and 1.26 dB in the low-power range" in text
     assert "valid only from 1.6 to 2.8 GHz" in text
     assert "dI and dQ are the carrier referred to the input" in text
     assert "Sample numbers of different rows are different draws" in text
@@ -156,7 +156,7 @@ def test_complete_tree_writes_every_row_with_its_tag(datasheet, tree, out, capsy
 def test_compression_point_within_the_fit_is_quoted(datasheet, tree, out, capsys):
     path = tree / SPEC / "model_lo" / "tt" / "params.json"
     params = json.loads(path.read_text())
-    params["c3"] = 6.0
+    params["kI"] = params["kQ"] = [8.0, 0.0]
     path.write_text(json.dumps(params))
     status, err = generate(datasheet, tree, out, capsys)
     assert status == 0, err

@@ -1,4 +1,5 @@
 import cmath
+import json
 import math
 
 import numpy as np
@@ -12,18 +13,16 @@ GAIN = 0.6 * cmath.exp(0.7j)
 
 
 def params(**changes):
-    fields = dict(G=GAIN, e=0.0, phi=0.0, c3=0.0, dI=0.0, dQ=0.0, noise=0.0)
+    fields = dict(G=GAIN, e=0.0, phi=0.0, kI=0.0, kQ=0.0, dI=0.0, dQ=0.0, noise=0.0)
     fields.update(changes)
     return Parameters(**fields)
 
 
-def fft_tones(p, amplitude=AMPLITUDE, points=64):
-    """Wanted, image and carrier amplitudes of the model's envelope for u = A exp(j w t)."""
+def spectrum(p, amplitude=AMPLITUDE, points=64, **codes):
+    """The model's envelope for u = A exp(j w t) over one period, as phasors by harmonic of w."""
     phase = 2 * np.pi * np.arange(points) / points
     u = amplitude * np.exp(1j * phase)
-    y = model.envelope(p, u.real, u.imag)
-    spectrum = np.fft.fft(y) / points
-    return abs(spectrum[1]), abs(spectrum[-1]), abs(spectrum[0])
+    return np.fft.fft(model.envelope(p, u.real, u.imag, **codes)) / points
 
 
 # tone figures with set values
@@ -54,15 +53,105 @@ def test_carrier_from_offsets():
     assert model.carrier_db(p) == pytest.approx(20 * math.log10(0.15 / 2.5e-3), abs=1e-9)
 
 
-def test_compression_lowers_gain():
-    drop = model.ssb_gain_db(params(c3=2.0)) - model.ssb_gain_db(params())
-    assert drop == pytest.approx(20 * math.log10(1 - 2.0 * AMPLITUDE**2), abs=1e-9)
-    assert drop == pytest.approx(-0.4001, abs=1e-3)
+def test_compression_lowers_gain_by_three_quarters_of_the_cells_k():
+    # each cell's 1 - k a^2 is 1 - (3/4) k A^2 on a constant-envelope tone
+    drop = model.ssb_gain_db(params(kI=2.0, kQ=2.0)) - model.ssb_gain_db(params())
+    assert drop == pytest.approx(20 * math.log10(1 - 1.5 * AMPLITUDE**2), abs=1e-9)
+    assert drop == pytest.approx(-0.2980, abs=1e-3)
 
 
-def test_tone_figures_match_the_envelope_spectrum():
-    p = params(e=0.03, phi=math.radians(2), c3=1.5, dI=1e-3, dQ=0.5e-3)
-    assert fft_tones(p) == pytest.approx(model.tone(p), rel=1e-9)
+def test_tone_phasors_match_the_envelope_spectrum():
+    p = params(e=0.03, phi=math.radians(2), kI=1.5 - 0.4j, kQ=1.2 + 0.3j, dI=1e-3, dQ=0.5e-3,
+               trim_i=2e-5 + 1e-5j, trim_q=-1e-5 + 3e-5j)
+    bins = spectrum(p, code_i=-7, code_q=12)
+    found = model.tone(p, code_i=-7, code_q=12)
+    for value, harmonic in ((found.wanted, 1), (found.image, -1), (found.carrier, 0), (found.cim3, -3), (found.cim3_image, 3)):
+        assert abs(bins[harmonic] - value) < 1e-12 * abs(p.G), harmonic
+    others = np.delete(bins, [0, 1, -1, 3, -3])
+    assert np.max(np.abs(others)) < 1e-15
+
+
+# third order
+
+def test_cim3_of_a_constant_envelope_tone_is_k_a2_over_4():
+    # to first order the spur at -3w is k A^2 / 4 of the wanted, with the phase of -k
+    k = 0.4 * cmath.exp(0.5j)
+    amplitude = 0.05
+    bins = spectrum(params(kI=k, kQ=k), amplitude)
+    ratio = bins[-3] / bins[1]
+    assert 20 * math.log10(abs(ratio)) == pytest.approx(20 * math.log10(abs(k) * amplitude**2 / 4), abs=0.01)
+    assert cmath.phase(-ratio) == pytest.approx(0.5, abs=2e-3)
+    assert model.cim3_db(params(kI=k, kQ=k), amplitude) == pytest.approx(-20 * math.log10(abs(ratio)), abs=1e-9)
+
+
+def test_envelope_compression_alone_gives_no_cim3():
+    assert model.cim3_db(params()) == math.inf
+    assert model.cim3_db(params(kI=0.5, kQ=0.5)) == pytest.approx(20 * math.log10((1 - 0.75 * 0.5 * AMPLITUDE**2) / (0.5 * AMPLITUDE**2 / 4)), abs=1e-9)
+
+
+def test_am_to_pm_follows_the_imaginary_part_of_k():
+    # arg(1 - (3/4) k A^2) is about -(3/4) Im(k) A^2: a positive Im(k) turns the wanted sideband back
+    lagging = model.am_pm_deg(params(kI=0.3 + 0.2j, kQ=0.3 + 0.2j), 0.2)
+    assert lagging == pytest.approx(-math.degrees(0.75 * 0.2 * 0.04), rel=0.02)
+    assert lagging < 0
+    assert model.am_pm_deg(params(kI=0.3 - 0.2j, kQ=0.3 - 0.2j), 0.2) == pytest.approx(-lagging, rel=1e-9)
+    assert model.am_pm_deg(params(kI=0.3, kQ=0.3), 0.2) == 0
+
+
+def test_cells_with_different_k_leave_an_image_that_grows_with_level():
+    p = params(kI=1.0, kQ=0.8)
+    assert model.sideband_db(p, 0.3) < model.sideband_db(p, 0.1) < 80
+    assert model.sideband_db(params(kI=1.0, kQ=1.0), 0.3) == math.inf
+
+
+# carrier trim
+
+TRIM_I = 2.4e-5 * cmath.exp(0.3j)
+TRIM_Q = 2.1e-5 * cmath.exp(1.95j)
+
+
+def trimmed(code_i, code_q, fraction=(0.0, 0.0)):
+    """Parameters whose carrier the codes plus the given fractions cancel exactly."""
+    offset = -(TRIM_I * (code_i + fraction[0]) + TRIM_Q * (code_q + fraction[1]))
+    return params(dI=offset.real, dQ=offset.imag, trim_i=TRIM_I, trim_q=TRIM_Q)
+
+
+@pytest.mark.parametrize("codes", [(17, -25), (-40, 3), (63, -63), (0, 0)])
+def test_trim_codes_are_found_exactly(codes):
+    p = trimmed(*codes)
+    assert model.trim_codes(p) == codes
+    assert abs(model.carrier(p, *codes)) < 1e-15
+    assert model.carrier_db(p, code_i=codes[0], code_q=codes[1]) > 200
+
+
+def test_trim_codes_are_rounded():
+    assert model.trim_codes(trimmed(17, -25, (0.4, -0.4))) == (17, -25)
+    assert model.trim_codes(trimmed(17, -25, (0.6, -0.6))) == (18, -26)
+
+
+def test_trim_codes_are_clipped_at_the_dacs_reach():
+    assert model.trim_codes(trimmed(80, -5)) == (63, -5)
+    assert model.trim_codes(trimmed(-20, -200)) == (-20, -63)
+
+
+def test_trim_gains_that_do_not_span_the_plane_are_refused():
+    with pytest.raises(ModelError, match="do not span"):
+        model.trim_codes(params(dI=1e-3))
+    with pytest.raises(ModelError, match="do not span"):
+        model.trim_codes(params(dI=1e-3, trim_i=TRIM_I, trim_q=-2 * TRIM_I))
+
+
+def test_the_carrier_moves_with_each_code():
+    p = params(dI=1e-4, dQ=-2e-4, trim_i=TRIM_I, trim_q=TRIM_Q)
+    assert model.carrier(p, 5, -3) == pytest.approx(1e-4 - 2e-4j + 5 * TRIM_I - 3 * TRIM_Q, abs=1e-18)
+    y = model.envelope(p, np.zeros(3), np.zeros(3), code_i=5, code_q=-3)
+    assert y == pytest.approx(np.full(3, p.G * model.carrier(p, 5, -3)), abs=1e-18)
+
+
+@pytest.mark.parametrize("code", [64, -64, 1.5, True, "3"])
+def test_codes_beyond_the_dac_are_refused(code):
+    with pytest.raises(ModelError, match="trim code"):
+        model.carrier(params(), code, 0)
 
 
 # noise and lo frequency
@@ -91,9 +180,20 @@ def test_pole_moves_gain_with_lo():
 # parameter records
 
 def test_json_round_trip():
-    p = params(e=0.01, phi=0.02, c3=0.3, dI=1e-3, dQ=-1e-3, noise=4e-9, pole=4.2e9)
-    assert Parameters.from_json(p.to_json()) == p
+    p = params(e=0.01, phi=0.02, kI=0.3 + 0.1j, kQ=0.31 - 0.02j, dI=1e-3, dQ=-1e-3, noise=4e-9, pole=4.2e9,
+               trim_i=TRIM_I, trim_q=TRIM_Q)
+    record = json.loads(json.dumps(p.to_json()))
+    assert record["kI"] == [0.3, 0.1]
+    assert record["trim_q"] == [TRIM_Q.real, TRIM_Q.imag]
+    assert Parameters.from_json(record) == p
     assert Parameters.from_json(params().to_json()).pole == math.inf
+    assert Parameters.from_json(params().to_json()).trim_i == 0
+
+
+def test_record_without_trim_gains_reads_them_as_zero():
+    record = params(kI=0.3).to_json()
+    del record["trim_i"], record["trim_q"]
+    assert Parameters.from_json(record) == params(kI=0.3)
 
 
 @pytest.mark.parametrize(
@@ -104,6 +204,8 @@ def test_json_round_trip():
         (dict(e=-1.0), "no gain"),
         (dict(noise=-1e-9), "positive"),
         (dict(pole=0.0), "positive"),
+        (dict(kI=complex(0, float("inf"))), "finite"),
+        (dict(trim_q="1e-5"), "must be a number"),
     ],
 )
 def test_bad_parameters_are_refused(changes, message):
@@ -111,9 +213,23 @@ def test_bad_parameters_are_refused(changes, message):
         params(**changes)
 
 
-def test_garbled_record_is_refused():
-    with pytest.raises(ModelError, match="not a parameter record"):
-        Parameters.from_json({"G": [0.5, 0.1], "e": 0.0})
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda record: record.pop("kQ"), "not a parameter record"),
+        (lambda record: record.update(kI="0.3"), "not a pair"),
+        (lambda record: record.update(kI=[0.3, 0.1, 0.0]), "not a pair"),
+        (lambda record: record.update(trim_i=[None, 0.0]), "not a pair"),
+        (lambda record: record.update(c3=0.2), "unknown field c3"),
+        (lambda record: record.update(dI="1e-3"), "not a parameter record"),
+    ],
+    ids=["missing", "string", "triple", "none", "envelope record", "text"],
+)
+def test_garbled_record_is_refused(change, message):
+    record = params(kI=0.3 + 0.1j, kQ=0.3).to_json()
+    change(record)
+    with pytest.raises(ModelError, match=message):
+        Parameters.from_json(record)
 
 
 def test_mismatched_records_are_refused():

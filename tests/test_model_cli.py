@@ -12,8 +12,10 @@ cli = importlib.import_module("rawiqmodulator.model.__main__")
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PARAMS = model.Parameters(G=0.6 * cmath.exp(-2j), e=0.01, phi=0.002, c3=0.16, dI=-5e-5, dQ=-1.5e-4, noise=4.5e-9, pole=4.2e9)
-TX = {"gain_db": -4.4, "sideband_db": 130.0, "carrier_db": 60.0}
+# kI = kQ = 0.16 * 4/3, so a tone sees 1 - 0.16 A^2
+PARAMS = model.Parameters(G=0.6 * cmath.exp(-2j), e=0.01, phi=0.002, kI=0.64 / 3, kQ=0.64 / 3, dI=-5e-5, dQ=-1.5e-4,
+                          noise=4.5e-9, pole=4.2e9)
+TX = {"gain_db": -4.4, "sideband_db": 130.0, "carrier_db": 60.0, "cim3_db": 56.5}
 
 
 @pytest.fixture
@@ -43,8 +45,9 @@ def test_cli_prints_parameters_transistors_and_evm(session, capsys):
     assert lines[0].startswith("model of the low-power range at ss_cold, from the whole modulator with the extracted core")
     names = [line.split(" = ")[0] for line in lines[1:]]
     assert names == [*model.describe(PARAMS), "transistors_gain_db", "transistors_sideband_db", "transistors_carrier_db",
-                     "qam16_symbols", "evm_pct"]
+                     "transistors_cim3_db", "qam16_symbols", "qam16_papr_db", "evm_pct"]
     assert "carrier_db = 59.5544" in lines
+    assert "cim3_db = 58.385" in lines
 
 
 def test_cli_reports_a_failed_session(monkeypatch, capsys):

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -6,6 +8,7 @@ from rawiqmodulator.qam import (
     MIN_USED,
     SPAN,
     evm,
+    peak_to_average_db,
     play,
     qam16_record,
     rrc_pulse,
@@ -204,3 +207,24 @@ def test_dead_output_fails(record):
         evm(record, np.zeros_like(record.u))
     with pytest.raises(ValueError, match="no signal"):
         evm(record, np.full_like(record.u, 0.3))
+
+
+# peak to average
+
+def test_peak_to_average_of_known_envelopes(record):
+    span = slice(record.delay, record.delay + len(record.symbols) * record.samples_per_symbol)
+    flat = np.zeros_like(record.u)
+    flat[span] = 0.1j
+    assert peak_to_average_db(replace(record, u=flat)) == pytest.approx(0, abs=1e-12)
+
+    # one sample at twice the rest, and a larger one outside the symbols' span that is not counted
+    flat[span.start + 100] = 0.2
+    flat[0] = 5.0
+    count = span.stop - span.start
+    assert peak_to_average_db(replace(record, u=flat)) == pytest.approx(10 * np.log10(4 / ((count + 3) / count)), abs=1e-12)
+
+
+def test_peak_to_average_does_not_follow_the_peak(record):
+    value = peak_to_average_db(record)
+    assert 4 < value < 7
+    assert peak_to_average_db(qam16_record(peak=0.3)) == pytest.approx(value, abs=1e-9)

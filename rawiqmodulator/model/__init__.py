@@ -2,25 +2,30 @@
 
 The complex output envelope is
 
-    y = G [(1 + e) I + j exp(-j phi) Q] (1 - c3 |u|^2) + G (dI + j dQ) + n,    u = I + j Q
+    y = G [(1 + e) I (1 - kI I^2) + j exp(-j phi) Q (1 - kQ Q^2) + c] + n,
+    c = dI + j dQ + trim_i code_i + trim_q code_q
 
 with I and Q the differential baseband voltages at the pins. y is taken against the LO so that the
 wanted lower sideband of a tone u = A exp(j w t) appears at +w: the output is Re{conj(y) exp(j wLO t)}.
-Each Gilbert cell compresses on its own input as 1 - k a^2, and c3 = 3k/4 puts that on the envelope so
-that a constant-envelope tone sees the cells' own compression.
 
-dI + j dQ is the carrier referred to the input. It is read from the output at the LO frequency with both
+Each Gilbert cell compresses on its own input with a complex third-order coefficient (kI, kQ), so the
+model gives the gain's compression, its AM-to-PM conversion, and the counter-intermodulation of a
+tone at -3w (fLO + 3 fbb at the output), which a compression of the envelope alone cannot give.
+
+c is the carrier referred to the input. dI + j dQ is read from the output at the LO frequency with both
 inputs at their common mode, so it holds the input offsets and the LO feedthrough together. Without
-mismatch the drawn core's carrier is feedthrough from its wiring, which the model carries in the same term.
+mismatch the drawn core's carrier is feedthrough from its wiring, which the model carries in the same
+term. trim_i and trim_q are the carrier trim DACs' gains referred to the input, volts per code, and
+code_i and code_q their signed codes.
 
-The parameters are fits and hold only over the span fitted. c3 comes from DC levels up to FIT_AMPLITUDE,
-so gain or compression figures at larger amplitudes are extrapolations. The pole is an empirical
-single-pole fit of |G| to runs at 1.6, 2.4 and 2.8 GHz and is valid only from 1.6 to 2.8 GHz (FIT_LOS).
+The parameters are fits and hold only over the span fitted. kI and kQ come from DC levels up to
+FIT_AMPLITUDE, so figures at larger amplitudes are extrapolations. The pole is an empirical single-pole
+fit of |G| to runs at 1.6, 2.4 and 2.8 GHz and is valid only from 1.6 to 2.8 GHz (FIT_LOS).
 """
 
 import cmath
 import math
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
 
@@ -28,8 +33,13 @@ TONE_AMPLITUDE = 0.15
 QAM_SEED = 2402
 
 # spans of the fits
-FIT_AMPLITUDE = 0.15
+FIT_AMPLITUDE = 0.3
 FIT_LOS = (1.6e9, 2.8e9)
+
+# trim dac codes, sign and six bits of magnitude
+CODE_LIMIT = 63
+
+COMPLEX_FIELDS = ("G", "kI", "kQ", "trim_i", "trim_q")
 
 
 class ModelError(ValueError):
@@ -41,15 +51,24 @@ class Parameters:
     G: complex  # ssb gain at f_lo, V/V
     e: float  # i/q gain error
     phi: float  # i/q phase error, rad
-    c3: float  # third-order coefficient on |u|^2 up to FIT_AMPLITUDE, 1/V^2
+    kI: complex  # third-order coefficient of the i cell on its own input, up to FIT_AMPLITUDE, 1/V^2
+    kQ: complex  # the same of the q cell
     dI: float  # carrier referred to the input (offsets and lo feedthrough), V
     dQ: float
     noise: float  # output noise density, differential, one-sided, V/sqrt(Hz)
     f_lo: float = 2.4e9
     pole: float = math.inf  # empirical single pole of |G| against the lo frequency, over FIT_LOS only, Hz
+    trim_i: complex = 0j  # carrier referred to the input per code of the i cell's trim dac, V
+    trim_q: complex = 0j
 
     def __post_init__(self):
-        values = [self.G.real, self.G.imag, self.e, self.phi, self.c3, self.dI, self.dQ, self.noise, self.f_lo]
+        for name in COMPLEX_FIELDS:
+            value = getattr(self, name)
+            if isinstance(value, (str, bytes, bool)) or not isinstance(value, (int, float, complex, np.number)):
+                raise ModelError(f"{name} must be a number, not {value!r}")
+            object.__setattr__(self, name, complex(value))
+        values = [self.e, self.phi, self.dI, self.dQ, self.noise, self.f_lo]
+        values += [part for name in COMPLEX_FIELDS for part in (getattr(self, name).real, getattr(self, name).imag)]
         if not all(math.isfinite(value) for value in values):
             raise ModelError(f"parameters must be finite: {self}")
         if self.G == 0 or self.e <= -1:
@@ -59,18 +78,28 @@ class Parameters:
 
     def to_json(self):
         record = asdict(self)
-        record["G"] = [self.G.real, self.G.imag]
+        for name in COMPLEX_FIELDS:
+            value = getattr(self, name)
+            record[name] = [value.real, value.imag]
         record["pole"] = None if math.isinf(self.pole) else self.pole
         return record
 
     @classmethod
     def from_json(cls, record):
         try:
-            fields = dict(record)
-            fields["G"] = complex(*fields["G"])
-            if fields.get("pole") is None:
-                fields["pole"] = math.inf
-            return cls(**fields)
+            values = dict(record)
+            unknown = set(values) - {field.name for field in fields(cls)}
+            if unknown:
+                raise ModelError(f"unknown field {', '.join(sorted(unknown))}")
+            for name in COMPLEX_FIELDS:
+                if name in values:
+                    pair = values[name]
+                    if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(part, (int, float)) for part in pair):
+                        raise ModelError(f"{name} is {pair!r}, not a pair of real and imaginary parts")
+                    values[name] = complex(*pair)
+            if values.get("pole") is None:
+                values["pole"] = math.inf
+            return cls(**values)
         except (KeyError, TypeError, ValueError) as err:
             raise ModelError(f"not a parameter record: {err}") from None
 
@@ -84,64 +113,133 @@ def at_lo(params, f_lo):
     return replace(params, G=params.G * scale, f_lo=f_lo)
 
 
-def envelope(params, i, q, fs=None, rng=None):
+# carrier trim
+
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > CODE_LIMIT:
+        raise ModelError(f"trim code {code!r} is not an integer from -{CODE_LIMIT} to {CODE_LIMIT}")
+    return int(code)
+
+
+def carrier(params, code_i=0, code_q=0):
+    """Carrier referred to the input at the given trim codes, V."""
+    code_i, code_q = check_code(code_i), check_code(code_q)
+    return complex(params.dI, params.dQ) + params.trim_i * code_i + params.trim_q * code_q
+
+
+def trim_codes(params):
+    """The codes, rounded and held within the dacs' range, that come nearest to cancelling the carrier."""
+    matrix = np.array([[params.trim_i.real, params.trim_q.real], [params.trim_i.imag, params.trim_q.imag]])
+    span = abs(params.trim_i) * abs(params.trim_q)
+    if span == 0 or abs(np.linalg.det(matrix)) < 1e-6 * span:
+        raise ModelError(f"trim gains {params.trim_i} and {params.trim_q} do not span the carrier's plane")
+    codes = np.linalg.solve(matrix, [-params.dI, -params.dQ])
+    code_i, code_q = (int(np.clip(np.rint(code), -CODE_LIMIT, CODE_LIMIT)) for code in codes)
+    return code_i, code_q
+
+
+# envelope and tone
+
+def envelope(params, i, q, fs=None, rng=None, code_i=0, code_q=0):
     """Output envelope for baseband records i and q; noise is added when fs and rng are given."""
     i = np.asarray(i, dtype=float)
     q = np.asarray(q, dtype=float)
     if i.shape != q.shape:
         raise ModelError(f"i and q differ in shape ({i.shape} and {q.shape})")
-    u = i + 1j * q
     p = params
 
-    y = p.G * ((1 + p.e) * i + 1j * cmath.exp(-1j * p.phi) * q) * (1 - p.c3 * np.abs(u) ** 2)
-    y = y + p.G * (p.dI + 1j * p.dQ)
+    cells = (1 + p.e) * i * (1 - p.kI * i**2) + 1j * cmath.exp(-1j * p.phi) * q * (1 - p.kQ * q**2)
+    y = p.G * (cells + carrier(p, code_i, code_q))
 
     if rng is not None:
         if not fs or fs <= 0:
             raise ModelError("noise needs the record's sample rate")
         # a one-sided density S over the record's bandwidth fs gives E|n|^2 = 2 S fs
         sigma = p.noise * math.sqrt(fs)
-        y = y + sigma * (rng.standard_normal(u.shape) + 1j * rng.standard_normal(u.shape))
+        y = y + sigma * (rng.standard_normal(i.shape) + 1j * rng.standard_normal(i.shape))
     return y
 
 
-def tone(params, amplitude=TONE_AMPLITUDE):
-    """Wanted (lower) sideband, image (upper) sideband and carrier amplitudes for u = A exp(j w t)."""
+@dataclass(frozen=True)
+class Tone:
+    """Envelope phasors of u = A exp(j w t), each at its own frequency."""
+
+    wanted: complex  # +w, the lower sideband at the output
+    image: complex  # -w, the upper sideband
+    carrier: complex  # 0
+    cim3: complex  # -3w, fLO + 3 fbb
+    cim3_image: complex  # +3w, fLO - 3 fbb
+
+
+def tone(params, amplitude=TONE_AMPLITUDE, code_i=0, code_q=0):
+    """The model's tone phasors, exact for its cubic cells."""
     p = params
-    compression = 1 - p.c3 * amplitude**2
-    rotation = cmath.exp(-1j * p.phi)
-    wanted = abs(p.G) * amplitude / 2 * abs((1 + p.e) + rotation) * abs(compression)
-    image = abs(p.G) * amplitude / 2 * abs((1 + p.e) - rotation) * abs(compression)
-    carrier = abs(p.G * (p.dI + 1j * p.dQ))
-    return wanted, image, carrier
+    a = amplitude
+    cell_i = 1 + p.e
+    cell_q = cmath.exp(-1j * p.phi)
+    squeeze_i = 1 - 0.75 * p.kI * a**2
+    squeeze_q = 1 - 0.75 * p.kQ * a**2
+    return Tone(
+        wanted=p.G * a / 2 * (cell_i * squeeze_i + cell_q * squeeze_q),
+        image=p.G * a / 2 * (cell_i * squeeze_i - cell_q * squeeze_q),
+        carrier=p.G * carrier(p, code_i, code_q),
+        cim3=-p.G * a**3 / 8 * (cell_i * p.kI + cell_q * p.kQ),
+        cim3_image=-p.G * a**3 / 8 * (cell_i * p.kI - cell_q * p.kQ),
+    )
+
+
+def tone_k(params):
+    """The third-order coefficient that a constant-envelope tone's wanted sideband sees, as 1 - (3/4) k A^2."""
+    cell_i = 1 + params.e
+    cell_q = cmath.exp(-1j * params.phi)
+    if cell_i + cell_q == 0:
+        raise ModelError("the two cells cancel, so there is no wanted sideband")
+    return (cell_i * params.kI + cell_q * params.kQ) / (cell_i + cell_q)
+
+
+def ratio_db(numerator, denominator):
+    return math.inf if denominator == 0 else 20 * math.log10(abs(numerator) / abs(denominator))
 
 
 def ssb_gain_db(params, amplitude=TONE_AMPLITUDE):
-    wanted, _, _ = tone(params, amplitude)
-    return 20 * math.log10(wanted / amplitude)
+    return ratio_db(tone(params, amplitude).wanted, amplitude)
 
 
 def sideband_db(params, amplitude=TONE_AMPLITUDE):
-    wanted, image, _ = tone(params, amplitude)
-    return math.inf if image == 0 else 20 * math.log10(wanted / image)
+    found = tone(params, amplitude)
+    return ratio_db(found.wanted, found.image)
 
 
-def carrier_db(params, amplitude=TONE_AMPLITUDE):
-    wanted, _, carrier = tone(params, amplitude)
-    return math.inf if carrier == 0 else 20 * math.log10(wanted / carrier)
+def carrier_db(params, amplitude=TONE_AMPLITUDE, code_i=0, code_q=0):
+    found = tone(params, amplitude, code_i, code_q)
+    return ratio_db(found.wanted, found.carrier)
+
+
+def cim3_db(params, amplitude=TONE_AMPLITUDE):
+    """Wanted sideband over the counter-intermodulation at fLO + 3 fbb."""
+    found = tone(params, amplitude)
+    return ratio_db(found.wanted, found.cim3)
+
+
+def am_pm_deg(params, amplitude=TONE_AMPLITUDE):
+    """Phase of the wanted sideband at the given amplitude against its small-signal phase, in the envelope's sense."""
+    return math.degrees(cmath.phase(1 - 0.75 * tone_k(params) * amplitude**2))
 
 
 def describe(params):
     """Parameters and tone figures as printable name and value pairs.
 
-    offset_i_mv and offset_q_mv are dI and dQ, the carrier referred to the input.
+    offset_i_mv and offset_q_mv are dI and dQ, the carrier referred to the input with the trim at zero.
     """
     p = params
     return {
         "gain_db": 20 * math.log10(abs(p.G)),
         "gain_error_pct": 100 * p.e,
         "phase_error_deg": math.degrees(p.phi),
-        "c3_per_v2": p.c3,
+        "k_i_per_v2": abs(p.kI),
+        "k_i_deg": math.degrees(cmath.phase(p.kI)),
+        "k_q_per_v2": abs(p.kQ),
+        "k_q_deg": math.degrees(cmath.phase(p.kQ)),
         "offset_i_mv": 1e3 * p.dI,
         "offset_q_mv": 1e3 * p.dQ,
         "noise_nv_rthz": 1e9 * p.noise,
@@ -149,4 +247,6 @@ def describe(params):
         "ssb_gain_db": ssb_gain_db(p),
         "sideband_db": sideband_db(p),
         "carrier_db": carrier_db(p),
+        "cim3_db": cim3_db(p),
+        "am_pm_deg": am_pm_deg(p),
     }

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from ..characterise import CharacteriseError, run_signoff
-from ..qam import play, qam16_record
+from ..qam import peak_to_average_db, play, qam16_record
 from . import QAM_SEED, ModelError, describe, envelope
 
 # process corner to the configuration's corner, as make sim takes them
@@ -49,6 +49,7 @@ def main(argv=None):
         rng = np.random.default_rng(QAM_SEED)
         result = play(lambda i, q: envelope(params, i, q, fs=record.sample_rate, rng=rng), record)
         print(f"qam16_symbols = {result.count}")
+        print(f"qam16_papr_db = {peak_to_average_db(record):.4f}")
         print(f"evm_pct = {result.evm_pct:.4f}")
     return 0
 

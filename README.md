@@ -144,7 +144,6 @@ Rows of the project's own, from the same run (the headroom margins come from a r
 | summing_node_cap (fF) | at most 200 | 192.7 | 198.8 | 189.2 |
 | model_agreement_lo (dB) | at most 0.5 | 0.031 | 0.034 | 0.030 |
 | model_sideband_agreement (dB), worst of 16 | at most 1.5 | 1.26 | | |
-| model_sweep_agreement (dB) | at most 0.25 | 0.001 | | |
 | model_sideband_lo (dB) | at least 28 | 87.1 | 90.7 | 83.4 |
 
 Printed by the same runs and held by no row: tx_lo gain_db is -6.02, -4.68 and -8.54 dB at tt, ss_cold and ff_hot (-5.48, -4.10 and -8.00 dB from the schematics), because the gain row binds the full range only. Full-range power is 22.5 mW at ss_cold and 29.9 mW at ff_hot (schematic run). The LO swing at the switch gates at 2.8 GHz (headroom `lo_swing_vpp`) is 0.58, 0.64 and 0.50 Vpp differential.
@@ -155,9 +154,28 @@ The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other
 
 `rawiqmodulator/model` gives the complex output envelope as
 
-    y = G [(1 + e) I + j exp(-j phi) Q] (1 - c3 |u|^2) + G (dI + j dQ) + n,    u = I + j Q
+    y = G [(1 + e) I (1 - kI I^2) + j exp(-j phi) Q (1 - kQ Q^2) + c] + n,    c = dI + j dQ + trim_i code_i + trim_q code_q
 
-with the SSB gain G, the I/Q gain error e and phase error phi, the third-order coefficient c3, the carrier referred to the input dI + j dQ (the input offsets and the LO feedthrough together), and the output noise n. Without mismatch the drawn core's carrier is LO feedthrough from its wiring, which the model carries in the same term. Its parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with every block extracted (`rawiqmodulator/characterise.py`, the `model` and `model_lo` testbenches). DC baseband levels up to 150 mV on I alone and then on Q alone, through the real LO buffers, core and followers, give G, e, phi and c3, both inputs at the common mode give the carrier referred to the input, DC runs at LO 1.6 and 2.8 GHz give an empirical single pole of the gain, valid only from 1.6 to 2.8 GHz, and .noise with the switches held in each of their four states gives the output noise density. That density (4.8 nV/rtHz differential at tt in the full range, a model figure from the `model` testbench of the `signoff run signoff/rawiqmodulator.toml` above) is an estimate, because ngspice has no periodic noise analysis. The same session then runs the 40 MHz tone on the transistors, and the model's SSB gain is held within 0.5 dB of it at every corner. The `qam16` testbench plays a 16-QAM record through the model with each ss_cold sample's parameters for the evm row. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, the model's compression over its fitted range (to 150 mV) and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
+with the SSB gain G, the I/Q gain error e and phase error phi, the complex third-order coefficients kI and kQ of each Gilbert cell on its own input, the carrier referred to the input c, and the output noise n. dI + j dQ holds the input offsets and the LO feedthrough together, and without mismatch the drawn core's carrier is LO feedthrough from its wiring, which the model carries in the same term. trim_i and trim_q are the complex gains of the carrier-trim DACs referred to the input, in volts per code, and code_i and code_q their signed codes from -63 to +63. Both gains are zero until the DACs are measured on the transistors. `trim_codes` gives the two codes that cancel the carrier, rounded and held within the DACs' reach, so the trim search can run on the model as on the transistors.
+
+Because each cell compresses on its own input, a tone of amplitude A sees its gain fall as 1 - (3/4) k A^2 and turn by the imaginary part of k (AM-to-PM), and it gets a spur at fLO + 3 fbb, the counter-intermodulation, k A^2 / 4 below the wanted sideband to first order. A compression of the envelope alone would give no such spur.
+
+The parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with every block extracted (`rawiqmodulator/characterise.py`). DC baseband levels of 100, 200 and 300 mV on I alone and then on Q alone, through the real LO buffers, core and followers, give each cell's small-signal response and its k. The ratio of the two small-signal responses gives e and phi. Both inputs at the common mode give dI + j dQ, DC runs at LO 1.6 and 2.8 GHz give an empirical single pole of the gain, valid only from 1.6 to 2.8 GHz, and .noise with the switches held in each of their four states gives the output noise density. That density (4.8 nV/rtHz differential at tt in the full range, from `signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0`) is an estimate, because ngspice has no periodic noise analysis. kI and kQ are fitted up to 300 mV peak differential, and no figure is quoted beyond that.
+
+The same sessions run 40 MHz tones on the transistors, and the model is held to them by these rows:
+
+| row | testbench | compared | tone |
+|---|---|---|---|
+| model_agreement, model_agreement_lo | model, model_lo | SSB gain, every corner | 150 mV, LO 2.4 GHz |
+| model_full_scale_hi, model_full_scale_lo | model_sweep, model_lo | SSB gain, every corner | 300 mV, LO 2.4 GHz |
+| model_sweep_agreement | model_sweep | SSB gain moved along the pole, every corner | 150 mV, LO 2.0 GHz |
+| model_cim3_hi, model_cim3_lo | model, model_lo | wanted sideband over the spur at fLO + 3 fbb, every corner | 150 mV, LO 2.4 GHz |
+| model_sideband_agreement | model | sideband suppression, 16 samples at tt | 150 mV, LO 2.4 GHz |
+| model_sideband_slow | qam16 | sideband suppression, the 16 samples at ss_cold of the evm row | 150 mV, LO 2.4 GHz |
+
+The pole is fitted at 1.6, 2.4 and 2.8 GHz and checked at 2.0 GHz. The full range's tone at 300 mV runs in the `model_sweep` session, because the `model` testbench also runs at the 16 samples at tt, where that tone is not needed. The model is memoryless, while the transistors' distortion at a 40 MHz tone is not, so the spur at fLO + 3 fbb agrees only within a few dB, and its phase does not agree. The entry Bounds of the model's own rows in the design notes gives each row's figures and the wrong models that it fails.
+
+The `qam16` and `qam16_lo` testbenches play a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, 150 mV peak, 5.5 dB peak over average power) through the model with each ss_cold sample's parameters, for the evm row and for the low-power range's stretch row evm_lo. `make evm-drive CORNER=ss MODE=hi` writes the model's EVM against the record's peak from 10 to 300 mV to `build/model/evm_drive_hi.json`. At ss_cold without mismatch it runs from 1.15 % at 10 mV, where noise sets it, through 0.083 % at 175 mV to 0.149 % at 300 mV in the full range, and from 1.10 % through 0.175 % at 75 mV to 1.60 % at 300 mV in the low-power range (`make evm-drive CORNER=ss MODE=lo`), both on the model. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, the model's compression over its fitted range and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
 
 There is no digital logic in this IP: range_hi is decoded by transistors in the bias mirror, so there is no logic testbench, no OpenROAD flow and no logic fault.
 
@@ -187,7 +205,7 @@ make lo-drive CORNER=tt
 make datasheet
 ```
 
-The first characterises the whole modulator at ss_cold in one ngspice session, exactly as the `model` testbench does, through `signoff sim` into `build/model/` (drawing the core first when needed). It prints the model's parameters and its SSB gain, sideband and carrier suppression, the transistors' figures from the tone run of the same session, and then the EVM of a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, fixed seed) played through the model. `--corner` takes tt, ss or ff and `--mode` takes hi or lo, and any other value stops with a message. `make model CORNER=ss MODE=hi` runs the same. `make lo-drive` runs the model testbench at LO amplitudes from 50 to 150 mV per side and writes `build/model/lo_drive.json`, and `make compression` prints the model's SSB gain against the input level from 10 to 400 mV and its 1 dB compression point, and marks every level beyond the fit to 150 mV, where the model extrapolates. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration, from `build/model/lo_drive.json` and from the model, and stops with a message when an input is missing, garbled or older than the files that its run read.
+The first characterises the whole modulator at ss_cold in one ngspice session, exactly as the `model` testbench does, through `signoff sim` into `build/model/` (drawing the core first when needed). It prints the model's parameters and its SSB gain, sideband, carrier and counter-intermodulation suppression, the transistors' figures from the tone run of the same session, and then the peak over average power and the EVM of a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, fixed seed) played through the model. `--corner` takes tt, ss or ff and `--mode` takes hi or lo, and any other value stops with a message. `make model CORNER=ss MODE=hi` runs the same. `make lo-drive` runs the model testbench at LO amplitudes from 50 to 150 mV per side and writes `build/model/lo_drive.json`, `make compression` prints the model's SSB gain against the input level from 10 to 400 mV and its 1 dB compression point, and marks every level beyond the fit to 300 mV, where the model extrapolates, and `make evm-drive` writes the model's 16-QAM EVM against the record's peak level. `make datasheet` writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration, from `build/model/lo_drive.json` and from the model, and stops with a message when an input is missing, garbled or older than the files that its run read.
 
 ## Layout of the project
 
