@@ -1072,9 +1072,9 @@ def document(data, pictures, layout_link):
         *params_table(data),
         "",
         "The model's SSB conversion gain against the extracted core's tone run in the same session, at 2.4 GHz and, "
-        f"moved along the model's pole, at the band edges (`model` against `extracted`, {run.names()}). The band "
-        "edges are the frequencies at which the pole was fitted, so the rows there check the fit and not a "
-        "prediction.",
+        f"moved along the model's pole, at the other LO frequencies of the model_sweep testbench (`model` against "
+        f"`extracted`, {run.names()}). The pole is fitted at {model.FIT_LOS[0] / 1e9:g}, 2.4 and "
+        f"{model.FIT_LOS[1] / 1e9:g} GHz, so only a frequency between those is a prediction.",
         "",
         *agreement_table(data),
         "",
