@@ -33,7 +33,7 @@ vbb_p bb_src_p 0 0.85
 vbb_n bb_src_n 0 0.85
 rbb_p bb_src_p bb_p 500
 rbb_n bb_src_n bb_n 500
-xcell sum_p sum_n gate_p gate_n bb_p bb_n nbt nbt_sw 0 gilbert_cell
+xcell sum_p sum_n gate_p gate_n bb_p bb_n drain_p drain_n nbt nbt_sw range_hi 0 gilbert_cell
 xload vdd sum_p sum_n 0 summing_load
 
 .control

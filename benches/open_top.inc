@@ -5,7 +5,7 @@
 xbias vdd 0 iref range_hi nbt nbt_sw nbs nbs_sw bias_mirror
 xlbi vdd 0 loi_p loi_n lbi_p lbi_n nbs nbs_sw lo_buffer
 xlbq vdd 0 loq_p loq_n lbq_p lbq_n nbs nbs_sw lo_buffer
-xcore vdd 0 bbi_p bbi_n bbq_p bbq_n lbi_p lbi_n lbq_p lbq_n sum_p sum_n nbt nbt_sw iq_core
+xcore vdd 0 bbi_p bbi_n bbq_p bbq_n lbi_p lbi_n lbq_p lbq_n sum_p sum_n nbt nbt_sw range_hi drain_ip drain_in drain_qp drain_qn iq_core
 xout vdd 0 sum_p sum_n out_p out_n nbs nbs_sw output_follower
 
 * the wires between the blocks, as benches/wires.inc gives them on the flattened nets

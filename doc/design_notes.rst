@@ -230,3 +230,53 @@ The first top joined the core's 4 um rail straight to a metal 2 and 3 ring. A DC
 The same extraction showed two drops inside blocks. The LO buffer returned its tail current to its rail through its 0.4 um metal 1 tap strips, which left its tail sources about 11 mV above the mirror's diodes and its tail current about 5 % low. Four 1.2 um metal 3 straps now run from both tail vss buses to the buffer's rail. A solve of the buffer's own resistance extraction, with its tail current into the tail sources and its vss pin at ground, read 32 mV before and 22 mV after; most of what is left lies in the many 200 ohm resistors with which the extraction joins each finger's source terminal to its stripe, and it is the same for every tail of the design. The core fed each summing load from a single via stack, about 18 mV below the vdd pin at full-range current, which lowered the output common mode by about 50 mV where the sink headroom at ss_cold is 0.055 V. Each load pad now takes two rows of nine via1 and three via2, and the same solve on the core's resistance extraction reads 7.1 and 7.7 mV at the two loads.
 
 Open: the bias mirror's top pins (nbt_sw, nbt, nbs, nbs_sw from left to right) make nbt_sw cross nbt and nbs on metal 4 below the rail on their way to the core's nbt and nbt_sw pins, and the LO buffer's outputs are 6.3 um apart where the core's LO pins are 9.6 um apart, so each leg jogs 1.65 um. Both are wired round in the top. The resistance extraction of the whole top is read by hand only; no row holds it.
+
+Counter-intermodulation of the low-power range
+----------------------------------------------
+
+With one 300 ohm degeneration resistor in both ranges, the counter-intermodulation of the low-power range (the spur at fLO + 3 fbb, 150 mV peak input) lay 39.5, 40.2 and 38.5 dB below the wanted sideband at tt, ss_cold and ff_hot, against 56.3, 63.6 and 51.4 dB in the full range (``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --corner X --samples 0``, every block extracted). The rows cim3_hi and cim3_lo now hold both ranges at 45 dB or more.
+
+Cause: a degenerated pair stays linear over an input of about its tail current times its degeneration, and the low-power range halves the tail current under the same input.
+
+Fix, first attempt: the resistor became a fixed one of l 8 um (526 ohm at tt) with a switched path in parallel, two res_high_po_5p73 halves of l 4.4 um and a 20 um nfet between them, whose gate is range_hi. The switch sits at the differential virtual ground, so its on-resistance does not move with the signal. A DC run of the network beside an l 4 um resistor, in a copy of the project, kept the full range within 0.7 % of the old degeneration at every corner with the sources anywhere from 0.15 to 0.35 V. The same commands as above give, every block extracted (schematic in parentheses):
+
+=====================  ==================  ==================  ==================
+Figure                 tt                  ss_cold             ff_hot
+=====================  ==================  ==================  ==================
+tx_lo cim3_db, before  39.5                40.2                38.5
+tx_lo cim3_db, after   48.7 (51.0)         49.0 (51.4)         47.4 (48.8)
+tx_hi cim3_db, after   56.2 (54.4)         62.8 (63.3)         51.4 (50.1)
+tx_lo gain_db, before  -6.02               -4.68               -8.54
+tx_lo gain_db, after   -9.14 (-8.62)       -7.94 (-7.39)       -11.44 (-10.91)
+tx_hi gain_db, after   -4.06 (-3.58)       -2.99 (-2.50)       -6.48 (-5.95)
+=====================  ==================  ==================  ==================
+
+The low-power range gives up 3.1, 3.3 and 2.9 dB of gain, which no row binds. The full range keeps its gain within 0.04 dB, and power_lo_ratio reads 0.542 at tt before and after (``signoff sim signoff/rawiqmodulator.toml power --corner tt --samples 0``). An l 6 um resistor had left 44.4 dB at ff_hot on the schematic.
+
+Range select beside the source straps
+-------------------------------------
+
+The first drawing of the switched path ran range_hi up its centre line. There it passed 3.4 um from the right-hand source_n strap for 42 um and coupled 1.21 fF into source_n against 0.29 fF into source_p (sums of the merged extraction's capacitors), and the path's midpoints coupled 0.56 fF into their images in the other cell on the n side against 0.13 fF on the p side. The nominal carrier at tt read 82.3 dB in the full range and 86.1 dB in the low-power range (``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --corner tt --samples 0``).
+
+Fix: the right-hand source straps stand 1.4 um apart with range_hi rising midway between them, and the path moved 1.4 um further from the centre line. The source and midpoint differences fell to +0.04 and +0.03 fF.
+
+Drain lines to the trim pins
+----------------------------
+
+With both drain lines drawn to equal length over their vss plane, drain_n read 0.198 fF heavier than drain_p, against 0.134 fF before the lines, and the nominal carrier at tt fell to 81.1 dB in the full range and 84.4 dB in the low-power range (the same command). The raised segment 24 straps meet the lagging row's gate bar and lo line closer on the n side (0.05 fF), and moving the right-hand source straps brought drain_p's bus end 0.35 um from the source_p strap.
+
+To find what sets the carrier, 0.5 fF was added from one net of each pair to vss in copies of the merged netlist, both cells alike, and tx_hi was rerun at tt (``-D merged_core=`` on the copy). Per fF, the carrier moved by 3.6e-4 of the wanted sideband on the drains, 5.3e-5 on the baseband lines, 1.1e-5 on the sources, and less than 2e-6 on the path's midpoints, the summing nodes and the lo lines. The same runs at ss_cold, at ff_hot and in the low-power range put the least carrier at 0.20 to 0.25 fF more on drain_p.
+
+Fix: drain_p's track runs 1.1 um on past its strap (``drain_trim`` in ``layout/iq_core.tcl``), which leaves drain_p 0.027 fF heavier. The nominal carrier then reads 90.3, 88.5 and 92.1 dB in the full range and 93.3, 91.7 and 94.7 dB in the low-power range at tt, ss_cold and ff_hot. In the top cell's extraction drain_p carries 0.07 fF more than in the core's own, from the vdd straps that the top draws just above the core's edge.
+
+Mismatch with the switched degeneration
+---------------------------------------
+
+More degeneration lets more of the tail mismatch through to the carrier. On 16 samples at tt (``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --corner tt --samples 16``, every block extracted) the worst untrimmed carrier reads 37.4 dB in the full range and 34.5 dB in the low-power range, and the worst sideband 47.5 and 45.9 dB, against 36.5, 35.9, 42.0 and 41.9 dB before. The switched path adds six devices to the netlist, and ngspice draws mismatch in the order of the instances, so these samples are other draws than the earlier ones, which is why the full range moves at all.
+
+The same new draws take the row model_sideband_agreement to 2.19 dB in sample 2, against its limit of 1.5 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``). Sample 2 has the smallest image of the set, 61.0 dB from the model and 58.8 dB on the transistors. Its tone run, repeated by hand from the session's own netlist and header, reads 59.0 dB at a third of the amplitude and 59.6 and 60.0 dB at a 20 and 10 MHz tone, so the part of the image that the model misses grows with the baseband frequency. With 50 ohm baseband sources in place of 500 ohm it reads 58.8 dB again, so that part does not come from the input network. The model takes its I/Q balance from DC runs only, and the part that it misses is of the same size in both designs: the difference of the two image amplitudes, a lower bound of that part, is up to 2.5e-4 of the wanted sideband in the new 16 samples and up to 2.1e-4 in the 16 samples of the design before the change, which met the row at 1.26 dB (the same command on that design). The row is missed. A model with the I/Q balance taken at the tone's frequency would hold it; the circuit was not changed for it.
+
+Ground-return balance of the mirrored cells
+-------------------------------------------
+
+The rows return_balance_hi and return_balance_lo read -0.12 and -0.31 % at tt (``signoff run signoff/iq_core_rc.toml``), against 1e-4 % before the switched degeneration, and stay within their 1 %. The Q cell is the I cell placed mirrored, so both source networks are drawn alike, but Magic's resistance extraction breaks them up differently: the I cell's source_p net comes out as 139 resistors summing 24.5 kohm and the Q cell's as 141 summing 19.4 kohm. A DC solve of the two extracted source networks, each transconductor finger taken as 1.4 kohm to a common node, puts the Q cell's fixed-resistor path 2.2 ohm above the I cell's with the switch off and 0.3 ohm above it with the switch on.

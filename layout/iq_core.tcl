@@ -4,7 +4,7 @@
 source layout/draw.tcl
 
 # devices
-# finger widths are the schematic's total width over nf: 700/28, 300/12, 48/8.
+# finger widths are the schematic's total width over nf: 700/28, 300/12, 40/8.
 # the output stripes of the transconductors and switches carry metal 1 only near the bus they
 # reach (viasrc), because full-height stripes beside the source stripes added about 40 fF of
 # coupling to the summing and drain nodes; the li stripe under them carries the current
@@ -18,8 +18,16 @@ set cell(dummy) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 25 l 0.5 nf 2 guard 0 topc 1 botc 0 full_metal 1]
 set cell(switch) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 5 l 0.15 nf 4 guard 0 topc 1 botc 1 full_metal 1 viasrc +20 viadrn 40]
-set deg_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 4.0 guard 0]
+set cell(deg_switch) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 20 l 0.15 nf 1 guard 0 topc 1 botc 1 full_metal 1]
+set deg_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 8.0 guard 0]
+set deg_half_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 4.4 guard 0]
 set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l 1.8 guard 0]
+
+# a res_high_po_5p73 of length l um has its pads centred 100 l + 200 either side of its centre
+proc pad_offset {l} {
+    return [expr {round(100 * $l + 200)}]
+}
 
 # generator geometry, upright cell with top gate contacts only:
 # stripe k of nf at x (k - nf/2) pitch, metal1 below pad_bot, gate pads over
@@ -129,6 +137,8 @@ set nbt_x 2400
 set source_left_p 2800
 set source_left_n 3000
 set left 3200
+# the gap between each cell and the core's centre line
+set centre_gap 1000
 
 # rows, bottom to top; the vss rail of the core lies below y 800 and the bias buses at 1100 and 1500
 set y_rail 400
@@ -217,19 +227,24 @@ foreach x $tail_xs {
     strap $x $y_rail $bus_vss_hi [list $y_rail $bus_vss_lo $bus_vss_hi] 80
 }
 
-# degeneration resistor after the tail row, pads on the two tail buses
-set deg_x [expr {$tail_right + 800 + 573}]
+# fixed degeneration resistor after the tail row, each pad joined to its tail bus
+set deg_x [expr {$tail_right + 400 + 573}]
+# range_hi rises midway between the right-hand source straps, so it couples alike into both
 set source_right_p [expr {$deg_x + 800}]
-set source_right_n [expr {$deg_x + 1000}]
-set cell_right [expr {$source_right_n + 400}]
+set range_rise_x [expr {$deg_x + 940}]
+set source_right_n [expr {$deg_x + 1080}]
+set cell_right [expr {$deg_x + 1800}]
 set source_x1 [expr {$source_left_p - 40}]
 set source_x2 [expr {$source_right_n + 40}]
 place $deg_cell deg $deg_x $y_tail
 bus $source_x1 $source_x2 $bus_sp_tail
 bus $source_x1 $source_x2 $bus_sn_tail
-foreach dx {-400 0 400} {
-    via1 [expr {$deg_x + $dx}] $bus_sp_tail
-    via1 [expr {$deg_x + $dx}] $bus_sn_tail
+foreach bus_y [list $bus_sp_tail $bus_sn_tail] side {1 -1} {
+    set pad_y [expr {$y_tail + $side * [pad_offset 8.0]}]
+    rect m2 [expr {$deg_x - 440}] [expr {min($bus_y, $pad_y) - 40}] [expr {$deg_x + 440}] [expr {max($bus_y, $pad_y) + 40}]
+    foreach dx {-400 0 400} {
+        via1 [expr {$deg_x + $dx}] $pad_y
+    }
 }
 
 # bias straps from the core's bias buses to the gate bars
@@ -282,6 +297,48 @@ bus $source_x1 $source_x2 $bus_sp_gm
 bus $source_x1 $source_x2 $bus_sn_gm
 bus $gm_left $gm_right $bus_dp_gm
 bus $gm_left $gm_right $bus_dn_gm
+
+# ---- switched degeneration beyond the right-hand source straps
+# source_p's half hangs from the transconductor row's source_p bus and source_n's half from the tail
+# row's source_n bus, with the switch midway, so a half turn about the switch maps p onto n. Both
+# buses run on past the path by the same length, and the switch's stripes reach their halves over
+# m1 ears and m2 risers on either side, p on the left and n on the right. The path keeps 4 um from
+# its image in the other cell, whose ripple is in antiphase at twice the lo
+set deg_sw_x $cell_right
+set deg_sw_y [expr {($bus_sp_gm + $bus_sn_tail) / 2}]
+set source_x3 [expr {2 * $deg_sw_x - $source_x2}]
+set half_span [expr {$bus_sp_gm - $deg_sw_y - 2 * [pad_offset 4.4]}]
+place $deg_half_cell deg_p $deg_sw_x [expr {$bus_sp_gm - [pad_offset 4.4]}]
+place $deg_half_cell deg_n $deg_sw_x [expr {$bus_sn_tail + [pad_offset 4.4]}]
+place $cell(deg_switch) deg_sw $deg_sw_x $deg_sw_y
+foreach bus_y [list $bus_sp_gm $bus_sn_tail] {
+    bus $source_x2 $source_x3 $bus_y
+    foreach dx {-400 0 400} {
+        via1 [expr {$deg_sw_x + $dx}] $bus_y
+    }
+}
+foreach side {1 -1} {
+    set riser_x [expr {$deg_sw_x - $side * 150}]
+    set pad_y [expr {$deg_sw_y + $side * $half_span}]
+    foreach dy {-1600 -800 0 800 1600} {
+        set y [expr {$deg_sw_y + $dy}]
+        rect m1 [expr {$deg_sw_x - $side * 67}] [expr {$y - 60}] [expr {$deg_sw_x - $side * 200}] [expr {$y + 60}]
+        via1 $riser_x $y
+    }
+    rect m2 [expr {$riser_x - 35}] [expr {$deg_sw_y - $side * 1640}] [expr {$riser_x + 35}] [expr {$pad_y + $side * 140}]
+    foreach dy {-100 0 100} {
+        via1 $riser_x [expr {$pad_y + $dy}]
+    }
+    # gate pads at both ends of the finger
+    rect m1 [expr {$deg_sw_x - 40}] [expr {$deg_sw_y + $side * 2032}] [expr {$deg_sw_x + 40}] [expr {$deg_sw_y + $side * 2200}]
+    via1 $deg_sw_x [expr {$deg_sw_y + $side * 2140}]
+}
+# range_hi up between the source straps and in to the switch's lower gate pad. The upper pad's
+# stub is its image under the half turn
+rect m3 [expr {$range_rise_x - 40}] [expr {$y_nbt_sw + 260}] [expr {$range_rise_x + 40}] [expr {$bus_sp_gm + 40}]
+via2 $range_rise_x [expr {$deg_sw_y - 2140}]
+bus $range_rise_x $deg_sw_x [expr {$deg_sw_y - 2140}] 35
+bus $deg_sw_x [expr {2 * $deg_sw_x - $range_rise_x}] [expr {$deg_sw_y + 2140}] 35
 
 # sources: tail buses up to the transconductor buses at both row ends, clear of every stripe,
 # each pair over the same span; source_p lies outermost at the left end and source_n at the right
@@ -344,10 +401,39 @@ foreach y_row [list $y_sw1 $y_sw2] roles [list $sw1_roles $sw2_roles] name {sw1 
 # segment of its own side (n left of the quad's centre, p right), at mirror positions
 set drain_lo [expr {$bus_sn_gm - 200}]
 set drain_hi [expr {$y_sw2 + 600}]
+set drain_out [expr {$y_sw2 + 760}]
 foreach segment {25 24} {
     set dx [expr {$sw_mid - [lindex $gm_xs $segment]}]
-    strap [expr {$sw_mid + $dx}] $drain_lo $drain_hi [list $bus_dp_gm [expr {$y_sw1 + $dp_off}] [expr {$y_sw2 + $dp_off}]]
-    strap [expr {$sw_mid - $dx}] $drain_lo $drain_hi [list $bus_dn_gm [expr {$y_sw1 + $dn_off}] [expr {$y_sw2 + $dn_off}]]
+    set top [expr {$segment == 24 ? $drain_out : $drain_hi}]
+    strap [expr {$sw_mid + $dx}] $drain_lo $top [list $bus_dp_gm [expr {$y_sw1 + $dp_off}] [expr {$y_sw2 + $dp_off}]]
+    strap [expr {$sw_mid - $dx}] $drain_lo $top [list $bus_dn_gm [expr {$y_sw1 + $dn_off}] [expr {$y_sw2 + $dn_off}]]
+}
+
+# ---- drain pins for the carrier trim
+# the segment 24 straps rise to m4 and run left to pins on the core's top edge, 6 um apart and
+# centred 60 um from the core's centre line. Both lines have the same length on each layer: n
+# takes the lower track and turns up further left. An m3 vss plane under both tracks gives them
+# the same surroundings, which the top tap and the lo row's gate bar below would not
+set y_edge [expr {$y_sw2 + 1700}]
+set drain_dx [expr {$sw_mid - [lindex $gm_xs 24]}]
+set drain_p_x [expr {$sw_mid + $drain_dx}]
+set drain_n_x [expr {$sw_mid - $drain_dx}]
+set pin_p_x [expr {$cell_right + $centre_gap - 11400}]
+set pin_n_x [expr {$cell_right + $centre_gap - 12600}]
+set track_n [expr {$y_edge - 610}]
+set track_p [expr {$y_edge - 310}]
+# drain_p's track runs on past its strap (drain_trim), because the rest of the cell's wiring leaves
+# drain_n about 0.2 fF heavier. The length was set for the least carrier of tx_hi and tx_lo
+set drain_trim 220
+set plane_x1 [expr {$pin_n_x - 300}]
+set plane_x2 [expr {$drain_p_x + $drain_trim + 300}]
+rect m3 $plane_x1 [expr {$y_edge - 820}] $plane_x2 [expr {$y_edge - 100}]
+foreach strap_x [list $drain_p_x $drain_n_x] pin_x [list $pin_p_x $pin_n_x] track [list $track_p $track_n] \
+        reach [list $drain_trim 0] {
+    via3 $strap_x $drain_out
+    rect m4 [expr {$strap_x - 40}] [expr {$drain_out - 40}] [expr {$strap_x + 40}] [expr {$track + 40}]
+    rect m4 [expr {$pin_x - 40}] [expr {$track - 40}] [expr {$strap_x + $reach + 40}] [expr {$track + 40}]
+    rect m4 [expr {$pin_x - 40}] [expr {$track - 40}] [expr {$pin_x + 40}] $y_edge
 }
 
 # ---- summing buses of both rows, joined by two straps of equal span
@@ -386,13 +472,19 @@ set tap_x1 200
 set taps [list [expr {$y_tail - $bar_hi - 250}] [expr {($y_tail + $bar_hi + $y_gm - $bar_hi) / 2}] \
     [expr {$y_gm + $y_gm - ($y_tail + $bar_hi + $y_gm - $bar_hi) / 2}] [expr {$y_sw2 + $switch_bar_hi + 300}]]
 foreach y $taps {
-    ptap $tap_x1 [expr {$y - 34}] $cell_right [expr {$y + 34}]
+    # the tap between the tail and transconductor rows stops short of the switched degeneration
+    set tap_x2 [expr {$y > $y_tail && $y < $y_gm ? $source_x2 : $cell_right}]
+    ptap $tap_x1 [expr {$y - 34}] $tap_x2 [expr {$y + 34}]
     foreach x [list $vss_x1 $vss_x2] {
         stack $x $y
     }
 }
 foreach x [list $vss_x1 $vss_x2] {
     strap $x $y_rail [lindex $taps end] [list $y_rail] 80
+}
+# the drain tracks' plane ties to the top tap
+for {set x [expr {$plane_x1 + 200}]} {$x < $plane_x2 - 100} {incr x 1000} {
+    stack $x [lindex $taps end]
 }
 via2 $vss_x2 $bus_vss_gm
 
@@ -417,7 +509,6 @@ foreach {name x y layer} [list source_p $deg_x $bus_sp_tail m2 source_n $deg_x $
 load iq_core -silent
 units internal
 
-set centre_gap 1000
 set offset [expr {-$centre_gap - $cell_right}]
 box values 0 0 0 0
 getcell gilbert_cell child 0 0 parent $offset 0
@@ -477,6 +568,16 @@ bus $x_bias [expr {-$x_bias}] $y_nbt_sw
 strap -400 40 $y_nbt [list $y_nbt]
 strap 400 40 $y_nbt_sw [list $y_nbt_sw]
 
+# range_hi from its pin right of the bias mirror, along the bottom to both cells' switched degeneration
+set range_pin_x 6370
+set range_y [expr {$y_nbt_sw + 300}]
+set range_x [expr {-$offset - $range_rise_x}]
+rect m3 [expr {$range_pin_x - 40}] 0 [expr {$range_pin_x + 40}] [expr {$range_y + 40}]
+bus [expr {-$range_x - 40}] [expr {$range_pin_x + 40}] $range_y
+foreach x [list [expr {-$range_x}] $range_x $range_pin_x] {
+    via2 $x $range_y
+}
+
 # ports, on metal of this cell; the centre vss pin comes first, where the bias mirror's ground joins
 set xi_bb_p [expr {$offset + $bb_p_x}]
 set xi_bb_n [expr {$offset + $bb_n_x}]
@@ -502,6 +603,13 @@ pin sum_p m3 [expr {-$sum_pin_x - 40}] [expr {$y_top - 400}] [expr {-$sum_pin_x 
 pin sum_n m3 [expr {$sum_pin_x - 40}] [expr {$y_top - 400}] [expr {$sum_pin_x + 40}] $y_top
 pin nbt m3 -440 0 -360 200
 pin nbt_sw m3 360 0 440 200
+pin range_hi m3 [expr {$range_pin_x - 40}] 0 [expr {$range_pin_x + 40}] 200
+foreach name {drain_in drain_ip} x [list $pin_n_x $pin_p_x] {
+    pin $name m4 [expr {$offset + $x - 40}] [expr {$y_top - 400}] [expr {$offset + $x + 40}] $y_top
+}
+foreach name {drain_qn drain_qp} x [list $pin_n_x $pin_p_x] {
+    pin $name m4 [expr {-$offset - $x - 40}] [expr {$y_top - 400}] [expr {-$offset - $x + 40}] $y_top
+}
 
 gds write $out_dir/iq_core.gds
 quit -noprompt

@@ -280,6 +280,14 @@ foreach side {i q} {
 rect m3 580 $outer_bottom 660 [expr {$mirror_y + 100}]
 rect m3 3800 $outer_bottom 3880 [expr {$mirror_y + 100}]
 
+# range select on to the core's range_hi pin, right of the mirror, over a jog below the mirror
+set core_range_x 6370
+set range_jog_y [expr {$mirror_y - 200}]
+via2 3840 $range_jog_y
+rect m2 3800 [expr {$range_jog_y - 40}] [expr {$core_range_x + 40}] [expr {$range_jog_y + 40}]
+via2 $core_range_x $range_jog_y
+rect m3 [expr {$core_range_x - 40}] [expr {$range_jog_y - 40}] [expr {$core_range_x + 40}] 100
+
 # outputs straight up to the top edge
 foreach x {-705 705} {
     rect m3 [expr {$x - 80}] [expr {$follower_y + $follower_height - 100}] [expr {$x + 80}] $cell_top
