@@ -274,7 +274,7 @@ Mismatch with the switched degeneration
 
 More degeneration lets more of the tail mismatch through to the carrier. On 16 samples at tt (``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --corner tt --samples 16``, every block extracted) the worst untrimmed carrier reads 37.4 dB in the full range and 34.5 dB in the low-power range, and the worst sideband 47.5 and 45.9 dB, against 36.5, 35.9, 42.0 and 41.9 dB before. The switched path adds six devices to the netlist, and ngspice draws mismatch in the order of the instances, so these samples are other draws than the earlier ones, which is why the full range moves at all.
 
-The same new draws take the row model_sideband_agreement to 2.19 dB in sample 2, against its limit of 1.5 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``). Sample 2 has the smallest image of the set, 61.0 dB from the model and 58.8 dB on the transistors. Its tone run, repeated by hand from the session's own netlist and header, reads 59.0 dB at a third of the amplitude and 59.6 and 60.0 dB at a 20 and 10 MHz tone, so the part of the image that the model misses grows with the baseband frequency. With 50 ohm baseband sources in place of 500 ohm it reads 58.8 dB again, so that part does not come from the input network. The model takes its I/Q balance from DC runs only, and the part that it misses is of the same size in both designs: the difference of the two image amplitudes, a lower bound of that part, is up to 2.5e-4 of the wanted sideband in the new 16 samples and up to 2.1e-4 in the 16 samples of the design before the change, which met the row at 1.26 dB (the same command on that design). The row is missed. A model with the I/Q balance taken at the tone's frequency would hold it; the circuit was not changed for it.
+The same new draws take the row model_sideband_agreement to 2.19 dB in sample 2, against its limit of 1.5 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``). Sample 2 has the smallest image of the set, 61.0 dB from the model and 58.8 dB on the transistors. Its tone run, repeated by hand from the session's own netlist and header, reads 59.0 dB at a third of the amplitude and 59.6 and 60.0 dB at a 20 and 10 MHz tone, so the part of the image that the model misses grows with the baseband frequency. With 50 ohm baseband sources in place of 500 ohm it reads 58.8 dB again, so that part does not come from the input network, and 20 fF more on every drain node moved it by 0.1 dB, so the drain lines' plane (8 fF a node) is not its cause either. The model takes its I/Q balance from DC runs only, and the part that it misses is of the same size in both designs: the difference of the two image amplitudes, a lower bound of that part, is up to 2.5e-4 of the wanted sideband in the new 16 samples and up to 2.1e-4 in the 16 samples of the design before the change, which met the row at 1.26 dB (the same command on that design). The row is missed. A model with the I/Q balance taken at the tone's frequency would hold it; the circuit was not changed for it.
 
 Ground-return balance of the mirrored cells
 -------------------------------------------
