@@ -251,7 +251,7 @@ tx_lo gain_db, after   -9.14 (-8.62)       -7.94 (-7.39)       -11.44 (-10.91)
 tx_hi gain_db, after   -4.06 (-3.58)       -2.99 (-2.50)       -6.48 (-5.95)
 =====================  ==================  ==================  ==================
 
-The low-power range gives up 3.1, 3.3 and 2.9 dB of gain, which no row binds. The full range keeps its gain within 0.04 dB, and power_lo_ratio reads 0.542 at tt before and after (``signoff sim signoff/rawiqmodulator.toml power --corner tt --samples 0``). With an l 6 um fixed resistor the schematic's low-power range reads 44.4 dB at ff_hot against 48.8 dB at l 8 um (a copy of the project with the length as a parameter, ``--at`` on it), too little margin to go shorter.
+The low-power range gives up 3.1, 3.3 and 2.9 dB of gain, which no row binds. The full range keeps its gain within 0.04 dB, and power_lo_ratio reads 0.542 at tt before and after (``signoff sim signoff/rawiqmodulator.toml power --corner tt --samples 0``). With an l 6 um fixed resistor the schematic's low-power range reads 44.4 dB at ff_hot against 48.8 dB at l 8 um (a copy of the project with the length as a parameter, ``--at`` on it), below the row's 45 dB.
 
 Range select beside the source straps
 -------------------------------------
