@@ -100,7 +100,7 @@ sources_lo_buffer := spice/lo_buffer.spice
 sources_output_follower := spice/output_follower.spice
 sources_bias_mirror := spice/bias_mirror.spice
 sources_trim_dac := spice/trim_dac.spice
-sources_top := spice/rawiqmodulator.spice $(sources_iq_core) $(sources_lo_buffer) $(sources_output_follower) $(sources_bias_mirror)
+sources_top := spice/rawiqmodulator.spice $(sources_iq_core) $(sources_lo_buffer) $(sources_output_follower) $(sources_bias_mirror) $(sources_trim_dac)
 
 .PHONY: draw drawn layout pex
 # every drawn block and the top, redrawn only where older than their sources

@@ -5,6 +5,7 @@ core_return: i and q cells' dc transconductance on the core's resistance extract
 .include ../spice/lo_buffer.spice
 .include ../spice/bias_mirror.spice
 .include ../spice/output_follower.spice
+.include ../spice/trim_dac.spice
 .include ../spice/rawiqmodulator.spice
 .include stimulus.inc
 

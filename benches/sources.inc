@@ -39,3 +39,25 @@ cout_p out_p 0 300f
 cout_n out_n 0 300f
 vload out_p load_p 0
 rout load_p out_n 2k
+
+* carrier-trim code of each cell, static CMOS levels through 1 kohm
+* a signed code sets the magnitude on bits 0 to 5 and the sign on bit 6, which is 1 for a negative code
+.param code_i=0 code_q=0
+.subckt trim_word b0 b1 b2 b3 b4 b5 b6 code=0 high=1.8
+vb0 s0 0 {high*(floor(abs(code)) - 2*floor(abs(code)/2))}
+vb1 s1 0 {high*(floor(abs(code)/2) - 2*floor(abs(code)/4))}
+vb2 s2 0 {high*(floor(abs(code)/4) - 2*floor(abs(code)/8))}
+vb3 s3 0 {high*(floor(abs(code)/8) - 2*floor(abs(code)/16))}
+vb4 s4 0 {high*(floor(abs(code)/16) - 2*floor(abs(code)/32))}
+vb5 s5 0 {high*(floor(abs(code)/32) - 2*floor(abs(code)/64))}
+vb6 s6 0 {code < 0 ? high : 0}
+rb0 s0 b0 1k
+rb1 s1 b1 1k
+rb2 s2 b2 1k
+rb3 s3 b3 1k
+rb4 s4 b4 1k
+rb5 s5 b5 1k
+rb6 s6 b6 1k
+.ends trim_word
+xword_i trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_i6 trim_word code={code_i} high={vdd}
+xword_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 trim_q6 trim_word code={code_q} high={vdd}

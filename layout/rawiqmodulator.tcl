@@ -13,7 +13,7 @@ drc off
 # blocks, kept as their own gds
 gds readonly true
 gds noduplicates true
-foreach block {iq_core lo_buffer output_follower bias_mirror} {
+foreach block {iq_core lo_buffer output_follower bias_mirror trim_dac} {
     gds read $out_dir/$block.gds
 }
 
@@ -29,6 +29,8 @@ set follower_half 3600
 set follower_height 11000
 set mirror_half 5250
 set mirror_height 6700
+set dac_width 8800
+set dac_height 7600
 
 # floorplan
 set gap 800
@@ -38,6 +40,9 @@ set buffer_outer [expr {$buffer_inner + $buffer_width}]
 set buffer_y 9220
 set follower_y $core_height
 set mirror_y [expr {-$mirror_height}]
+# each trim dac stands 2 um above the core, with its drain pins right over the core's own
+set dac_x -16400
+set dac_y [expr {$core_height + 400}]
 
 # rings: vss inside, vdd outside, horizontal sides on metal2 and vertical sides on metal3
 set ring 1200
@@ -111,6 +116,8 @@ place lo_buffer xlbi [expr {-$buffer_outer}] $buffer_y
 place lo_buffer xlbq $buffer_outer $buffer_y h
 place output_follower xout [expr {-$follower_half}] $follower_y
 place bias_mirror xbias [expr {-$mirror_half}] $mirror_y
+place trim_dac xtrim_i $dac_x $dac_y
+place trim_dac xtrim_q [expr {-$dac_x}] $dac_y h
 
 # ---- lo buffer outputs to the core's lo pins
 # each leg leaves the buffer on its 1 um output, jogs 1.65 um in the gap and enters the core
@@ -178,6 +185,37 @@ foreach side {i q} y [list $y_nbs $y_nbs_sw] top [list $follower_nbs_y $follower
     srect $side m4 [expr {$climb_x - 45}] [expr {$top - 45}] [expr {-$follower_half - 55}] [expr {$top + 45}]
     via3 [mx $side [expr {-$follower_half - 100}]] $top
     srect $side m3 [expr {-$follower_half - 150}] [expr {$top - 80}] [expr {-$follower_half + 100}] [expr {$top + 80}]
+}
+
+# ---- trim dacs
+# drain pins: the core's metal-4 pins rise straight into the dac's metal-3 pins
+foreach side {i q} {
+    foreach x {-12600 -11400} {
+        srect $side m4 [expr {$x - 40}] [expr {$core_height - 400}] [expr {$x + 40}] [expr {$dac_y + 140}]
+        via3 [mx $side $x] [expr {$dac_y + 100}]
+    }
+}
+
+# tail lines from the mirror's own straps over metal-4 trunks below the core, and up the gaps beside it
+# on metal 3 to the dacs' left edges. nbt's trunk stops short of nbt_sw's climb
+set dac_nbt_y [expr {$dac_y + 6640}]
+set dac_nbt_sw_y [expr {$dac_y + 6840}]
+foreach {strap_x trunk_y climb_x pin_y} [list -200 -1800 [expr {-$core_half - 440}] $dac_nbt_y \
+        -600 -3000 [expr {-$core_half - 640}] $dac_nbt_sw_y] {
+    via3 $strap_x $trunk_y
+    rect m4 [expr {$climb_x - 45}] [expr {$trunk_y - 45}] [expr {-$climb_x + 45}] [expr {$trunk_y + 45}]
+    foreach side {i q} {
+        via3 [mx $side $climb_x] $trunk_y
+        srect $side m3 [expr {$climb_x - 40}] [expr {$trunk_y - 40}] [expr {$climb_x + 40}] [expr {$pin_y + 40}]
+        via2 [mx $side $climb_x] $pin_y
+        srect $side m2 [expr {$climb_x - 40}] [expr {$pin_y - 40}] [expr {$dac_x + 150}] [expr {$pin_y + 40}]
+    }
+}
+
+# vss rail up to the inner ring's top side; vdd's rail abuts the follower's vdd strap at x -7600
+foreach side {i q} {
+    srect $side m3 $dac_x [expr {$dac_y + $dac_height - 200}] [expr {$dac_x + 240}] [expr {$inner_top + $ring}]
+    srect $side via2 [expr {$dac_x + 40}] [expr {$inner_top + 40}] [expr {$dac_x + 200}] [expr {$inner_top + $ring - 40}]
 }
 
 # ---- supply rings
@@ -288,6 +326,15 @@ rect m2 3800 [expr {$range_jog_y - 40}] [expr {$core_range_x + 40}] [expr {$rang
 via2 $core_range_x $range_jog_y
 rect m3 [expr {$core_range_x - 40}] [expr {$range_jog_y - 40}] [expr {$core_range_x + 40}] 100
 
+# trim codes straight up from the dacs to the top edge
+set trim_x0 [expr {$dac_x + 3410}]
+foreach side {i q} {
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set x [expr {$trim_x0 + 320 * $bit}]
+        srect $side m3 [expr {$x - 30}] [expr {$dac_y + $dac_height - 200}] [expr {$x + 30}] $cell_top
+    }
+}
+
 # outputs straight up to the top edge
 foreach x {-705 705} {
     rect m3 [expr {$x - 80}] [expr {$follower_y + $follower_height - 100}] [expr {$x + 80}] $cell_top
@@ -305,6 +352,12 @@ foreach {name y} [list loq_p [expr {$buffer_y + 11080}] loq_n [expr {$buffer_y +
 }
 foreach {name x} {bbi_p -16325 bbi_n -15925 bbq_p 16325 bbq_n 15925 iref 620 range_hi 3840} {
     edge_pin $name m3 input [expr {$x - 40}] $outer_bottom [expr {$x + 40}] [expr {$outer_bottom + 200}]
+}
+foreach side {i q} {
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set x [mx $side [expr {$trim_x0 + 320 * $bit}]]
+        edge_pin trim_$side$bit m3 input [expr {$x - 30}] [expr {$cell_top - 200}] [expr {$x + 30}] $cell_top
+    }
 }
 foreach {name x} {out_p -705 out_n 705} {
     edge_pin $name m3 output [expr {$x - 80}] [expr {$cell_top - 200}] [expr {$x + 80}] $cell_top

@@ -27,6 +27,9 @@ CHECK_LO = 2.0e9
 LEVELS = (0.1, 0.2, model.FIT_AMPLITUDE)
 POLE_LEVEL = LEVELS[0]
 
+# each trim dac's gain is read at half scale, near the codes that the worst samples need
+TRIM_PROBE = 32
+
 # each dc run settles for 3 ns and is measured over its last four lo periods
 SETTLE = 3e-9
 PERIODS = 4
@@ -50,6 +53,8 @@ class DcRun:
     bi_dc: float
     bq_dc: float
     f_lo: float = F_LO
+    code_i: int = 0
+    code_q: int = 0
 
 
 @dataclass(frozen=True)
@@ -72,7 +77,7 @@ def dc_runs():
         for level in LEVELS:
             i_dc, q_dc = (level, 0) if cell == "i" else (0, level)
             runs += [DcRun(f"{cell}_p{level_tag(level)}", i_dc, q_dc), DcRun(f"{cell}_n{level_tag(level)}", -i_dc, -q_dc)]
-    runs += [DcRun("zero", 0, 0)]
+    runs += [DcRun("zero", 0, 0), DcRun("trim_i", 0, 0, code_i=TRIM_PROBE), DcRun("trim_q", 0, 0, code_q=TRIM_PROBE)]
     for f_lo in POLE_LOS:
         mhz = round(f_lo / 1e6)
         runs += [DcRun(f"i_p_{mhz}", POLE_LEVEL, 0, f_lo), DcRun(f"i_n_{mhz}", -POLE_LEVEL, 0, f_lo)]
@@ -98,6 +103,8 @@ def control(tone_runs=()):
             f"alterparam bi_dc={run.bi_dc:g}",
             f"alterparam bq_dc={run.bq_dc:g}",
             f"alterparam fmhz={run.f_lo / 1e6:g}",
+            f"alterparam code_i={run.code_i}",
+            f"alterparam code_q={run.code_q}",
             "reset",
             f"tran {STEP:g} {stop_time(run.f_lo):.6e} {SAVE_FROM:g} {STEP:g}",
             f"write {run.name}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)",
@@ -199,12 +206,13 @@ def cell_fit(levels, responses):
     return complex(r0), complex(-slope / r0)
 
 
-def solve(cells, zero, pole_responses, noise_held):
+def solve(cells, zero, pole_responses, noise_held, trims=(0j, 0j)):
     """Model parameters from each cell's responses per volt (envelope convention) and the noise points.
 
     cells maps "i" and "q" to the levels and responses of that cell alone, zero is the output phasor with both
-    inputs at the common mode, pole_responses maps lo frequencies to the i cell's response at one level, and
-    noise_held holds the output noise density of each held state.
+    inputs at the common mode, pole_responses maps lo frequencies to the i cell's response at one level,
+    noise_held holds the output noise density of each held state, and trims the output phasors of the i and
+    the q cell's trim dac at TRIM_PROBE, the other at zero, less zero.
     """
     r0_i, k_i = cell_fit(*cells["i"])
     r0_q, k_q = cell_fit(*cells["q"])
@@ -217,6 +225,7 @@ def solve(cells, zero, pole_responses, noise_held):
 
     # carrier referred to the input, offsets and lo feedthrough together: conj(zero) = G (dI + j dQ)
     offset = zero.conjugate() / gain
+    trim_i, trim_q = (step.conjugate() / gain / TRIM_PROBE for step in trims)
 
     # empirical single pole of |G| against the lo frequency, 1 / |G|^2 linear in f^2 over the fitted span
     los = sorted(pole_responses)
@@ -233,6 +242,7 @@ def solve(cells, zero, pole_responses, noise_held):
     return model.Parameters(
         G=gain, e=float(e), phi=float(phi), kI=k_i, kQ=k_q,
         dI=float(offset.real), dQ=float(offset.imag), noise=noise, f_lo=F_LO, pole=pole,
+        trim_i=trim_i, trim_q=trim_q,
     )
 
 
@@ -252,7 +262,8 @@ def parameters(folder, noise_held):
     for f_lo in POLE_LOS:
         mhz = round(f_lo / 1e6)
         pole_responses[f_lo], _ = cell_response(folder, f"i_p_{mhz}", f"i_n_{mhz}", f_lo, 1)
-    return solve(cells, zero, pole_responses, noise_held)
+    trims = tuple(phasor(folder / f"{name}.raw", F_LO)[0] - zero for name in ("trim_i", "trim_q"))
+    return solve(cells, zero, pole_responses, noise_held, trims)
 
 
 def printed(text, name):

@@ -54,16 +54,27 @@ def instance(line, where):
     return fields[0].lower(), [name.lower() for name in names[:-1]], names[-1].lower(), params
 
 
+def logical_lines(path):
+    """Each line of a SPICE file with its continuation lines joined on, and the number of its first line."""
+    joined = []
+    for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not joined or joined[-1][1].startswith("*"):
+                raise NetlistError(f"{path}:{line_number}: a continuation line with no line to continue")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {stripped[1:].strip()}")
+        else:
+            joined.append((line_number, stripped))
+    return joined
+
+
 def subcircuits(paths):
     """Every .subckt of the files, by name: its ports and its x lines with their places."""
     found = {}
     for path in paths:
         current = None
-        for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
-            stripped = line.strip()
+        for line_number, stripped in logical_lines(path):
             where = f"{path}:{line_number}"
-            if stripped.startswith("+"):
-                raise NetlistError(f"{where}: continuation lines are not handled")
             words = stripped.lower().split()
             if not words or stripped.startswith("*"):
                 continue

@@ -14,6 +14,9 @@ PHI = math.radians(1.5)
 K_I = 0.4 * cmath.exp(0.6j)
 K_Q = 0.37 * cmath.exp(0.5j)
 OFFSET = 1e-3 - 2e-3j
+# trim dacs' steps referred to the input, v per code, a quarter turn apart
+TRIM_I = 6e-5 * cmath.exp(0.2j)
+TRIM_Q = 5.5e-5 * cmath.exp(0.2j + 1.5j)
 POLE = 4.2e9
 NOISE = (4.4e-9, 4.6e-9, 4.5e-9, 4.5e-9)
 
@@ -22,10 +25,10 @@ def pole_factor(f_lo):
     return math.sqrt((1 + (characterise.F_LO / POLE) ** 2) / (1 + (f_lo / POLE) ** 2))
 
 
-def envelope(i, q, f_lo=characterise.F_LO):
-    """The set cubic cells at dc levels i and q, in the model's envelope convention."""
+def envelope(i, q, f_lo=characterise.F_LO, code_i=0, code_q=0):
+    """The set cubic cells at dc levels i and q and the set trim codes, in the model's envelope convention."""
     cells = (1 + E) * i * (1 - K_I * i**2) + 1j * cmath.exp(-1j * PHI) * q * (1 - K_Q * q**2)
-    return GAIN * pole_factor(f_lo) * (cells + OFFSET)
+    return GAIN * pole_factor(f_lo) * (cells + OFFSET + TRIM_I * code_i + TRIM_Q * code_q)
 
 
 def cell_records():
@@ -124,13 +127,25 @@ def lo_run(path, phasor_value, f_lo=2.4e9, input_i=0.15, stop=None, input_q=0.0)
 def session_runs(folder):
     """Every dc run of a session from the set cubic cells, as the output phasor conj(y) at the lo."""
     for run in characterise.dc_runs():
-        value = envelope(run.bi_dc, run.bq_dc, run.f_lo).conjugate()
+        value = envelope(run.bi_dc, run.bq_dc, run.f_lo, run.code_i, run.code_q).conjugate()
         lo_run(folder / f"{run.name}.raw", value, run.f_lo, input_i=run.bi_dc, input_q=run.bq_dc)
 
 
 def test_set_cubic_is_read_back_from_the_dc_runs(tmp_path):
     session_runs(tmp_path)
     check_set_parameters(characterise.parameters(tmp_path, NOISE), rel=2e-4)
+
+
+def test_trim_gains_are_read_back_from_the_dc_runs(tmp_path):
+    session_runs(tmp_path)
+    p = characterise.parameters(tmp_path, NOISE)
+    for found, value in ((p.trim_i, TRIM_I), (p.trim_q, TRIM_Q)):
+        assert found.real == pytest.approx(value.real, rel=2e-4)
+        assert found.imag == pytest.approx(value.imag, rel=2e-4)
+    # the model's own search then cancels a carrier made of whole codes exactly
+    code_i, code_q = 17, -9
+    trimmed = model.Parameters(**{**p.__dict__, "dI": -(TRIM_I * code_i + TRIM_Q * code_q).real, "dQ": -(TRIM_I * code_i + TRIM_Q * code_q).imag})
+    assert model.trim_codes(trimmed) == (code_i, code_q)
 
 
 def test_am_to_pm_keeps_its_sign_from_the_dc_runs_to_the_tone(tmp_path):

@@ -188,3 +188,20 @@ def test_fractional_fingers_fail(tmp_path):
     schematic.write_text(ARRAY_SCHEMATIC.read_text().replace("nf=1 ", "nf=1.5 "))
     with pytest.raises(NetlistError, match="not a whole number"):
         schematic_devices([schematic], "array")
+
+
+def test_schematic_continuation_lines_join_their_line(tmp_path):
+    schematic = tmp_path / "continued.spice"
+    text = SCHEMATIC.read_text()
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    words = header.split()
+    continued = " ".join(words[:3]) + "\n+ " + " ".join(words[3:])
+    schematic.write_text(text.replace(header, continued))
+    assert schematic_devices([schematic], "core") == schematic_devices([SCHEMATIC], "core")
+
+
+def test_schematic_continuation_with_nothing_to_continue_fails(tmp_path):
+    schematic = tmp_path / "orphan.spice"
+    schematic.write_text("+ a b c\n" + SCHEMATIC.read_text())
+    with pytest.raises(NetlistError, match="no line to continue"):
+        schematic_devices([schematic], "core")

@@ -230,9 +230,21 @@ def describe(params):
     """Parameters and tone figures as printable name and value pairs.
 
     offset_i_mv and offset_q_mv are dI and dQ, the carrier referred to the input with the trim at zero.
+    Where the trim dacs' gains are known, the codes that the model's own search finds and the carrier
+    that they leave are given too.
     """
     p = params
-    return {
+    trimmed = {}
+    if p.trim_i and p.trim_q:
+        code_i, code_q = trim_codes(p)
+        trimmed = {
+            "trim_i_uv": 1e6 * abs(p.trim_i),
+            "trim_q_uv": 1e6 * abs(p.trim_q),
+            "trim_code_i": code_i,
+            "trim_code_q": code_q,
+            "trimmed_carrier_db": carrier_db(p, code_i=code_i, code_q=code_q),
+        }
+    values = {
         "gain_db": 20 * math.log10(abs(p.G)),
         "gain_error_pct": 100 * p.e,
         "phase_error_deg": math.degrees(p.phi),
@@ -250,3 +262,4 @@ def describe(params):
         "cim3_db": cim3_db(p),
         "am_pm_deg": am_pm_deg(p),
     }
+    return values | trimmed
