@@ -48,6 +48,13 @@ lo-sweep: check-mode $(MERGED_ALL)
 mc: $(MERGED_ALL)
 	signoff sim $(CONFIG) tx_hi tx_lo --corner tt --samples 16 --seed $(SEED)
 
+# the carrier-trim search on the 16 samples of a seed, with the codes and the carrier before and after
+TRIM_DIR := build/trim
+.PHONY: trim
+trim: $(MERGED_ALL)
+	signoff sim $(CONFIG) trim --corner $(CORNER_NAME) --samples 16 --seed $(SEED) --out $(TRIM_DIR)
+	$(PYTHON) -m rawiqmodulator.trim table $(TRIM_DIR)
+
 power: $(MERGED_ALL)
 	signoff sim $(CONFIG) power $(AT_CORNER)
 
