@@ -32,6 +32,8 @@ CONFIG = "signoff/rawiqmodulator.toml"
 CORE_CONFIG = "signoff/iq_core.toml"
 RUN_DIR = "build/signoff/rawiqmodulator"
 CORE_RUN_DIR = "build/signoff/iq_core"
+TRIM_DAC_CONFIG = "signoff/trim_dac.toml"
+TRIM_DAC_RUN_DIR = "build/signoff/trim_dac"
 LO_DRIVE = "build/model/lo_drive.json"
 LAYOUT_PICTURE = "doc/iq_core_layout.png"
 GENERATOR = "doc/datasheet.py (make datasheet)"
@@ -48,6 +50,13 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MISMATCH_ROWS = ("sideband_hi_mismatch", "sideband_lo_mismatch", "carrier_hi_mismatch", "carrier_lo_mismatch")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+RANGES = {"hi": "full", "lo": "low-power"}
+TRIM_KEYS = ("code_i", "code_q", "untrimmed", "carrier", "sideband", "gain", "wrong_range", "drift_cold", "drift_hot", "step_i", "step_q")
+TRIM_DAC_KEYS = ("unit_hi_ua", "unit_lo_ua", "full_scale_hi_ua", "full_scale_lo_ua", "least_step_hi", "least_step_lo",
+                 "settle_hi_ns", "settle_lo_ns", "supply_hi_ua", "supply_lo_ua")
+TONE_KEYS = ("gain_db", "sideband_db", "carrier_db", "cim3_db", "out_cm_v")
+# the pa driver's load, differential, into which the output levels are given
+LOAD_OHM = 2000
 
 
 class DatasheetError(RuntimeError):
@@ -450,6 +459,56 @@ def read_ports(inputs):
     return table
 
 
+def trim_names(name):
+    return [f"{key}_{name}" if key.startswith("code") else f"{key}_{name}_db" for key in TRIM_KEYS]
+
+
+def read_trim(inputs, rows):
+    """Every run of the trim bench, by where it ran, from the session's printed figures."""
+    wheres = []
+    for row in rows:
+        if row.bench == "trim":
+            wheres += [where for _, places in row.expected() for where in places]
+    if not wheres:
+        inputs.fail(inputs.root / CONFIG, "has no row on the trim bench")
+    names = [name for key in RANGES for name in trim_names(key)]
+    return {where: inputs.figures(f"{RUN_DIR}/spec/trim/{folder_name(where)}/command.log", names) for where in dict.fromkeys(wheres)}
+
+
+def log_values(inputs, path, names):
+    """Figures that ngspice printed as 'name = value' lines in a log, each exactly once."""
+    found = {}
+    for line in inputs.text(path).splitlines():
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                inputs.fail(inputs.root / path, f"prints {match.group(1)} twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                inputs.fail(inputs.root / path, f"{match.group(1)} is '{match.group(2)}', not a number")
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        inputs.fail(inputs.root / path, f"lacks {', '.join(missing)}")
+    return found
+
+
+def read_trim_dac(inputs):
+    """The trim dac's own transfer at each corner of its configuration, from its last run."""
+    config = inputs.toml(TRIM_DAC_CONFIG)
+    report_path = f"{TRIM_DAC_RUN_DIR}/report.json"
+    report = inputs.json(report_path)
+    check_inputs(inputs, report, report_path)
+    corners = {}
+    for corner in config.get("corner", []):
+        name = corner["name"]
+        corners[name] = log_values(inputs, f"{TRIM_DAC_RUN_DIR}/spec/trim_dac/{name}/run.log", TRIM_DAC_KEYS)
+    if not corners:
+        inputs.fail(inputs.root / TRIM_DAC_CONFIG, "has no corner")
+    return {"corners": corners, "verdict": report.get("verdict", "unknown"),
+            "run": Run(f"signoff run {TRIM_DAC_CONFIG}", inputs.run_date(report_path))}
+
+
 def read_lo_drive(inputs):
     path = inputs.root / LO_DRIVE
     if not path.is_file():
@@ -618,6 +677,16 @@ def load(root):
         sweep_models[corner] = (edges, figures)
     data["model_sweep"] = sweep_models
 
+    # tone runs of both ranges at every corner
+    data["tone_runs"] = {}
+    for bench in ("tx_hi", "tx_lo"):
+        for corner in bench_runs(inputs, rows, bench, corners):
+            data["tone_runs"][bench, corner] = inputs.figures(f"{spec}/{bench}/{corner}/post.log", TONE_KEYS)
+
+    # carrier trim
+    data["trim"] = read_trim(inputs, rows)
+    data["trim_dac"] = read_trim_dac(inputs)
+
     # worst 16-qam sample
     evm_rows = [row for row in rows if row.figure == "qam16.evm_pct"]
     if len(evm_rows) != 1:
@@ -745,6 +814,108 @@ def plot_mismatch(data):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     footer(figure, stamp("extracted", run))
     return png(figure, [run], "sideband and carrier suppression over the fixed-seed mismatch samples at tt")
+
+
+def plot_trim(data):
+    run = data["run"]
+    samples = {where: figures for where, figures in data["trim"].items() if " sample " in where}
+    figure, axis = plt.subplots(figsize=(6.0, 3.0))
+    for offset, (name, label) in zip((-0.15, 0.15), RANGES.items()):
+        numbers = sorted(samples, key=lambda where: int(where.rsplit(" ", 1)[1]))
+        index = np.array([int(where.rsplit(" ", 1)[1]) for where in numbers]) + offset
+        before = [samples[where][f"untrimmed_{name}_db"] for where in numbers]
+        after = [samples[where][f"carrier_{name}_db"] for where in numbers]
+        colour = "tab:blue" if name == "hi" else "tab:orange"
+        axis.vlines(index, before, after, colors=colour, lw=0.8, alpha=0.6)
+        axis.plot(index, before, "o", ms=3, mfc="none", color=colour)
+        axis.plot(index, after, "o", ms=3.5, color=colour, label=f"{label} range")
+    limit = min(row.minimum for row in data["rows"] if row.bench == "trim" and row.figure.startswith("trim.carrier"))
+    axis.axhline(limit, color="tab:red", ls="--", lw=1)
+    axis.set_xlabel("mismatch sample at tt", fontsize=8)
+    axis.set_ylabel("wanted over carrier (dB)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title("carrier before (open) and after (filled) the trim (dashed: row limit)", fontsize=9)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, stamp("extracted", run))
+    return png(figure, [run], "carrier suppression before and after the trim search over the fixed-seed mismatch samples at tt")
+
+
+def dbm(amplitude):
+    """Power of a differential peak amplitude into the load, dBm."""
+    return 10 * math.log10(amplitude**2 / (2 * LOAD_OHM) / 1e-3)
+
+
+def worst_trim(data, key, name):
+    samples = [figures for where, figures in data["trim"].items() if " sample " in where]
+    values = [figures[f"{key}_{name}_db"] for figures in samples]
+    return min(values), len(values)
+
+
+def trim_dac_table(data):
+    lines = [
+        "| corner | unit, full range (uA) | unit, low-power range (uA) | full scale, full (uA) | full scale, low (uA) "
+        "| least step, full / low (units) | settling after range_hi rises / falls (ns) | supply current, full / low (uA) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, values in data["trim_dac"]["corners"].items():
+        lines.append(
+            f"| {corner} | {values['unit_hi_ua']:.3f} | {values['unit_lo_ua']:.3f} | {values['full_scale_hi_ua']:.1f} "
+            f"| {values['full_scale_lo_ua']:.1f} | {values['least_step_hi']:.2f} / {values['least_step_lo']:.2f} "
+            f"| {values['settle_hi_ns']:.0f} / {values['settle_lo_ns']:.0f} | {values['supply_hi_ua']:.1f} / {values['supply_lo_ua']:.1f} |"
+        )
+    return lines
+
+
+def trim_table(data):
+    lines = [
+        "| range | where | untrimmed (dB) | trimmed (dB) | codes i, q | other range's codes (dB) | codes held at -20 C (dB) "
+        "| codes held at 85 C (dB) | one code (dB) | sideband at the codes (dB) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, label in RANGES.items():
+        for where, figures in data["trim"].items():
+            if " sample " in where:
+                continue
+            lines.append(
+                f"| {label} | {where} | {figures[f'untrimmed_{name}_db']:.1f} | {figures[f'carrier_{name}_db']:.1f} "
+                f"| {figures[f'code_i_{name}']:.0f}, {figures[f'code_q_{name}']:.0f} | {figures[f'wrong_range_{name}_db']:.1f} "
+                f"| {figures[f'drift_cold_{name}_db']:.1f} | {figures[f'drift_hot_{name}_db']:.1f} "
+                f"| {min(figures[f'step_i_{name}_db'], figures[f'step_q_{name}_db']):.1f} | {figures[f'sideband_{name}_db']:.1f} |"
+            )
+        worst = {key: worst_trim(data, key, name)[0] for key in ("untrimmed", "carrier", "wrong_range", "drift_cold", "drift_hot", "sideband")}
+        steps = min(min(figures[f"step_i_{name}_db"], figures[f"step_q_{name}_db"]) for where, figures in data["trim"].items() if " sample " in where)
+        count = worst_trim(data, "carrier", name)[1]
+        lines.append(
+            f"| {label} | tt, worst of {count} | {worst['untrimmed']:.1f} | {worst['carrier']:.1f} | | {worst['wrong_range']:.1f} "
+            f"| {worst['drift_cold']:.1f} | {worst['drift_hot']:.1f} | {steps:.1f} | {worst['sideband']:.1f} |"
+        )
+    return lines
+
+
+def output_table(data):
+    rows = {row.name: row for row in data["rows"]}
+    lines = [
+        "| range | corner | wanted output (dBm) | C-IM3 (dBc) | carrier, untrimmed (dBm) | carrier, trimmed (dBm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (bench, corner), figures in data["tone_runs"].items():
+        name = bench.split("_")[1]
+        level = dbm(model.TONE_AMPLITUDE * 10 ** (figures["gain_db"] / 20))
+        untrimmed = f"{level - figures['carrier_db']:.1f}"
+        trimmed = data["trim"].get(corner)
+        trimmed = f"{level - trimmed[f'carrier_{name}_db']:.1f}" if trimmed else "not run"
+        lines.append(f"| {RANGES[name]} | {corner} | {level:.1f} | {-figures['cim3_db']:.1f} | {untrimmed} | {trimmed} |")
+        if corner == "tt":
+            row = rows.get(f"carrier_{name}_mismatch")
+            if row and row.values:
+                worst, count = worst_trim(data, "carrier", name)
+                lines.append(
+                    f"| {RANGES[name]} | tt, worst of {len(row.values)} untrimmed and of {count} trimmed | {level:.1f} | "
+                    f"| {level - min(row.values.values()):.1f} | {level - worst:.1f} |"
+                )
+    return lines
 
 
 def compression(params):
@@ -1043,6 +1214,54 @@ def document(data, pictures, layout_link):
         "Sideband and carrier suppression in both ranges over the fixed-seed mismatch samples at tt, with the "
         f"limit of each row dashed (`extracted`, {run.names()}).",
         "",
+        "## Output level, carrier leakage and counter-intermodulation",
+        "",
+        f"Levels into the {LOAD_OHM / 1e3:g} kohm differential load with a {model.TONE_AMPLITUDE * 1e3:.0f} mV peak "
+        f"differential {data['fbb'] / 1e6:g} MHz tone at a {data['flo'] / 1e9:g} GHz LO, from the tone runs tx_hi and "
+        "tx_lo and the trim testbench (`extracted`, "
+        f"{run.names()}). The wanted output is the lower sideband's power, a peak amplitude V giving V^2 / (2 x "
+        f"{LOAD_OHM:g} ohm). C-IM3 is the counter-intermodulation at fLO + 3 fbb, the largest spur of the tone. "
+        "Without mismatch the carrier is the drawn layout's own LO feedthrough. The trimmed carrier is the tone run "
+        "of the trim testbench at the codes that its search found.",
+        "",
+        *output_table(data),
+        "",
+        "## Carrier trim",
+        "",
+        "Each Gilbert cell has a signed current DAC (trim_dac) that sinks a DC current from one of the cell's two "
+        "switch-pair common-source nodes. The switching quad commutates that current to the LO frequency as it does "
+        "an offset, so the I cell's DAC moves the carrier along the I LO's phase and the Q cell's along the Q LO's, "
+        "and together they cancel a carrier of any phase. The DAC's unit follows the tail current of the range, so "
+        "each range has its own codes, and the integrator must write the range's codes together with range_hi.",
+        "",
+        "| pins | function |",
+        "|---|---|",
+        "| trim_i0 to trim_i5 | magnitude of the I cell's code, binary, trim_i0 least significant |",
+        "| trim_i6 | sign of the I cell's code: 1 sinks from the cell's drain_n, 0 from its drain_p |",
+        "| trim_q0 to trim_q6 | the same for the Q cell |",
+        "",
+        "A signed code c from -63 to +63 sets |c| on bits 0 to 5 and bit 6 for c < 0. The pins are static CMOS "
+        "inputs. The DAC alone, from its extracted layout with its drains held at the corner's lowest drain level "
+        f"(`extracted`, {data['trim_dac']['run'].names()}, SIGNOFF {data['trim_dac']['verdict']}):",
+        "",
+        *trim_dac_table(data),
+        "",
+        "The search runs in one ngspice session of the whole modulator for each corner or mismatch sample: the output "
+        "phasor at the LO with both inputs at their common mode at code zero, with each DAC at a probe code, and at "
+        "the codes solved from them, once corrected, and then a tone run at the codes found. Each range is searched "
+        "on its own. The other range's codes show the carrier when the codes are not changed with range_hi, and the "
+        "codes held at -20 C and 85 C show its drift in the same mismatch draw. One code is the carrier step of one "
+        "unit, below the wanted sideband. `make trim CORNER=tt SEED=1` runs the same search on the 16 samples of a seed "
+        f"and lists the codes and the carrier before and after (`extracted`, {run.names()}):",
+        "",
+        *trim_table(data),
+        "",
+        "![Carrier before and after the trim](trim.png)",
+        "",
+        "The carrier that the tone run reads at the codes includes a part that grows with the signal level, which "
+        "the search at the common mode does not see, so the trimmed figures of the tone run lie a few dB below those "
+        "of the search's own DC runs.",
+        "",
         "## LO drive and compression",
         "",
         "![Gain against LO amplitude and compression](drive.png)",
@@ -1134,6 +1353,7 @@ def build(root, out):
     files["mismatch.png"] = plot_mismatch(data)
     files["drive.png"], pictures["compression"] = plot_drive(data)
     files["qam16.png"], pictures["qam"] = plot_qam(data)
+    files["trim.png"] = plot_trim(data)
     layout_link = os.path.relpath(Path(root) / LAYOUT_PICTURE, out)
     files["datasheet.md"] = document(data, pictures, layout_link).encode()
 
