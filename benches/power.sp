@@ -10,7 +10,7 @@ rrange range_src range_hi 1k
 .control
 set num_threads=1
 save v(vdd) i(vsup) v(range_hi) i(vload)
-tran 2p 225n 0 2p
+tran 5p 225n 0 5p
 write power.raw v(vdd) i(vsup) v(range_hi) i(vload)
 .endc
 .end

@@ -12,7 +12,7 @@ save v(out_p) v(out_n) v(bbi_p) v(bbi_n)
 foreach mhz 1600 2000 2400 2800
   alterparam fmhz=$mhz
   reset
-  tran 2p 75n 0 2p
+  tran 5p 75n 0 5p
   write sweep_{$mhz}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)
 end
 .endc

@@ -9,6 +9,6 @@ rrange range_src range_hi 1k
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(bbi_p) v(bbi_n)
-tran 2p 75n 0 2p
+tran 5p 75n 0 5p
 write tx.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)
 .endc
