@@ -1258,9 +1258,12 @@ def document(data, pictures, layout_link):
         "",
         "![Carrier before and after the trim](trim.png)",
         "",
-        "The carrier that the tone run reads at the codes includes a part that grows with the signal level, which "
-        "the search at the common mode does not see, so the trimmed figures of the tone run lie a few dB below those "
-        "of the search's own DC runs.",
+        "Carrier suppression of each mismatch sample at tt before the trim (open) and in the tone run at the codes "
+        f"found (filled), in both ranges (`extracted`, {run.names()}).",
+        "",
+        "The search cancels the carrier with both inputs at their common mode. With a tone applied, the carrier also "
+        "holds a part that depends on the signal, which the search does not see, so the tone run's trimmed carrier "
+        "differs from the search's own residual by a few dB either way.",
         "",
         "## LO drive and compression",
         "",

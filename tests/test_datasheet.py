@@ -37,7 +37,6 @@ def tree(tmp_path):
 
     # raw files are not kept in git, so the tone run is written here
     folder = root / SPEC / "tx_hi" / "tt"
-    folder.mkdir(parents=True)
     record = synthetic.ssb_record(FLO, FBB, input_amplitude=0.15, lower_amplitude=0.09, upper_db=45, carrier_db=55, step=5e-12)
     synthetic.write_raw(folder / "tx.raw", record)
 
@@ -100,7 +99,7 @@ def test_complete_tree_writes_every_row_with_its_tag(datasheet, tree, out, capsy
     assert status == 0, err
     text = (out / "datasheet.md").read_text()
     pictures = sorted(path.name for path in out.glob("*.png"))
-    assert pictures == ["drive.png", "gain_vs_lo.png", "mismatch.png", "qam16.png", "spectrum_tt.png"]
+    assert pictures == ["drive.png", "gain_vs_lo.png", "mismatch.png", "qam16.png", "spectrum_tt.png", "trim.png"]
     assert not [path for path in out.iterdir() if path.name.startswith(".")]
 
     # every row at every corner it runs at
@@ -149,6 +148,13 @@ def test_complete_tree_writes_every_row_with_its_tag(datasheet, tree, out, capsy
     assert "dI and dQ are the carrier referred to the input" in text
     assert "Sample numbers of different rows are different draws" in text
     assert "`make lo-drive` of " in text
+
+    # trim, output levels and counter-intermodulation
+    assert "| full | tt | -26.9 | -56.3 | -117.4 | -117.4 |" in text
+    assert "| full | tt, worst of 4 untrimmed and of 2 trimmed | -26.9 | | -60.1 | -95.2 |" in text
+    assert "| low-power | tt, worst of 2 | 39.7 | 57.6 | | 41.2 | 51.6 | 49.6 | 62.7 | 50.0 |" in text
+    assert "| ss_cold | 0.431 | 0.215 | 27.2 | 13.6 |" in text
+    assert "`signoff run signoff/trim_dac.toml` of " in text
     layout = re.search(r"!\[iq_core as drawn\]\(([^)]+)\)", text).group(1)
     assert (out / layout).resolve() == tree / "doc" / "iq_core_layout.png"
 
@@ -210,6 +216,17 @@ def test_unparsed_log_line_fails(datasheet, tree, out, capsys):
     with open(tree / SPEC / "sweep_lo" / "ff_hot" / "post.log", "a") as handle:
         handle.write("warning: step too small\n")
     expect_failure(datasheet, tree, out, capsys, "sweep_lo/ff_hot/post.log: line 6", "not a 'name = value' line")
+
+
+def test_unfinished_trim_sample_fails(datasheet, tree, out, capsys):
+    (tree / SPEC / "trim" / "tt_sample_2" / "command.log").unlink()
+    expect_failure(datasheet, tree, out, capsys, "trim/tt_sample_2/command.log: no such file")
+
+
+def test_trim_dac_log_without_a_figure_fails(datasheet, tree, out, capsys):
+    path = tree / "build/signoff/trim_dac/spec/trim_dac/ss_cold/run.log"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("least_step_lo")))
+    expect_failure(datasheet, tree, out, capsys, "trim_dac/ss_cold/run.log", "lacks least_step_lo")
 
 
 def test_core_report_without_area_fails(datasheet, tree, out, capsys):

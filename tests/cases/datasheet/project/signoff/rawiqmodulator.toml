@@ -70,3 +70,23 @@ figure = "power.settle_hi_ns"
 max = 50
 unit = "ns"
 about = "supply current settles after range_hi rises"
+
+[[bench]]
+name = "trim"
+command = "python3 -m rawiqmodulator.trim session benches/trim.sp"
+cell = ["lo_buffer", "output_follower", "bias_mirror", "iq_core"]
+
+[[spec]]
+name = "trim_carrier_hi"
+figure = "trim.carrier_hi_db"
+min = 55
+unit = "dB"
+about = "wanted sideband over carrier at the trim codes, full range"
+
+[[spec]]
+name = "trim_carrier_hi_mismatch"
+figure = "trim.carrier_hi_db"
+min = 55
+unit = "dB"
+samples = 2
+about = "wanted sideband over carrier at the trim codes, full range, every mismatch sample at typical"

@@ -1,0 +1,17 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -20
+
+[library]
+cells = ["trim_dac"]

@@ -14,3 +14,5 @@
 | 16-QAM EVM on the model | at most 4 | 1.9419 | % | ss_cold sample 2 | 0.3831 | 1.9419 | met on the schematic (stretch) |
 | gilbert tail vds over vdsat | at least 0 | -0.0124 | V | ss_cold | -0.0124 | 0.1674 | missed |
 | supply current settles after range_hi rises | at most 50 |  | ns |  |  |  | not measured |
+| wanted sideband over carrier at the trim codes, full range | at least 55 | 88.8 | dB | ss_cold | 88.8 | 92.3 | met |
+| wanted sideband over carrier at the trim codes, full range, every mismatch sample at typical | at least 55 | 68.3 | dB | tt sample 2 | 68.3 | 71.9 | met |
