@@ -11,6 +11,8 @@ rawiqmodulator is a quadrature upconversion modulator for a 2.4 GHz ISM-band tra
                                     ^
  loq_p/n --> lo_buffer (Q) --------'
  iref, range_hi --> bias_mirror --> tail line (Gilbert tails), sink line (LO buffer tails, follower sinks)
+ trim_i0..6 --> trim_dac (I) --> I cell's switch-pair common sources
+ trim_q0..6 --> trim_dac (Q) --> Q cell's switch-pair common sources
 ```
 
 Every block is drawn in Magic from the kit's device generators, by a script of its own in `layout/`, and every testbench of the modulator simulates each block from its extracted layout. `iq_core` holds both Gilbert cells and the summing load. The top cell `rawiqmodulator` places the five blocks and draws the wires between them.
@@ -27,6 +29,9 @@ Every block is drawn in Magic from the kit's device generators, by a script of i
 | out_p, out_n | out | common mode 0.4 to 1.3 V over corners and ranges | lower sideband to the PA driver, which must be AC coupled |
 | iref | in | 50 uA drawn out of the pin to vss | bias reference, into a pfet diode |
 | range_hi | in | CMOS, 1 = full-output range | range select |
+| trim_i0 to trim_i5 | in | CMOS, static | magnitude of the I cell's carrier-trim code, binary, trim_i0 least significant |
+| trim_i6 | in | CMOS, static | sign of the I cell's code, 1 sinks from the cell's drain_n |
+| trim_q0 to trim_q6 | in | CMOS, static | the same for the Q cell |
 
 The output common mode is one follower gate-source voltage below the summing node, which follows vdd and the range current, so the PA driver input must be AC coupled. The rows output_common_mode_hi and output_common_mode_lo hold it between 0.4 and 1.3 V at every corner.
 
