@@ -92,8 +92,9 @@ def schematic_devices(paths, cell):
     """The schematic's transistors, flattened as the extraction names them (x1/n becomes x1_n).
 
     Returns a map from (model, gate, bulk, the two other nets, length) to a list of the devices
-    on those nets, each as its flat name, drain, source and number of fingers. Parallel devices
-    of one key are separate instances, each with a mismatch draw of its own.
+    on those nets, each as its flat name, drain, source, number of fingers, number of copies (m)
+    and the mult given for its mismatch (None where the line has none). Parallel devices of one
+    key are separate instances, each with a mismatch draw of its own.
     """
     cells = subcircuits(paths)
     if cell.lower() not in cells:
@@ -106,6 +107,8 @@ def schematic_devices(paths, cell):
             label, nodes, model, params = instance(line, where)
             mapped = [nets.get(node, prefix + node) for node in nodes]
             if model in cells:
+                if "m" in params or "mult" in params:
+                    raise NetlistError(f"{where}: copies of a subcircuit are not flattened: {line}")
                 inner = cells[model][0]
                 if len(inner) != len(mapped):
                     raise NetlistError(f"{where}: {len(mapped)} nodes for the {len(inner)} ports of {model}")
@@ -118,7 +121,13 @@ def schematic_devices(paths, cell):
                 fingers = number(params.get("nf", "1"))
                 if fingers < 1 or fingers != int(fingers):
                     raise NetlistError(f"{where}: nf is not a whole number of fingers: {line}")
-                devices.setdefault(key, []).append((prefix + label, drain, source, int(fingers)))
+                copies = number(params.get("m", "1"))
+                if copies < 1 or copies != int(copies):
+                    raise NetlistError(f"{where}: m is not a whole number of copies: {line}")
+                mult = params.get("mult")
+                if mult is not None:
+                    number(mult)
+                devices.setdefault(key, []).append((prefix + label, drain, source, int(fingers), int(copies), mult))
 
     walk(cell.lower(), {port: port for port in cells[cell.lower()][0]}, "")
     return devices
@@ -136,8 +145,10 @@ def merge(lines, source_name="netlist", schematic=None):
     the drain and source order of the schematic device on the same nets, so that probes of
     the schematic reach it; the dummies, which the schematic lacks, keep a number. Where the
     schematic draws several parallel instances on the same nets, the fingers are dealt out
-    to them in extraction order, as many to each as its nf, so that each keeps a device and
-    a mismatch draw of its own. Without the schematic, where neither net is the bulk, the
+    to them in extraction order, as many to each as its nf times its m, so that each keeps a
+    device and a mismatch draw of its own. A schematic device of m copies stays one line of m
+    copies of its nf fingers, with each copy's mean areas and perimeters and the schematic's
+    mult, and must have exactly nf times m fingers. Without the schematic, where neither net is the bulk, the
     drain is the first of the two by name. The order
     cannot change a simulated figure or the LVS match: the kit's MOS models are symmetric in
     drain and source (ngspice takes the source from the sign of vds), the junction areas
@@ -187,22 +198,23 @@ def merge(lines, source_name="netlist", schematic=None):
             count += 1
             merged.append(device_line(label, drain, gate, source, bulk, model, length, fingers))
             continue
-        if len(matches) > 1 and sum(match[3] for match in matches) != len(fingers):
+        drawn = sum(match[3] * match[4] for match in matches)
+        copied = any(match[4] > 1 for match in matches)
+        if (len(matches) > 1 or copied) and drawn != len(fingers):
             names = ", ".join(match[0] for match in matches)
-            raise NetlistError(
-                f"{source_name}: {len(fingers)} fingers on the nets of {names}, which have {sum(match[3] for match in matches)}")
+            raise NetlistError(f"{source_name}: {len(fingers)} fingers on the nets of {names}, which have {drawn}")
         start = 0
-        for label, schematic_drain, _, nf in matches:
+        for label, schematic_drain, _, nf, copies, mult in matches:
             if label in named:
                 raise NetlistError(f"{source_name}: two merged devices match {label}")
             named.add(label)
-            share = fingers if len(matches) == 1 else fingers[start:start + nf]
-            start += nf
+            share = fingers if len(matches) == 1 else fingers[start:start + nf * copies]
+            start += nf * copies
             if schematic_drain != drain.lower():
                 share = [(params, not flipped) for params, flipped in share]
-                merged.append(device_line(label, source, gate, drain, bulk, model, length, share))
+                merged.append(device_line(label, source, gate, drain, bulk, model, length, share, copies, mult))
             else:
-                merged.append(device_line(label, drain, gate, source, bulk, model, length, share))
+                merged.append(device_line(label, drain, gate, source, bulk, model, length, share, copies, mult))
     expected = sum(len(matches) for matches in schematic.values()) if schematic is not None else 0
     if schematic is not None and len(named) != expected:
         missing = sorted(match[0] for matches in schematic.values() for match in matches if match[0] not in named)
@@ -210,18 +222,27 @@ def merge(lines, source_name="netlist", schematic=None):
     return merged
 
 
-def device_line(label, drain, gate, source, bulk, model, length, fingers):
-    """One merged transistor from its fingers, each with its areas, perimeters and orientation."""
+def device_line(label, drain, gate, source, bulk, model, length, fingers, copies=1, mult=None):
+    """One merged transistor from its fingers, each with its areas, perimeters and orientation.
+
+    With copies above one the line is m copies of len(fingers) / copies fingers each, and every
+    area and perimeter is one copy's share of the total.
+    """
     total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
     for params, flipped in fingers:
         total["ad"] += params["as" if flipped else "ad"]
         total["as"] += params["ad" if flipped else "as"]
         total["pd"] += params["ps" if flipped else "pd"]
         total["ps"] += params["pd" if flipped else "ps"]
-    width = fingers[0][0]["w"] * len(fingers)
+    each = len(fingers) // copies
+    width = fingers[0][0]["w"] * each
+    share = {key: value / copies for key, value in total.items()}
+    multiplier = f" m={copies}" if copies > 1 else ""
+    if mult is not None:
+        multiplier += f" mult={mult}"
     return (
-        f"{label} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={len(fingers)} "
-        f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
+        f"{label} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={each}{multiplier} "
+        f"ad={share['ad']:.6g} as={share['as']:.6g} pd={share['pd']:.6g} ps={share['ps']:.6g}"
     )
 
 

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from rawiqmodulator.fingers import NetlistError, main, merge, number, schematic_devices
+from rawiqmodulator.fingers import NetlistError, instance, main, merge, number, schematic_devices, subcircuits
 from conftest import ROOT
 
 CASE = ROOT / "tests" / "cases" / "fingers" / "core.spice"
@@ -205,3 +205,69 @@ def test_schematic_continuation_with_nothing_to_continue_fails(tmp_path):
     schematic.write_text("+ a b c\n" + SCHEMATIC.read_text())
     with pytest.raises(NetlistError, match="no line to continue"):
         schematic_devices([schematic], "core")
+
+
+COPIES_SCHEMATIC = ROOT / "tests" / "cases" / "fingers" / "copies_schematic.spice"
+
+
+def test_copies_stay_one_line_with_m_and_mult():
+    lines = merge(ARRAY.read_text().splitlines(), schematic=schematic_devices([COPIES_SCHEMATIC], "array"))
+    merged = named(lines)
+    assert set(merged) == {"xsink", "XM0"}
+    nets, params = merged["xsink"]
+    assert nets == ("drain", "gate", "vss", "vss")
+    assert (params["w"], params["nf"], params["m"], params["mult"]) == pytest.approx((0.84, 1, 3, 3))
+    # one copy's share of the three fingers, the second of which is drawn the other way round
+    assert (params["ad"], params["as"]) == pytest.approx((0.7 / 3, 1.2 / 3), rel=1e-5)
+    assert (params["pd"], params["ps"]) == pytest.approx((6.5 / 3, 8.3 / 3), rel=1e-5)
+
+
+def test_copies_need_every_finger(tmp_path):
+    schematic = tmp_path / "copies.spice"
+    schematic.write_text(COPIES_SCHEMATIC.read_text().replace("m=3 mult=3", "m=4 mult=4"))
+    with pytest.raises(NetlistError, match="3 fingers on the nets of xsink, which have 4"):
+        merge(ARRAY.read_text().splitlines(), schematic=schematic_devices([schematic], "array"))
+
+
+def test_fractional_copies_fail(tmp_path):
+    schematic = tmp_path / "copies.spice"
+    schematic.write_text(COPIES_SCHEMATIC.read_text().replace("m=3 ", "m=2.5 "))
+    with pytest.raises(NetlistError, match="not a whole number of copies"):
+        schematic_devices([schematic], "array")
+
+
+def test_copies_of_a_subcircuit_fail(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace("xa out in tail vss half", "xa out in tail vss half m=2"))
+    with pytest.raises(NetlistError, match="copies of a subcircuit"):
+        schematic_devices([schematic], "core")
+
+
+def test_command_writes_copies(tmp_path):
+    target = tmp_path / "merged.spice"
+    assert main([str(ARRAY), str(target), "--schematic", str(COPIES_SCHEMATIC), "--cell", "array"]) == 0
+    line = next(line for line in target.read_text().splitlines() if line.startswith("xsink "))
+    assert " w=0.84 nf=1 m=3 mult=3 " in line
+
+
+def copies_without_their_mult(paths):
+    """Instances whose mult differs from their m: LVS multiplies by m alone and never reads mult."""
+    wrong = []
+    for name, (_, lines) in subcircuits(paths).items():
+        for line, where in lines:
+            label, _, _, params = instance(line, where)
+            if ("m" in params or "mult" in params) and number(params.get("m", "1")) != number(params.get("mult", "1")):
+                wrong.append(f"{name}.{label}")
+    return wrong
+
+
+def test_project_copies_carry_their_mult():
+    paths = sorted((ROOT / "spice").glob("*.spice"))
+    assert paths
+    assert copies_without_their_mult(paths) == []
+
+
+def test_copies_without_their_mult_are_found(tmp_path):
+    schematic = tmp_path / "copies.spice"
+    schematic.write_text(COPIES_SCHEMATIC.read_text().replace("mult=3", "mult=2"))
+    assert copies_without_their_mult([schematic]) == ["array.xsink"]
