@@ -90,7 +90,7 @@ Fix: ``benches/open_top.inc`` wires the modulator's five blocks in the deck itse
 Mismatch draws of the extracted core
 ------------------------------------
 
-Magic extracts each gate finger as a transistor of the finger's width. The kit's nfet models scale the threshold mismatch by 1/sqrt(l w mult), so each finger of an unmerged extraction would take its own draw at the finger's area. The 28 draws of a transconductor then average to the spread of one device of the full width, but the sample is not the schematic's. The merged netlist that is simulated has exactly one instance, of nf fingers and the full width, for each schematic device, so every device takes one draw, as in the schematic, and no device is turned into m copies that share one draw. The dummies of each device type merge into one instance with every terminal on vss.
+Magic extracts each gate finger as a transistor of the finger's width. The kit's nfet models scale the threshold mismatch by 1/sqrt(l w mult), so each finger of an unmerged extraction would take its own draw at the finger's area. The 28 draws of a transconductor then average to the spread of one device of the full width, but the sample is not the schematic's. The merged netlist that is simulated has exactly one instance, of nf fingers and the full width, for each schematic device, so every device takes one draw, as in the schematic. The only copies are the trim DAC's, written with m and mult in the schematic and in the merged netlist alike (entry Bits of unequal width at the corners). The dummies of each device type merge into one instance with every terminal on vss.
 
 The sample numbers of the two netlists are not the same draws, because ngspice draws in the order of the instances and the merged netlist lists them in another order. The worst of the 16 samples at tt compares as follows (``signoff run signoff/rawiqmodulator.toml`` for the extracted core, ``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --schematic`` with the same 16 samples for the schematic):
 
@@ -253,14 +253,16 @@ Open: the bias mirror's top pins (nbt_sw, nbt, nbs, nbs_sw from left to right) m
 Carrier-trim DAC
 ----------------
 
-The entries below were met while the trim DAC (``spice/trim_dac.spice``) was sized and drawn. Unless an entry says otherwise, its figures come from ``signoff sim signoff/trim_dac.toml trim_dac`` at the corner named, on the schematic (``--schematic``) before the layout existed and on the merged extraction after it.
+The entries below were met while the trim DAC (``spice/trim_dac.spice``) was sized, drawn and then redrawn with fewer devices. Unless an entry says otherwise, its figures come from ``signoff sim signoff/trim_dac.toml trim_dac`` at the corner named, on the schematic (``--schematic``) or on the merged extraction, and the figures of the present design from ``signoff run signoff/trim_dac.toml`` on its extraction.
+
+The DAC now has 35 transistors. Each bit of each side is one sink, m copies of one finger, whose drain reaches the common source through a bit switch gated by the trim pin. All the sinks of one side share a gate line, which the sign bit connects to the local bias or holds at vss. The reference is the replica pair on nbt and nbt_sw, a pfet mirror and a local diode.
 
 Common-source nodes below the plan
 ----------------------------------
 
 The rawiqmodulator architecture (section Headroom at ss_cold) puts the switch pairs' common-source nodes at 0.69 to 0.87 V at ss_cold. A copy of the core_headroom deck with the four drain nets' extremes printed (run beside signoff's ``.spiceinit``, full range, baseband at its trough, LO 2.8 GHz, drawn core extracted) reads 0.513 to 0.618 V at ss_cold, 0.732 to 0.836 V at tt and 0.973 to 1.073 V at ff_hot. The core's schematic reads the same within 10 mV.
 
-Fix: the sinks are sized for 0.51 V, and the testbench holds both drains at the lowest level of each corner (0.51, 0.73 and 0.97 V, the vdrain parameter of each corner in ``signoff/trim_dac.toml``). Their saturation voltage is about 0.25 V there, and the full-scale current at the lowest level is 99.2 % of its value 0.3 V higher at ss_cold.
+Fix: the sinks are sized for 0.51 V, and the testbench holds both drains at the lowest level of each corner (0.51, 0.73 and 0.97 V, the vdrain parameter of each corner in ``signoff/trim_dac.toml``). Their saturation voltage is about 0.27 V there. With the bit switches in series the full-scale current at the lowest level is 99.5 % of its value 0.3 V higher at ss_cold (``saturation_hi``).
 
 Narrow replica short of the tail density
 ----------------------------------------
@@ -269,16 +271,16 @@ The first replica was 1.2 um wide at L 0.5 um, 2 uA a half at the tails' 600 um 
 
 Cause: the narrow-width shift of the threshold, which the tails' 25 um fingers do not see.
 
-Fix: a single finger of 4.6 um per half, which reads 102 %, 95 % and 109 % of the tail's density in the same run. The DAC's unit then reads 557, 489 and 626 ppm of one side's tail current at tt, ss_cold and ff_hot (``unit_per_tail_hi_ppm``), and the full scale 31.3, 27.1 and 35.6 uA against 31.5 uA.
+Fix: a single finger of 4.6 um per half, which reads 102 %, 95 % and 109 % of the tail's density in the same run. The DAC's unit reads 557, 489 and 625 ppm of one side's tail current at tt, ss_cold and ff_hot (``unit_per_tail_hi_ppm``), and the full scale 31.3, 27.1 and 35.6 uA against 31.5 uA.
 
 Bits of unequal width at the corners
 ------------------------------------
 
 With each bit drawn as one instance of 1 to 8 fingers (0.84 um at L 4 um at the time), the least step in the low-power range was 0.48 units at ff_hot and 0.50 units at ss_cold, and the bits of one and two fingers read 2.5 to 9 % strong against the eight-finger bit at ff_hot.
 
-Cause: the kit's nfet scales each instance's corner shift of the threshold by (0.035 x 7 / w + 0.965), with w the instance's total width, so the same finger shifts 26 % more in a one-finger instance than in an eight-finger one.
+Cause: the kit's nfet scales each instance's corner shift of the threshold by (0.035 x 7 / w + 0.965), with w the instance's width, so the same finger shifts 26 % more in a one-finger instance than in an eight-finger one.
 
-Fix: every sink finger and every diode finger is an instance of its own, so every finger takes the same shift and a mismatch draw of its own. ``rawiqmodulator.fingers`` deals the extracted fingers of such a parallel group out to the schematic's instances, as many to each as its nf, and refuses a group whose finger count differs from the schematic's. The same run then read 0.97 units at ff_hot, and the merged netlists of the other blocks are unchanged. ss_cold stayed near 0.5 units until the next entry's fix.
+Fix: each bit and the local diode are m copies of one finger (``m=8`` and so on), each copy with the finger's own width and so its corner shift. The kit draws an instance's mismatch as AGAUSS / sqrt(l w mult), and the copies of one instance share that draw, so every such instance also carries ``mult`` equal to its m, which gives it the spread of as many independent fingers. A 200-sample run of one finger and of m=8 mult=8 in one deck (outside the project, schematic, tt) read a current spread of 1.90 % and 0.64 %, and m=8 without mult 1.70 %. The pfet mirror is written the same way, 7 copies to 4. ``rawiqmodulator.fingers`` writes such an instance as one line of m copies with its mult and each copy's share of the drawn fingers' areas, and refuses an extraction whose finger count is not nf times m. LVS multiplies by m alone and never reads mult, so a pytest case holds mult equal to m in every schematic. The first drawing had made every finger an instance of its own instead (entry Simulation cost of the first drawing). The least step reads 0.99, 0.81 and 1.05 units in the full range and 0.98, 0.85 and 1.05 units in the low-power range at tt, ss_cold and ff_hot.
 
 Long fingers for the two lowest bits
 ------------------------------------
@@ -287,42 +289,60 @@ Bits 1 and 0 need two and one units, half and a quarter of a four-unit finger. A
 
 Fix: single fingers whose lengths were trimmed against the base finger over the three corners, 0.84 um by 12.2 um for bit 1 and 0.42 um by 12.2 um for bit 0 with the final 0.84 um by 6 um finger. Bit 1 reads within 1.8 % and bit 0 within 6.8 % of their ratios at every corner in both ranges (schematic, per-bit currents from a copy of the bench deck).
 
-Drain capacitance of wide fingers
----------------------------------
-
-The first sink fingers were 1.68 um wide at L 4 um, four units each, which put 28.6 um of sink width on each drain. The bench read 17.2 fF on each drain at tt before any wiring.
-
-Cause: about 0.42 fF of drain overlap and fringe per micron of width, most of a sink's drain capacitance.
-
-Fix: 0.84 um fingers, with the length set by matching (next entry). Each drain carries 14 um of sink width and reads 8.0 fF on the schematic and 13.6 fF on the extraction at tt (14.7 fF at ss_cold, 12.5 fF at ff_hot). The extraction's wiring is 5.83 fF on each drain net, equal to better than 0.001 fF between the two (sum of the capacitors on each net of ``build/extracted/trim_dac.spice``).
-
 Unit mismatch at L 4 um
 -----------------------
 
 A run of 200 separate fingers with the kit's mismatch (outside the project, schematic, tt) gave 2.35 % of current spread for a 0.84 um by 4 um finger at the low-power range's 1 uA, about 4.7 % per unit. The most significant bit against the sum of the others then spreads by about 0.38 units.
 
-Fix: L 6 um, 1.53 % per finger. Over 100 samples at tt on the extraction (``--samples 100``) the least step is 0.86 units on average and 0.62 at worst in the full range, 0.77 and 0.44 in the low-power range, and every sample is monotonic. 16 samples at ss_cold read 0.58 and 0.45 at worst.
+Fix: L 6 um, 1.53 % per finger. Over 100 samples at tt on the extraction of the present design (``--samples 100 -j 2``) the least step is 0.85 units on average and 0.64 at worst in the full range, and 0.76 and 0.43 in the low-power range, where 3 samples fall below 0.5 units. Every sample is monotonic. The first design read 0.86, 0.62, 0.77 and 0.44 on other draws.
 
 Bias line slow after a range change
 -----------------------------------
 
-With a two-finger local diode (4 uA) the full-scale current took 152 to 164 ns to come within 2 % after range_hi rose and 199 to 218 ns after it fell (a copy of the bench deck with a stepped range_hi, extracted).
+With a two-finger local diode (4 uA) the full-scale current took 152 to 164 ns to come within 2 % after range_hi rose and 199 to 218 ns after it fell (a copy of the bench deck with a stepped range_hi, first design, extracted).
 
 Cause: the bias line's pole, the diode's transconductance against the gates of every selected sink.
 
-Fix: four diode fingers at 8 uA, 4 uA more supply. The bench now reads 95 to 110 ns after range_hi rises and 123 to 145 ns after it falls (``settle_hi_ns``, ``settle_lo_ns``). Open: this is still slower than the tail and sink currents (17 to 33 ns, settle_hi of the bias mirror), so the trimmed carrier lags a range change by about 100 ns. No row holds it.
+Fix: four diode fingers at 8 uA, 4 uA more supply. The bench reads 88, 96 and 85 ns after range_hi rises and 114, 127 and 110 ns after it falls at tt, ss_cold and ff_hot (``settle_hi_ns``, ``settle_lo_ns``). The side line carries all six sinks of the selected side, the same gate area as a full-scale code on the first design. Open: this is still slower than the tail and sink currents (17 to 33 ns, settle_hi of the bias mirror), so the trimmed carrier lags a range change by about 100 ns. No row holds it. The DAC draws 22.1 uA from vdd in the full range and 11.1 uA in the low-power range at tt, at every code.
 
-Channel capacitance of the selected sinks
------------------------------------------
+Simulation cost of the first drawing
+------------------------------------
 
-At code 0 the two drains read equal capacitance within 0.0002 fF at every corner. At codes +63 and -63 the selected side reads more than the other, by 0.49 fF at tt, 2.87 fF at ss_cold and 1.02 fF at ff_hot (``cap_diff_plus_ff``, extracted), because a conducting sink adds channel capacitance at its drain that an idle one does not, and more so near the edge of saturation at ss_cold's 0.51 V. The dummy sinks cannot remove it. The difference grows with the number of selected units, about 0.035 fF per unit at ss_cold, except for the long fingers of bits 1 and 0, which add 0.43 and 0.29 fF on their own (an AC run at each code on a copy of the bench deck, ss_cold, extracted).
+The first DAC had 84 transistors: every sink finger an instance of its own, an inverter for each trim bit, and a pair of gate switches for each bit of each side. With two of them in the top cell, the modulator's circuit grew to 1328 equations, and its 75 ns tone run at tt took 114.7 s of one core (``time signoff sim signoff/rawiqmodulator.toml tx_lo --corner tt --samples 0``). Every testbench of the modulator pays that cost within CI's budget of 200 CPU-minutes.
 
-Fix: none. The part that grows with the code moves with the DAC's own current, so the trim search measures it as part of the DAC's gain. The excess of bits 1 and 0 is worth about a quarter of a unit at ss_cold (0.3 fF of difference being a carrier 80 dB below the wanted sideband, about 73 nA against a 0.43 uA unit), which is inside the search's rounding.
+Fix: the DAC was redrawn with 35 transistors (the next entries). The same run has 826 equations. Both netlists, run side by side from their own decks with ngspice's ``rusage``, took 79.0 s and 46.3 s of which 53.1 s and 30.8 s loaded the devices. The same ``signoff sim`` command took 54 and 67 s in two runs on this design, as the load of the machine varied.
+
+Sinks switched at their sources
+-------------------------------
+
+The first fewer-device topology kept every sink's gate on the local bias and switched each sink at its source, a bit switch from each sink to a side node and one sign switch from each side node to vss. A copy of the bench deck with that DAC (schematic) read 95.4 fF on each drain at code zero at ss_cold, against 9.0 fF on the first design, and a p less n difference of 100.9 fF at code +63. At tt and ff_hot it read 8.9 and 7.0 fF, with differences of 0.99 and 0.65 fF.
+
+Cause: a sink whose gate stays at the bias while its current is cut elsewhere is not off at its drain. At ss_cold the bias sits at 0.92 V and the drain at 0.51 V, and the kit's nfet puts channel charge under the drain end 0.41 V below the gate. Eight fingers with their gate at the 0.95 V that carries one finger's 2 uA (an AC run at 4.8 GHz, ss_cold, schematic) read 60 fF at their drain with the source floating at the drain's level, 30 fF with the source pulled up to 1.5 V, 7.4 fF conducting and 4.2 fF with the gate at vss. Eight lvt fingers, whose bias is lower, read 67 and 33 fF.
+
+Fix: an idle sink must have its gate at vss. The sign is therefore applied at the gates, each side's gate line switched between the bias and vss as on the first design, and each bit is switched at its drain by an nfet whose gate is the trim pin. That switch is the sink's cascode, so its resistance costs headroom only (30 mV at most at ss_cold's 0.51 V) and does not bend the transfer, and an off switch shows the drain its own junction only. The unselected side's switches of the selected bits are on, with their sinks' gates at vss, so both drains carry the same switches at every code. This needs no inverter for the magnitude bits: 12 sinks, 12 switches, 4 side-line devices, the sign inverter and 5 reference devices.
+
+Small bit switches
+------------------
+
+With minimum switches (0.42 um by 0.15 um), 100 samples at tt on the extraction read the p less n difference at code +63 anywhere from -2.30 to +4.93 fF (sample deviation 1.46 fF), where the nominal design reads +0.79 fF. In sample 7 the two drains differed by 1.5 fF at codes +1 and -1 alike.
+
+Cause: the kit multiplies a device's threshold mismatch by a geometry factor that reaches 4.15 at 0.42 um by 0.15 um, about 55 mV of spread. In sample 7 the p switch of bit 0 had a threshold of 1.06 V against 0.90 V for the n switch, at a gate-source voltage of 1.07 V. A switch's resistance in series with the few fF of its bit's node (4.3 fF for bit 0) turns its spread into a spread of the drain's capacitance.
+
+Fix: 0.84 um at L 0.25 um (1.68 um for bit 5), about 15 mV of spread. L 0.25 um is the longest that stands at the switch row's pitch of 1.1 um. Scratch runs of 20 samples at tt on the extraction of the minimum switches, with the switches' size changed in the netlist, read the difference's deviation at code +1 as 0.69 fF with the minimum switch, 0.22 fF with this one and 0.10 fF with 1 um at L 0.5 um, which does not fit the row. The 100 samples of the present design read it at code +63 from +0.42 to +1.79 fF (deviation 0.33 fF). The nominal differences at codes +63 and -63 are +1.08 and -1.07 fF at tt, +0.13 and -0.12 fF at ss_cold and +0.62 and -0.62 fF at ff_hot (``cap_diff_plus_ff``, ``cap_diff_minus_ff``). They come from the drain's ripple coupling into the selected side's gate line through the sinks' overlap, because a copy of the schematic deck with minimum switches and 100 pF on each side line read the code +63 difference as 0.0003 fF, against 0.78 fF without the capacitors. They grow with the code and move with the DAC's current, so the trim search measures them as part of the DAC's gain.
+
+Drain capacitance at code zero
+------------------------------
+
+At code zero the sign bit selects the p side, so its sinks hold their bits' nodes at vss through a channel while the n side's nodes float behind sinks whose gates are at vss. Whatever the drain couples into those nodes therefore loads drain_p more than drain_n. The first drawing of the present design ran the switches' return line over the left-hand fingers 2.5 um from the line of bit 0, which coupled 0.86 fF into that node, and read 0.097, 0.128 and 0.167 fF of p less n difference at code zero at tt, ss_cold and ff_hot. With that line moved, switches of 1 um with metal 1 over their whole stripes read 0.065, 0.084 and 0.059 fF.
+
+Fix: the return line runs 9 um from the nearest bit line, the switches carry metal 1 on the lowest 0.3 um of their stripes only, and the metal 1 bus joining their drains runs 0.47 um below them. The p half's cells are placed mirrored, because that metal is not the same on both stripes of a cell. The drain now couples 0.19 to 0.28 fF into each bit's node, and the difference at code zero reads 0.031, 0.038 and 0.028 fF. Copies of the bench deck with those capacitors taken out of the extraction read 0.003 fF at every corner. Each drain reads 12.5, 13.1 and 12.0 fF (``cap_p_ff``), of which 8.3 fF is wiring, against 13.6 fF at tt on the first design.
 
 Trim DAC layout
 ---------------
 
-The gate pads of each switch's nfet and of the lvt pfet above it were drawn 0.1 um apart, under the spacings of their contacts (licon.2, mcon.2, li.3 in Magic's full rules). The pfets were moved 0.15 um up and their polysilicon joined to the nfets' with a bridge. The drain trunk's lowest via2 landing left a 0.045 um notch in metal 3 above the drop to the pin (met3.2), and the drop now covers the landing. The cell is 44 um by 38 um, with the p half drawn as the n half mirrored about the centre line.
+The cell is 44 um by 38 um, with the p half drawn as the n half mirrored about the centre line and every pin where the first drawing had it. Each side's sinks stand in one column of two-finger rows with their sources on tap strips below the rows. Each bit's drains rise on a metal 3 line of its own over the right-hand fingers to its switch, in one row above the local diode, and the switches' drains return on one metal 3 line to the drain pin. The trim tracks run on metal 2 above the switches, each from its pin to both of its bit's switches, in an order that keeps every pin's metal 3 drop clear of every switch's rise. Trim3's drop runs on the centre line, 0.15 um from its pin, midway between the rises of bit 5.
+
+The first drawing failed LVS because the p side's pass pfet had no well tap and the sign inverter's input missed the trim6 drop, and DRC because trim3's drop stood 0.29 um from bit 5's rise (met3.2) and the trim4 pin's via stood 0.18 um from the p rise's via on the same track (via2.2). The p side's tap is drawn, the drop reaches the input, and trim4's drop joins the rise on metal 3 with one via to the track.
 
 Counter-intermodulation of the model
 ------------------------------------

@@ -12,9 +12,16 @@ set cell(bit1) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.84 l 12.2 nf 1 guard 0 topc 1 botc 0 full_metal 1]
 set cell(bit0) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 12.2 nf 1 guard 0 topc 1 botc 0 full_metal 1]
-set cell(switch_n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+# the switches carry metal 1 on the lowest 0.3 um of their stripes only, where their vias are.
+# full stripes coupled each bit's node into the drain, and at code zero those nodes float on the
+# n side only, which left drain_p heavier
+set cell(switch) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 0.84 l 0.25 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc +35 viadrn +30]
+set cell(switch5) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 1.68 l 0.25 nf 1 guard 0 topc 1 botc 0 full_metal 1 viasrc +20 viadrn +18]
+set cell(pull) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0 full_metal 1]
-set cell(switch_p) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+set cell(pass) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 1 l 0.35 nf 1 guard 0 topc 0 botc 1 full_metal 1]
 set cell(inv_n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0 full_metal 1]
@@ -58,13 +65,13 @@ proc both_via2 {x y} {
 proc both_place {kind name x y} {
     global cell
     place $cell($kind) ${name}_n $x $y
-    place $cell($kind) ${name}_p [flip $x] $y
+    place $cell($kind) ${name}_p [flip $x] $y h
 }
 
 # sink column
-# each side's fingers stack in one column with every drain stripe under the side's metal3 trunk,
-# so that the drain net is the trunk and a via stack a row
-set trunk 3000
+# each side's fingers stack in one column with every drain stripe at x = column; the sources go
+# down to the tap strip below the row and every gate to the side line
+set column 3000
 set row_pitch 420
 set row_base 303
 proc row_y {i} {
@@ -75,16 +82,14 @@ proc row_y {i} {
 # rows from the bottom: kind, bit
 set rows {bit0 0 bit1 1 single 2 finger 3 finger 4 finger 4 finger 5 finger 5 finger 5 finger 5}
 
-# gate lines on metal2, each straight down from its switch
-set switch_pitch 360
-set switch_first 520
-proc switch_x {k} {
-    global switch_pitch switch_first
-    return [expr {$switch_first + $k * $switch_pitch}]
+# each bit's drains rise on a metal3 line of its own over the right-hand fingers to its switch,
+# and the switches' drains return on one metal3 line at the column's left edge
+proc line_x {bit} {
+    return [expr {3100 + $bit * 220}]
 }
-proc gate_x {k} {
-    return [expr {[switch_x $k] + 79}]
-}
+set side_line 1900
+set bus_via 2600
+set return_x 1300
 
 # tap strips under every row and above the last, joined to the vss rail on the left edge
 set vss_rail 240
@@ -101,67 +106,54 @@ foreach {kind bit} $rows {
     set y [row_y $i]
     switch -- $kind {
         finger {
-            set xc $trunk
+            set xc $column
             set sources [list [expr {$xc - 1258}] [expr {$xc + 1258}]]
             set pad_lo 85
             set pad_hi 131
-            set pad_left [expr {$xc - 1225}]
             set stripe_lo -115
             # one gate bar over both fingers, clear of the drain stripe below it
             both_rect m1 [expr {$xc - 1225}] [expr {$y + 85}] [expr {$xc + 1225}] [expr {$y + 131}]
         }
         single {
-            set xc [expr {$trunk - 629}]
+            set xc [expr {$column - 629}]
             set sources [list [expr {$xc - 629}]]
             set pad_lo 85
             set pad_hi 131
-            set pad_left [expr {$xc - 596}]
             set stripe_lo -115
         }
         bit1 {
-            set xc [expr {$trunk - 1249}]
+            set xc [expr {$column - 1249}]
             set sources [list [expr {$xc - 1249}]]
             set pad_lo 85
             set pad_hi 131
-            set pad_left [expr {$xc - 1216}]
             set stripe_lo -115
         }
         bit0 {
-            set xc [expr {$trunk - 1249}]
+            set xc [expr {$column - 1249}]
             set sources [list [expr {$xc - 1249}]]
             set pad_lo 43
             set pad_hi 89
-            set pad_left [expr {$xc - 1216}]
             set stripe_lo -73
         }
     }
     both_place $kind row$i $xc $y
 
-    # sources down to the tap strip, drain up to the trunk
+    # sources down to the tap strip, drain across to the bit's line
     foreach sx $sources {
         both_rect m1 [expr {$sx - 23}] [expr {$y - 169}] [expr {$sx + 23}] [expr {$y + $stripe_lo}]
     }
-    both_via1 $trunk [expr {$y - 31}]
-    both_via2 $trunk [expr {$y - 31}]
-
-    # gate bar out to its line where the line lies beyond the pads
-    set gx [gate_x $bit]
-    if {$gx < $pad_left + 40} {
-        both_rect m1 [expr {$gx - 36}] [expr {$y + $pad_lo}] [expr {$pad_left + 10}] [expr {$y + $pad_hi}]
-    }
-    both_via1 $gx [expr {$y + ($pad_lo + $pad_hi) / 2}]
+    set lx [line_x $bit]
+    both_via1 $column [expr {$y - 31}]
+    both_rect m2 [expr {$column - 28}] [expr {$y - 59}] [expr {$lx + 28}] [expr {$y - 3}]
+    both_via2 $lx [expr {$y - 31}]
     if {![info exists lowest($bit)]} {
-        set lowest($bit) [expr {$y + ($pad_lo + $pad_hi) / 2}]
+        set lowest($bit) [expr {$y - 31}]
     }
+
+    # gate to the side line
+    both_via1 $side_line [expr {$y + ($pad_lo + $pad_hi) / 2}]
     incr i
 }
-set top_row [row_y [expr {$i - 1}]]
-
-# trunks, and their drop to the pins 3 um either side of the centre line
-set pin_x [expr {$middle - 600}]
-both_rect m3 [expr {$trunk - 30}] 170 [expr {$trunk + 30}] [expr {$top_row + 2}]
-both_rect m3 [expr {$trunk - 38}] 170 [expr {$pin_x + 50}] 306
-both_rect m3 [expr {$pin_x - 50}] 0 [expr {$pin_x + 50}] 306
 
 # local diode, two finger pairs either side of the centre line above the columns
 set y_diode [row_y $i]
@@ -173,128 +165,149 @@ foreach xc [list [expr {$middle - 1320}] [expr {$middle + 1320}]] name {diode_a 
         rect m1 [expr {$sx - 23}] [expr {$y_diode - 169}] [expr {$sx + 23}] [expr {$y_diode - 115}]
     }
 }
+set tap_top [expr {[row_y [expr {$i + 1}]] - 243 + 74}]
 
 # vss rail
 rect m3 0 0 $vss_rail $height
 
-# switches: an inverter from the side line for each bit, and one from the bias for the side line
-# the pfets are lvt in a well tied to the bias, nfets below them, gates joined between the rows
-set y_switch_n 4880
-set y_switch_p 5170
-set y_side_bar 5370
-set y_bias_tap 5440
-set tap_top [expr {[row_y 11] - 243 + 74}]
-for {set k 0} {$k < 7} {incr k} {
-    set xs [switch_x $k]
-    both_place switch_n switch${k}_nfet $xs $y_switch_n
-    both_place switch_p switch${k}_pfet $xs $y_switch_p
-
-    # nfet source to the tap strip, drains joined on metal2
-    both_rect m1 [expr {$xs - 102}] $tap_top [expr {$xs - 56}] [expr {$y_switch_n - 73}]
-    both_via1 [expr {$xs + 79}] [expr {$y_switch_n - 31}]
-    both_via1 [expr {$xs + 64}] [expr {$y_switch_p + 36}]
-    both_rect m2 [expr {$xs + 45}] [expr {$y_switch_n - 67}] [expr {$xs + 100}] [expr {$y_switch_p + 72}]
-
-    # gates joined, control in from the left through a via stack
-    both_rect poly [expr {$xs - 35}] [expr {$y_switch_n + 90}] [expr {$xs + 35}] [expr {$y_switch_p - 150}]
-    both_rect m1 [expr {$xs - 31}] [expr {$y_switch_n + 43}] [expr {$xs + 31}] [expr {$y_switch_p - 105}]
-    both_rect m1 [expr {$xs - 186}] [expr {$y_switch_n + 73}] [expr {$xs - 31}] [expr {$y_switch_n + 125}]
-    both_via1 [expr {$xs - 150}] [expr {$y_switch_n + 99}]
-    both_via2 [expr {$xs - 150}] [expr {$y_switch_n + 99}]
-
-    # pfet source up to the side bar, or for the side switch up to the bias tap
-    if {$k < 6} {
-        both_rect m1 [expr {$xs - 87}] [expr {$y_switch_p + 136}] [expr {$xs - 41}] [expr {$y_side_bar - 25}]
+# bit switches in one row above the diode, each source over its line and the drains joined by a
+# metal1 bus below the row. the cells stand 0.27 um apart, the least diffusion spacing; bit 5's
+# switch, twice as wide, stands 0.42 um higher so that all the stripes start at one height
+set y_switch 5044
+set y_bus 4785
+for {set bit 0} {$bit < 6} {incr bit} {
+    set lx [line_x $bit]
+    set xs [expr {$lx + 54}]
+    if {$bit == 5} {
+        both_place switch5 switch$bit $xs [expr {$y_switch + 84}]
+        set pad_lo 253
+        set y_gate 5460
     } else {
-        both_rect m1 [expr {$xs - 87}] [expr {$y_switch_p + 136}] [expr {$xs - 41}] [expr {$y_bias_tap - 6}]
+        both_place switch switch$bit $xs $y_switch
+        set pad_lo 85
+        set y_gate 5350
+    }
+    set y_rise($bit) $y_gate
+    both_rect m3 [expr {$lx - 30}] [expr {$lowest($bit) - 30}] [expr {$lx + 30}] [expr {$y_switch - 1}]
+    both_via1 $lx [expr {$y_switch - 65}]
+    both_via2 $lx [expr {$y_switch - 65}]
+    both_rect m1 [expr {$xs + 31}] [expr {$y_bus + 25}] [expr {$xs + 77}] [expr {$y_switch - 85}]
+
+    # gate up to a via stack clear of the line's landing
+    both_rect m1 [expr {$xs - 29}] [expr {$y_switch + $pad_lo}] [expr {$xs + 29}] [expr {$y_gate + 30}]
+    both_via1 $xs $y_gate
+    both_via2 $xs $y_gate
+}
+set bus_end [expr {[line_x 5] + 54 + 77}]
+both_rect m1 [expr {$bus_via - 40}] $y_bus $bus_end [expr {$y_bus + 50}]
+both_via1 $bus_via [expr {$y_bus + 25}]
+both_via2 $bus_via [expr {$y_bus + 25}]
+
+# return line down to the drain pin at 3 um from the centre line
+# it runs 9 um from the nearest bit line. beside the line of bit 0, 2.5 um away, it coupled
+# 0.66 fF more into that node, which floats on the unselected side
+set pin_x [expr {$middle - 600}]
+both_rect m3 [expr {$return_x - 40}] [expr {$y_bus - 15}] [expr {$bus_via + 40}] [expr {$y_bus + 65}]
+both_rect m3 [expr {$return_x - 40}] 20 [expr {$return_x + 40}] [expr {$y_bus + 65}]
+both_rect m3 [expr {$return_x - 40}] 20 [expr {$pin_x + 50}] 120
+both_rect m3 [expr {$pin_x - 50}] 0 [expr {$pin_x + 50}] 200
+
+# side lines: an lvt pfet from the bias in a well tied to the bias, an nfet to vss below it, gates
+# joined between the rows
+set xs [expr {$side_line - 72}]
+set y_pull $y_switch
+set y_pass [expr {$y_switch + 290}]
+set y_bias_tap [expr {$y_switch + 560}]
+both_place pull side_pull $xs $y_pull
+both_place pass side_pass $xs $y_pass
+both_rect m1 [expr {$xs - 102}] $tap_top [expr {$xs - 56}] [expr {$y_pull - 73}]
+both_via1 [expr {$xs + 79}] [expr {$y_pull - 31}]
+both_via1 [expr {$xs + 64}] [expr {$y_pass + 36}]
+both_rect m2 [expr {$xs + 45}] [expr {$y_pull - 67}] [expr {$xs + 100}] [expr {$y_pass + 72}]
+both_rect poly [expr {$xs - 35}] [expr {$y_pull + 90}] [expr {$xs + 35}] [expr {$y_pass - 150}]
+both_rect m1 [expr {$xs - 31}] [expr {$y_pull + 43}] [expr {$xs + 31}] [expr {$y_pass - 105}]
+both_rect m1 [expr {$xs - 186}] [expr {$y_pull + 73}] [expr {$xs - 31}] [expr {$y_pull + 125}]
+both_via1 [expr {$xs - 150}] [expr {$y_pull + 99}]
+both_via2 [expr {$xs - 150}] [expr {$y_pull + 99}]
+both_rect m1 [expr {$xs - 87}] [expr {$y_pass + 136}] [expr {$xs - 41}] [expr {$y_bias_tap - 6}]
+both_rect nwell [expr {$xs - 300}] [expr {$y_pull + 90}] [expr {$xs + 180}] [expr {$y_bias_tap + 140}]
+ntap [expr {$xs - 188}] $y_bias_tap [expr {$xs + 40}] [expr {$y_bias_tap + 68}]
+ntap [flip [expr {$xs + 40}]] $y_bias_tap [flip [expr {$xs - 188}]] [expr {$y_bias_tap + 68}]
+
+# side line from the lowest gate to the side pair's drains
+set lowest_gate [expr {[row_y 0] + 66}]
+both_rect m2 [expr {$side_line - 28}] [expr {$lowest_gate - 36}] [expr {$side_line + 28}] [expr {$y_pull - 31}]
+
+# trim tracks on metal2 from each pin to both switches of its bit
+# the tracks are ordered so that no pin's drop meets a switch's rise on metal3
+array set slot {3 0 4 1 1 2 5 3 0 4 2 5}
+proc track_y {bit} {
+    global slot
+    return [expr {5850 + $slot($bit) * 100}]
+}
+proc pin_x_of {bit} {
+    return [expr {3410 + $bit * 320}]
+}
+for {set bit 0} {$bit < 6} {incr bit} {
+    set xs [expr {[line_x $bit] + 54}]
+    set yt [track_y $bit]
+    set px [pin_x_of $bit]
+    set left [expr {min($xs, $px) - 28}]
+    set right [expr {max([flip $xs], $px) + 28}]
+    rect m2 $left [expr {$yt - 28}] $right [expr {$yt + 28}]
+    both_rect m3 [expr {$xs - 30}] [expr {$y_rise($bit) - 30}] [expr {$xs + 30}] [expr {$yt + 30}]
+    both_via2 $xs $yt
+    # trim3's pin drops on the centre line, midway between the rises of bit 5
+    if {$bit == 3} {
+        set px $middle
+    }
+    rect m3 [expr {$px - 30}] [expr {$yt - 30}] [expr {$px + 30}] $height
+    if {$bit != 4} {
+        via2 $px $yt
     }
 }
+# the trim4 pin lands on the p switch's rise, whose via reaches the track
+rect m3 [expr {[pin_x_of 4] - 30}] [expr {[track_y 4] - 40}] [expr {[flip [expr {[line_x 4] + 54}]] + 30}] [expr {[track_y 4] + 40}]
 
-# side bar over the bit switches' pfet sources, fed from the side switch's drains
-set side_x [switch_x 6]
-both_rect m1 [expr {[switch_x 0] - 100}] [expr {$y_side_bar - 25}] [expr {[switch_x 5] - 20}] [expr {$y_side_bar + 25}]
-both_rect m2 [expr {$side_x + 45}] [expr {$y_switch_p + 72}] [expr {$side_x + 100}] [expr {$y_side_bar + 35}]
-both_rect m2 [expr {[switch_x 5] - 58}] [expr {$y_side_bar - 25}] [expr {$side_x + 100}] [expr {$y_side_bar + 35}]
-both_via1 [expr {[switch_x 5] - 30}] $y_side_bar
-
-# bias well and its tap
-both_rect nwell 300 4970 [expr {$side_x + 180}] 5580
-ntap [expr {[switch_x 0] - 100}] $y_bias_tap [expr {$side_x + 40}] [expr {$y_bias_tap + 68}]
-ntap [flip [expr {$side_x + 40}]] $y_bias_tap [flip [expr {[switch_x 0] - 100}]] [expr {$y_bias_tap + 68}]
-
-# gate lines from the lowest row of each bit up to its switch
-for {set k 0} {$k < 6} {incr k} {
-    set gx [gate_x $k]
-    both_rect m2 [expr {$gx - 28}] [expr {$lowest($k) - 36}] [expr {$gx + 28}] [expr {$y_switch_n - 31}]
-}
-
-# control tracks on metal2: trim0_b to trim5_b to both sides, trim6_b to the n side and trim6 to the p side
-set track_base 5640
-proc track_y {t} {
-    global track_base
-    return [expr {$track_base + $t * 100}]
-}
-
-# inverters, pfets above nfets with their gates joined between the rows
-set inverter_pitch 320
-proc inverter_x {k} {
-    global middle inverter_pitch
-    return [expr {$middle + 100 + ($k - 3) * $inverter_pitch}]
-}
+# sign inverter, pfet above nfet with their gates joined between the rows
+set inv_tap 6410
 set y_inv_n 6610
 set y_inv_p 6874
 set y_vdd_tap 7380
-set inv_tap 6410
+set x_inv 5460
 ptap 100 $inv_tap 5600 [expr {$inv_tap + 68}]
 via1 140 [expr {$inv_tap + 34}]
 via2 140 [expr {$inv_tap + 34}]
-for {set k 0} {$k < 7} {incr k} {
-    set x [inverter_x $k]
-    place $cell(inv_n) inv${k}_n $x $y_inv_n
-    place $cell(inv_p) inv${k}_p $x $y_inv_p
-    rect m1 [expr {$x - 67}] [expr {$inv_tap + 74}] [expr {$x - 21}] [expr {$y_inv_n - 73}]
-    rect m1 [expr {$x - 67}] [expr {$y_inv_p + 120}] [expr {$x - 21}] [expr {$y_vdd_tap - 6}]
-    rect poly [expr {$x - 33}] [expr {$y_inv_n + 90}] [expr {$x + 33}] [expr {$y_inv_p - 136}]
-    rect m1 [expr {$x - 29}] [expr {$y_inv_n + 43}] [expr {$x + 29}] [expr {$y_inv_p - 89}]
+place $cell(inv_n) inv_n $x_inv $y_inv_n
+place $cell(inv_p) inv_p $x_inv $y_inv_p
+rect m1 [expr {$x_inv - 67}] [expr {$inv_tap + 74}] [expr {$x_inv - 21}] [expr {$y_inv_n - 73}]
+rect m1 [expr {$x_inv - 67}] [expr {$y_inv_p + 120}] [expr {$x_inv - 21}] [expr {$y_vdd_tap - 6}]
+rect poly [expr {$x_inv - 33}] [expr {$y_inv_n + 90}] [expr {$x_inv + 33}] [expr {$y_inv_p - 136}]
+rect m1 [expr {$x_inv - 29}] [expr {$y_inv_n + 43}] [expr {$x_inv + 29}] [expr {$y_inv_p - 89}]
+set y_in [expr {($y_inv_n + 89 + $y_inv_p - 135) / 2}]
+set trim6_x [expr {$x_inv - 130}]
+rect m1 [expr {$x_inv - 166}] [expr {$y_in - 26}] [expr {$x_inv - 29}] [expr {$y_in + 26}]
+via1 $trim6_x $y_in
+via2 $trim6_x $y_in
+via1 [expr {$x_inv + 44}] [expr {$y_inv_n - 31}]
+via1 [expr {$x_inv + 44}] [expr {$y_inv_p + 36}]
+rect m2 [expr {$x_inv + 18}] [expr {$y_inv_n - 67}] [expr {$x_inv + 70}] [expr {$y_inv_p + 72}]
+via2 [expr {$x_inv + 44}] [expr {$y_inv_n - 31}]
 
-    # input from its pin on the top edge
-    set y_in [expr {($y_inv_n + 89 + $y_inv_p - 135) / 2}]
-    rect m1 [expr {$x - 166}] [expr {$y_in - 26}] [expr {$x - 29}] [expr {$y_in + 26}]
-    via1 [expr {$x - 130}] $y_in
-    via2 [expr {$x - 130}] $y_in
-    set pin_top($k) [expr {$x - 130}]
-
-    # output down to its track
-    via1 [expr {$x + 44}] [expr {$y_inv_n - 31}]
-    via1 [expr {$x + 44}] [expr {$y_inv_p + 36}]
-    rect m2 [expr {$x + 18}] [expr {$y_inv_n - 67}] [expr {$x + 70}] [expr {$y_inv_p + 72}]
-    via2 [expr {$x + 44}] [expr {$y_inv_n - 31}]
-    set t [expr {min($k, 6)}]
-    rect m3 [expr {$x + 14}] [track_y $t] [expr {$x + 74}] [expr {$y_inv_n - 31}]
-    via2 [expr {$x + 44}] [track_y $t]
-}
-
-# tracks and the switch controls down from them
-for {set t 0} {$t < 6} {incr t} {
-    set x [expr {[switch_x $t] - 150}]
-    rect m2 [expr {$x - 28}] [expr {[track_y $t] - 25}] [flip [expr {$x - 28}]] [expr {[track_y $t] + 25}]
-    both_rect m3 [expr {$x - 30}] [expr {$y_switch_n + 99}] [expr {$x + 30}] [track_y $t]
-    both_via2 $x [track_y $t]
-}
-set x [expr {$side_x - 150}]
-rect m2 [expr {$x - 28}] [expr {[track_y 6] - 25}] [expr {[inverter_x 6] + 72}] [expr {[track_y 6] + 25}]
-rect m3 [expr {$x - 30}] [expr {$y_switch_n + 99}] [expr {$x + 30}] [track_y 6]
-via2 $x [track_y 6]
-rect m2 $pin_top(6) [expr {[track_y 7] - 25}] [flip [expr {$x - 28}]] [expr {[track_y 7] + 25}]
-rect m3 [flip [expr {$x + 30}]] [expr {$y_switch_n + 99}] [flip [expr {$x - 30}]] [track_y 7]
-via2 [flip $x] [track_y 7]
-rect m3 [expr {$pin_top(6) - 30}] [track_y 7] [expr {$pin_top(6) + 30}] $height
-via2 $pin_top(6) [track_y 7]
-
-# trim pins down to the inverter inputs
-for {set k 0} {$k < 6} {incr k} {
-    rect m3 [expr {$pin_top($k) - 30}] [expr {$y_in - 40}] [expr {$pin_top($k) + 30}] $height
-}
+# trim6_b to the n side pair and trim6 to the p side pair
+set y_sign_b 6450
+set y_sign 7050
+set x_side_in [expr {$side_line - 72 - 150}]
+rect m3 [expr {$x_inv + 14}] [expr {$y_sign_b - 30}] [expr {$x_inv + 74}] [expr {$y_inv_n - 31}]
+via2 [expr {$x_inv + 44}] $y_sign_b
+rect m2 [expr {$x_side_in - 28}] [expr {$y_sign_b - 28}] [expr {$x_inv + 72}] [expr {$y_sign_b + 28}]
+rect m3 [expr {$x_side_in - 30}] [expr {$y_pull + 69}] [expr {$x_side_in + 30}] [expr {$y_sign_b + 30}]
+via2 $x_side_in $y_sign_b
+rect m2 [expr {$trim6_x - 28}] [expr {$y_sign - 28}] [expr {[flip $x_side_in] + 28}] [expr {$y_sign + 28}]
+rect m3 [expr {[flip $x_side_in] - 30}] [expr {$y_pull + 69}] [expr {[flip $x_side_in] + 30}] [expr {$y_sign + 30}]
+via2 [flip $x_side_in] $y_sign
+rect m3 [expr {$trim6_x - 30}] [expr {$y_in - 30}] [expr {$trim6_x + 30}] $height
+via2 $trim6_x $y_sign
 
 # reference: replicas turned on their side over the tap, load and mirror pfets above them
 set y_replica 6640
@@ -329,9 +342,9 @@ foreach dx {-516 0 516} {
     rect m1 [expr {$sx - 23}] [expr {$y_load + 236}] [expr {$sx + 23}] [expr {$y_vdd_tap - 6}]
 }
 
-# bias: mirror drains down to the bias wells' taps and to the local diode
+# bias: mirror drains down to the side pairs' wells and to the local diode
 set y_bias [expr {$y_bias_tap + 34}]
-set x_bias_tap [expr {$side_x + 20}]
+set x_bias_tap [expr {$side_line - 72 - 52}]
 foreach dx {-258 258} {
     via1 [expr {$x_mirror + $dx}] [expr {$y_load + 36}]
 }
@@ -370,9 +383,11 @@ pin drain_n m3 [expr {$pin_x - 50}] 0 [expr {$pin_x + 50}] 200
 pin drain_p m3 [flip [expr {$pin_x + 50}]] 0 [flip [expr {$pin_x - 50}]] 200
 pin nbt m2 0 [expr {$y_nbt - 28}] 200 [expr {$y_nbt + 28}]
 pin nbt_sw m2 0 [expr {$y_nbt_sw - 28}] 200 [expr {$y_nbt_sw + 28}]
-for {set k 0} {$k < 7} {incr k} {
-    pin trim$k m3 [expr {$pin_top($k) - 30}] [expr {$height - 200}] [expr {$pin_top($k) + 30}] $height
+for {set bit 0} {$bit < 6} {incr bit} {
+    set px [pin_x_of $bit]
+    pin trim$bit m3 [expr {$px - 30}] [expr {$height - 200}] [expr {$px + 30}] $height
 }
+pin trim6 m3 [expr {$trim6_x - 30}] [expr {$height - 200}] [expr {$trim6_x + 30}] $height
 
 gds write $out_dir/trim_dac.gds
 quit -noprompt
