@@ -16,7 +16,8 @@ from .schematic import SchematicError, run_deck, signoff_files
 from .spectrum import SpectrumError, figures, tones
 
 MAX_CODE = 63
-# each dac's gain is read at half scale, near the codes that the worst samples need
+# each dac's gain is read between half scale of either sign, which spans the codes that the worst
+# samples need and cancels what the two signs share
 PROBE_CODE = 32
 # the tone's peak differential input, which the carrier figures are referred to
 LEVEL = 0.15
@@ -96,12 +97,23 @@ class TrimSession:
         return phasor(path, F_LO)[0]
 
 
+def span(step_i, step_q):
+    """How far apart in phase the two dacs move the carrier, as the sine of the angle between their steps,
+    scaled by the smaller step over the larger: 1 for equal steps in quadrature, 0 where one dac moves
+    nothing or both move it along one line."""
+    largest = max(abs(step_i), abs(step_q))
+    return 0.0 if largest == 0 else abs((step_i.conjugate() * step_q).imag) / largest**2
+
+
 def search(trim, name):
-    """Codes of one range from its carrier at code zero and one probe code of each dac, then one correction."""
+    """Codes of one range from its carrier at code zero and each dac at both signs of a probe code, then one correction."""
     result = RangeResult()
     result.zero = trim.carrier(f"{name}_zero", 0, 0)
-    result.step_i = (trim.carrier(f"{name}_probe_i", PROBE_CODE, 0) - result.zero) / PROBE_CODE
-    result.step_q = (trim.carrier(f"{name}_probe_q", 0, PROBE_CODE) - result.zero) / PROBE_CODE
+    steps = []
+    for dac, codes in (("i", ((PROBE_CODE, 0), (-PROBE_CODE, 0))), ("q", ((0, PROBE_CODE), (0, -PROBE_CODE)))):
+        plus, minus = (trim.carrier(f"{name}_probe_{dac}{sign}", *code) for sign, code in zip("pn", codes))
+        steps.append((plus - minus) / (2 * PROBE_CODE))
+    result.step_i, result.step_q = steps
 
     # the probes see the dacs' mismatch at half scale only, so the first codes are corrected once
     # from the carrier that they leave
@@ -142,6 +154,7 @@ def session_figures(results):
             printed[f"drift_{label}_{name}_db"] = carrier_db(held_wanted, held)
         printed[f"step_i_{name}_db"] = carrier_db(wanted, result.step_i)
         printed[f"step_q_{name}_db"] = carrier_db(wanted, result.step_q)
+        printed[f"span_{name}"] = span(result.step_i, result.step_q)
     return printed
 
 

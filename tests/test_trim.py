@@ -103,6 +103,26 @@ def test_search_keeps_the_first_codes_where_the_correction_is_worse():
     assert result.codes == first
 
 
+@pytest.mark.parametrize(
+    "step_i, step_q, expected",
+    [(1e-5, 1e-5j, 1.0), (1e-5, -2e-5j, 0.5), (1e-5, 3e-5, 0.0), (1e-5, 0j, 0.0), (0j, 0j, 0.0)],
+    ids=["quadrature", "unequal", "parallel", "dead", "both dead"],
+)
+def test_span_of_two_steps(step_i, step_q, expected):
+    assert trim.span(step_i, step_q) == pytest.approx(expected, abs=1e-12)
+
+
+def test_dac_whose_sign_does_nothing_leaves_no_span():
+    class SignInert(FakeTrim):
+        def carrier(self, name, code_i, code_q, bi_dc=0.0, temperature=None):
+            return super().carrier(name, code_i, abs(code_q), bi_dc, temperature)
+
+    result = trim.search(SignInert(carrier_for(10, 10)), "hi")
+    assert abs(result.step_q) == pytest.approx(0, abs=1e-15)
+    assert trim.span(result.step_i, result.step_q) == pytest.approx(0, abs=1e-9)
+    assert trim.span(STEP_I, STEP_Q) > 0.85
+
+
 def test_carrier_db_refers_to_the_wanted_amplitude():
     assert trim.carrier_db(0.1, 1e-4) == pytest.approx(60, abs=1e-9)
     assert trim.carrier_db(0.1, 1e-4j) == pytest.approx(60, abs=1e-9)
