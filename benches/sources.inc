@@ -9,11 +9,12 @@ vsup vdd 0 {vdd}
 iref iref 0 50u
 
 * baseband at bb_cm through 500 ohm per side, q lagging i
-* the ac value serves only as the input that .noise asks for
-vbi_p bb_src_ip 0 ac 1 sin({bb_cm+bi_dc/2} {bb_amp} {fbb} 0 0 {90+bb_phase})
-vbi_n bb_src_in 0 sin({bb_cm-bi_dc/2} {bb_amp} {fbb} 0 0 {270+bb_phase})
-vbq_p bb_src_qp 0 sin({bb_cm+bq_dc/2} {bb_amp} {fbb} 0 0 {bb_phase})
-vbq_n bb_src_qn 0 sin({bb_cm-bq_dc/2} {bb_amp} {fbb} 0 0 {180+bb_phase})
+* ac_i and ac_q are differential small-signal inputs for the model's ac runs, zero elsewhere
+.param ac_i=0 ac_q=0
+vbi_p bb_src_ip 0 ac {ac_i/2} sin({bb_cm+bi_dc/2} {bb_amp} {fbb} 0 0 {90+bb_phase})
+vbi_n bb_src_in 0 ac {ac_i/2} 180 sin({bb_cm-bi_dc/2} {bb_amp} {fbb} 0 0 {270+bb_phase})
+vbq_p bb_src_qp 0 ac {ac_q/2} sin({bb_cm+bq_dc/2} {bb_amp} {fbb} 0 0 {bb_phase})
+vbq_n bb_src_qn 0 ac {ac_q/2} 180 sin({bb_cm-bq_dc/2} {bb_amp} {fbb} 0 0 {180+bb_phase})
 rbi_p bb_src_ip bbi_p 500
 rbi_n bb_src_in bbi_n 500
 rbq_p bb_src_qp bbq_p 500

@@ -870,19 +870,20 @@ def spec_table(data):
 def params_table(data):
     lines = [
         "| range | corner | gain (dB) | gain phase (deg) | e (%) | phi (deg) | kI (1/V2) | kI phase (deg) | kQ (1/V2) | kQ phase (deg) "
-        "| dI (mV) | dQ (mV) | noise (nV/rtHz) | fitted pole (GHz) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| dI (mV) | dQ (mV) | noise (nV/rtHz) | fitted pole (GHz) | pI (GHz) | pQ (GHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (bench, corner), record in data["models"].items():
         params = record["params"]
         figures = model.describe(params)
         pole = figures["pole_ghz"]
+        paths = " | ".join("none" if not math.isfinite(figures[name]) else f"{figures[name]:.3f}" for name in ("pole_i_ghz", "pole_q_ghz"))
         lines.append(
             f"| {'full' if bench == 'model' else 'low-power'} | {corner} | {figures['gain_db']:.2f} "
             f"| {math.degrees(np.angle(params.G)):.1f} | {figures['gain_error_pct']:.3f} | {figures['phase_error_deg']:.3f} "
             f"| {figures['k_i_per_v2']:.3f} | {figures['k_i_deg']:.1f} | {figures['k_q_per_v2']:.3f} | {figures['k_q_deg']:.1f} "
             f"| {figures['offset_i_mv']:.3f} | {figures['offset_q_mv']:.3f} "
-            f"| {figures['noise_nv_rthz']:.2f} | {'none' if not math.isfinite(pole) else f'{pole:.2f}'} |"
+            f"| {figures['noise_nv_rthz']:.2f} | {'none' if not math.isfinite(pole) else f'{pole:.2f}'} | {paths} |"
         )
     return lines
 
@@ -1056,8 +1057,9 @@ def document(data, pictures, layout_link):
         "",
         "## Behavioural model",
         "",
-        "The model gives the output envelope as y = G [(1 + e) I (1 - kI I^2) + j exp(-j phi) Q (1 - kQ Q^2) + dI + j dQ] + n "
-        "with the trim DACs at zero. Its parameters are taken at each corner from one session of the whole modulator with the "
+        "The model gives the output envelope as y = G [(1 + e) I' (1 - kI I'^2) + j exp(-j phi) Q' (1 - kQ Q'^2) + dI + j dQ] + n "
+        "with the trim DACs at zero, where I' and Q' are the baseband inputs through one real pole each, pI and pQ, "
+        "the cells' own paths ahead of their switches. Its parameters are taken at each corner from one session of the whole modulator with the "
         f"extracted core, by the benches model (full range) and model_lo (low-power range) (`model`, {run.names()}). "
         "The output noise density is an estimate from .noise with the switches held in each of their four states, "
         "averaged in power.",
@@ -1067,7 +1069,9 @@ def document(data, pictures, layout_link):
         "table, they come from the drawn core's LO feedthrough through its wiring. The complex third-order coefficients "
         f"kI and kQ of each cell on its own input are fitted to DC levels up to {model.FIT_AMPLITUDE * 1e3:.0f} mV. The pole is an empirical single-pole fit of "
         f"the gain against LO frequency and is valid only from {model.FIT_LOS[0] / 1e9:g} to "
-        f"{model.FIT_LOS[1] / 1e9:g} GHz.",
+        f"{model.FIT_LOS[1] / 1e9:g} GHz. pI and pQ are fitted to each path's phase at "
+        f"{model.TONE_FREQUENCY / 1e6:.0f} MHz in AC runs with the switches held, both referred to the I pins, "
+        "and are none in a parameter record made before they were measured.",
         "",
         *params_table(data),
         "",

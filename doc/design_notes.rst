@@ -392,7 +392,34 @@ Mismatch with the switched degeneration
 
 More degeneration lets more of the tail mismatch through to the carrier. On 16 samples at tt (``signoff sim signoff/rawiqmodulator.toml tx_hi tx_lo --corner tt --samples 16``, every block extracted) the worst untrimmed carrier reads 37.4 dB in the full range and 34.5 dB in the low-power range, and the worst sideband 47.5 and 45.9 dB, against 36.5, 35.9, 42.0 and 41.9 dB before. The switched path adds six devices to the netlist, and ngspice draws mismatch in the order of the instances, so these samples are other draws than the earlier ones, which is why the full range moves at all.
 
-The same new draws take the row model_sideband_agreement to 2.19 dB in sample 2, against its limit of 1.5 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``). Sample 2 has the smallest image of the set, 61.0 dB from the model and 58.8 dB on the transistors. Its tone run, repeated by hand from the session's own netlist and header, reads 59.0 dB at a third of the amplitude and 59.6 and 60.0 dB at a 20 and 10 MHz tone, so the part of the image that the model misses grows with the baseband frequency. With 50 ohm baseband sources in place of 500 ohm it reads 58.8 dB again, so that part does not come from the input network, and 20 fF more on every drain node moved it by 0.1 dB, so the drain lines' plane (8 fF a node) is not its cause either. The model takes its I/Q balance from DC runs only, and the part that it misses is of the same size in both designs: the difference of the two image amplitudes, a lower bound of that part, is up to 2.5e-4 of the wanted sideband in the new 16 samples and up to 2.1e-4 in the 16 samples of the design before the change, which met the row at 1.26 dB (the same command on that design). The row is missed. A model with the I/Q balance taken at the tone's frequency would hold it; the circuit was not changed for it.
+The same new draws take the row model_sideband_agreement to 2.19 dB in sample 2, against its limit of 1.5 dB (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16``). Sample 2 has the smallest image of the set, 61.0 dB from the model and 58.8 dB on the transistors. Its tone run, repeated by hand from the session's own netlist and header, reads 59.0 dB at a third of the amplitude and 59.6 and 60.0 dB at a 20 and 10 MHz tone, so the part of the image that the model misses grows with the baseband frequency. With 50 ohm baseband sources in place of 500 ohm it reads 58.8 dB again, which seemed to rule out the input network (the entry The model's image at the baseband frequency shows why it does not), and 20 fF more on every drain node moved it by 0.1 dB, so the drain lines' plane (8 fF a node) is not its cause either. The model takes its I/Q balance from DC runs only, and the part that it misses is of the same size in both designs: the difference of the two image amplitudes, a lower bound of that part, is up to 2.5e-4 of the wanted sideband in the new 16 samples and up to 2.1e-4 in the 16 samples of the design before the change, which met the row at 1.26 dB (the same command on that design). The row is missed. A model with the I/Q balance taken at the tone's frequency would hold it; the circuit was not changed for it.
+
+The model's image at the baseband frequency
+-------------------------------------------
+
+The row model_sideband_agreement read 2.24 dB in sample 2 at tt, with 61.02 dB of sideband suppression from the model against 58.77 dB on the transistors (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 2 -j 2``, model against the extracted blocks). The other samples of the 16 read 0.04 to 1.06 dB.
+
+Cause: the model took its I/Q balance from DC runs only, while each cell's path ahead of its switches turns the baseband phase, and the two cells' paths differ by a few tenths of a milliradian at 40 MHz. The figures below come from copies of sample 2's session deck, run beside signoff's ``.spiceinit``, every block extracted.
+
+- AC runs with the switches held as for .noise put the pole of each 500 ohm source into its pins near 360 MHz (about 0.9 pF a side). At 40 MHz the Q pins lag the I pins by 0.14 mrad, and the Q cell's drains lag the I cell's by 0.31 mrad, so about half of the difference lies in the input networks and half in the transconductors and drain nodes, where it also moves with the held state of the switches.
+- With the delay of the wanted sideband removed, the transistors' image over the wanted sideband differs from the DC model's by (-1.19 - 2.34j)e-4. The held AC runs account for (+0.07 - 1.67j)e-4 of it, with the sign that the model's envelope convention gives (the image sees conj(hI) and conj(hQ)).
+- The 50 ohm runs did not leave the image alone. The tone run reads 58.66 dB, but DC runs with 50 ohm sources move the DC balance e by -2.5e-4 and the gain referred to the pins by 0.09 dB, as in the tone run, so the part of the input network that 50 ohm removed was replaced by a different DC balance. The gates see more than the differential voltage at the pins when the source is 500 ohm.
+- The real part of the difference does not grow with frequency. The DC runs of sample 2 continued to 13.3 ns read e = -6.5e-4 at the 4.67 ns where the session measures it and -8.6e-4 at 13.3 ns, still moving, and phi 0.07 mrad more negative, so the DC runs are settled only to about 2e-4. That is about -1.0e-4 of the image ratio's real part.
+
+Fix: the model carries one real pole on each cell's baseband path (pI and pQ, ``pole_i`` and ``pole_q``). The session holds the switches in two of their four states and runs AC analyses from the I source alone and then the Q source alone, at 1 MHz and 40 MHz (three points, because ngspice's linear sweep of two points runs only the first). pI is fitted to the phase of the I cell's drains over its pins, and pQ to that phase turned by the phase between the output's responses to the Q and the I source. Both poles are therefore referred to the I pins, where the tone runs measure their input, and the Q path includes the difference of the two input networks. The four AC runs add about 2 s to a session of 3 to 4 minutes (the noise and AC part of the session deck alone, 3.7 s without and 5.4 s with them).
+
+Result, on the same 16 samples (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 16 -j 2``, model against the extracted blocks): the difference reads 0.00 to 0.80 dB, the worst in sample 2 (59.57 dB against 58.77 dB). The same parameters with pI and pQ exchanged, which turns the sign of the paths' difference, read up to 3.92 dB. The row model_sideband_slow had not been run since the switched degeneration. Its 16 samples at ss_cold read 0.01 to 0.49 dB (``signoff sim signoff/rawiqmodulator.toml qam16 --corner ss_cold --samples 16 -j 2``), and the same parameters without the poles read up to 2.43 dB, in sample 2, so that row was missed as well. Without mismatch the fitted poles are equal to 0.01 % and lie at 3.64 GHz at tt, 8.0 GHz at ss_cold and 2.3 GHz at ff_hot in the full range, and 2.9, 13.5 and 1.6 GHz in the low-power range. A pole fitted to a phase alone also sets the path's magnitude, which moves the model's SSB gain by 0.003 dB at most (ff_hot, low-power range).
+
+Open: the DC runs' settling was not changed, because running them to 13.3 ns would take about 2.9 times their transient time in every session. It makes most of what is left in sample 2: with e and phi moved by their drift from 4.67 to 13.3 ns, the model reads 59.01 dB there (0.24 dB from the transistors), computed offline from the session's parameters.
+
+Notes of ngspice inside printed figures
+---------------------------------------
+
+The first session with the AC runs stopped with "ac_i_pp_pin_low: real and imaginary parts printed 0 and 1 times" (``signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0``). Its log held "ac_i_ppNote: Starting dynamic gmin stepping" and, four notes later, the rest of the line.
+
+Cause: ``rawiqmodulator.schematic.simulate`` read ngspice's stderr into the same pipe as its stdout. ngspice writes its notes to stderr unbuffered and its printed figures to stdout in blocks, so a note of the next operating point can land inside a printed line. An error message landing there would also have escaped the failure check, which looks for it at the start of a line.
+
+Fix: the two streams are read apart, figures are parsed from stdout alone, and every line of both is checked for failures. The log holds stdout followed by stderr.
 
 Ground-return balance of the mirrored cells
 -------------------------------------------

@@ -19,7 +19,7 @@ from .schematic import SchematicError, run_deck, signoff_files, simulate
 from .spectrum import SpectrumError, figures, tones
 
 F_LO = 2.4e9
-F_BB = 40e6
+F_BB = model.TONE_FREQUENCY
 POLE_LOS = model.FIT_LOS
 CHECK_LO = 2.0e9
 
@@ -38,6 +38,16 @@ SAVE_FROM = 2.5e-9
 TX_STOP = 75e-9
 NOISE_STATES = ((1, 1), (1, -1), (-1, 1), (-1, -1))
 HOLD_TEST = 1e-3
+
+# each cell's baseband path, switches held in both states of each cell, from a low frequency to the tone's;
+# ngspice's linear sweep of two points runs only one, so three are run and the middle one goes unused
+AC_STATES = ((1, 1), (-1, -1))
+AC_LOW = 1e6
+AC_POINTS = 3
+AC_NODES = {
+    "i": {"out": ("out_p", "out_n"), "pin": ("bbi_p", "bbi_n"), "drain": ("xdut.drain_ip", "xdut.drain_in")},
+    "q": {"out": ("out_p", "out_n")},
+}
 
 CONFIG = "signoff/rawiqmodulator.toml"
 QAM_SEED = model.QAM_SEED
@@ -93,7 +103,8 @@ def control(tone_runs=()):
     lines = [
         ".control",
         "set num_threads=1",
-        "save v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.lbi_p) v(xdut.lbi_n) v(xdut.lbq_p) v(xdut.lbq_n)",
+        "save v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.lbi_p) v(xdut.lbi_n) v(xdut.lbq_p) v(xdut.lbq_n) "
+        "v(xdut.drain_ip) v(xdut.drain_in)",
         "alterparam bb_amp=0",
     ]
 
@@ -150,8 +161,26 @@ def control(tone_runs=()):
             "print noise_held",
         ]
 
+    # ac runs from each cell's own source with the switches held
+    for sign_i, sign_q in AC_STATES:
+        for cell in AC_NODES:
+            lines += [
+                f"alterparam hold_i={'' if sign_i > 0 else '-'}$hold_i",
+                f"alterparam hold_q={'' if sign_q > 0 else '-'}$hold_q",
+                f"alterparam ac_i={1 if cell == 'i' else 0}",
+                f"alterparam ac_q={1 if cell == 'q' else 0}",
+                "reset",
+                f"ac lin {AC_POINTS} {AC_LOW:g} {F_BB:g}",
+            ]
+            for node, (plus, minus) in AC_NODES[cell].items():
+                lines.append(f"let ac_{node} = v({plus}) - v({minus})")
+                for point, index in (("low", 0), ("tone", AC_POINTS - 1)):
+                    name = ac_name(cell, (sign_i, sign_q), node, point)
+                    lines += [f"let {name}_re = real(ac_{node}[{index}])", f"let {name}_im = imag(ac_{node}[{index}])"]
+                    lines.append(f"print {name}_re {name}_im")
+
     # tone runs on the transistors, as the tx and sweep benches make them
-    lines += ["alterparam hold_i=0", "alterparam hold_q=0"]
+    lines += ["alterparam hold_i=0", "alterparam hold_q=0", "alterparam ac_i=0", "alterparam ac_q=0"]
     for run in tone_runs:
         lines += [
             f"alterparam bb_amp={run.amplitude / 2:g}",
@@ -162,6 +191,10 @@ def control(tone_runs=()):
         ]
     lines += [".endc"]
     return lines
+
+
+def ac_name(cell, state, node, point):
+    return f"ac_{cell}_{''.join('p' if sign > 0 else 'm' for sign in state)}_{node}_{point}"
 
 
 def session_deck(deck, header, netlist, tone_runs=()):
@@ -206,13 +239,14 @@ def cell_fit(levels, responses):
     return complex(r0), complex(-slope / r0)
 
 
-def solve(cells, zero, pole_responses, noise_held, trims=(0j, 0j)):
+def solve(cells, zero, pole_responses, noise_held, trims=(0j, 0j), baseband_poles=(math.inf, math.inf)):
     """Model parameters from each cell's responses per volt (envelope convention) and the noise points.
 
     cells maps "i" and "q" to the levels and responses of that cell alone, zero is the output phasor with both
     inputs at the common mode, pole_responses maps lo frequencies to the i cell's response at one level,
-    noise_held holds the output noise density of each held state, and trims the output phasors of the i and
-    the q cell's trim dac at TRIM_PROBE, the other at zero, less zero.
+    noise_held holds the output noise density of each held state, trims the output phasors of the i and
+    the q cell's trim dac at TRIM_PROBE, the other at zero, less zero, and baseband_poles the poles of the
+    i and q cells' baseband paths.
     """
     r0_i, k_i = cell_fit(*cells["i"])
     r0_q, k_q = cell_fit(*cells["q"])
@@ -242,12 +276,64 @@ def solve(cells, zero, pole_responses, noise_held, trims=(0j, 0j)):
     return model.Parameters(
         G=gain, e=float(e), phi=float(phi), kI=k_i, kQ=k_q,
         dI=float(offset.real), dQ=float(offset.imag), noise=noise, f_lo=F_LO, pole=pole,
-        trim_i=trim_i, trim_q=trim_q,
+        trim_i=trim_i, trim_q=trim_q, pole_i=baseband_poles[0], pole_q=baseband_poles[1],
     )
 
 
-def parameters(folder, noise_held):
-    """Model parameters from the session's dc runs and held-switch noise points."""
+def pole_from_phase(phase, low, high):
+    """The real pole whose response at high, over its response at low, turns by phase (negative, a lag), Hz."""
+    # tan(-phase) = (high - low) x / (1 + low high x^2) with x = 1 / pole, taking the root that is small at low = 0
+    lag = math.tan(-phase)
+    span = high - low
+    discriminant = span**2 - 4 * lag**2 * low * high
+    if not (0 < -phase < math.pi / 2) or discriminant < 0:
+        raise CharacteriseError(
+            f"a path that turns by {phase:+.4g} rad from {low / 1e6:g} to {high / 1e6:g} MHz fits no real pole"
+        )
+    return (span + math.sqrt(discriminant)) / (2 * lag)
+
+
+def ac_responses(text):
+    """Each cell's ac response at each node and point of each held state, from the session's printed figures."""
+    responses = {}
+    for state in AC_STATES:
+        for cell, nodes in AC_NODES.items():
+            for node in nodes:
+                for point in ("low", "tone"):
+                    name = ac_name(cell, state, node, point)
+                    parts = [printed(text, f"{name}_{part}") for part in ("re", "im")]
+                    if any(len(values) != 1 for values in parts):
+                        counts = " and ".join(str(len(values)) for values in parts)
+                        raise CharacteriseError(f"{name}: real and imaginary parts printed {counts} times, needs exactly once each")
+                    value = complex(parts[0][0], parts[1][0])
+                    if value == 0 or not cmath.isfinite(value):
+                        raise CharacteriseError(f"{name} is {value}, so no path can be read from it")
+                    responses[cell, state, node, point] = value
+    return responses
+
+
+def baseband_poles(responses, low=AC_LOW, high=F_BB):
+    """Poles of the i and q cells' baseband paths, both referred to the i pins.
+
+    The i path runs from the i pins to the i cell's drains, ahead of the switches, so the network that
+    both cells share after them drops out. The q path is the i path times the ratio of the output's
+    response to the q source over its response to the i source, which carries every difference between
+    the two cells, their input networks included. Each is normalised to its value at low and averaged
+    over the held states before its pole is fitted to its phase at high.
+    """
+    def normalised(cell, state, node, reference=None):
+        ratio = {point: responses[cell, state, node, point] for point in ("low", "tone")}
+        if reference:
+            ratio = {point: ratio[point] / responses[(*reference, point)] for point in ratio}
+        return ratio["tone"] / ratio["low"]
+
+    path_i = np.mean([normalised("i", state, "drain", ("i", state, "pin")) for state in AC_STATES])
+    ratio = np.mean([normalised("q", state, "out", ("i", state, "out")) for state in AC_STATES])
+    return tuple(pole_from_phase(cmath.phase(path), low, high) for path in (path_i, path_i * ratio))
+
+
+def parameters(folder, noise_held, poles):
+    """Model parameters from the session's dc runs, held-switch noise points and baseband poles."""
     cells = {}
     for cell, column in (("i", 1), ("q", 2)):
         levels, responses = [], []
@@ -263,7 +349,7 @@ def parameters(folder, noise_held):
         mhz = round(f_lo / 1e6)
         pole_responses[f_lo], _ = cell_response(folder, f"i_p_{mhz}", f"i_n_{mhz}", f_lo, 1)
     trims = tuple(phasor(folder / f"{name}.raw", F_LO)[0] - zero for name in ("trim_i", "trim_q"))
-    return solve(cells, zero, pole_responses, noise_held, trims)
+    return solve(cells, zero, pole_responses, noise_held, trims, poles)
 
 
 def printed(text, name):
@@ -301,7 +387,7 @@ def characterise(deck, tone_runs=(), timeout=3600):
     path = folder / f"{Path(deck).stem}_session.sp"
     path.write_text(session_deck(deck, header, netlist, tone_runs))
     text = simulate(path, timeout)
-    params = parameters(folder, printed(text, "noise_held"))
+    params = parameters(folder, printed(text, "noise_held"), baseband_poles(ac_responses(text)))
     (folder / "params.json").write_text(json.dumps(params.to_json(), indent=1) + "\n")
 
     tx = {}

@@ -78,7 +78,11 @@ def run_deck(deck, header, netlist):
 
 
 def simulate(path, timeout):
-    """Run ngspice on path in its folder, write its log beside it, and return the log's text."""
+    """Run ngspice on path in its folder, write its log beside it, and return what it printed on stdout.
+
+    The two streams are read apart because ngspice writes its notes unbuffered, and through a pipe they
+    would land in the middle of the printed lines. The log holds stdout and then stderr.
+    """
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SchematicError("ngspice is not on PATH")
@@ -88,16 +92,17 @@ def simulate(path, timeout):
             [ngspice, "-b", path.name],
             cwd=path.parent,
             stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            stderr=subprocess.PIPE,
             text=True,
             errors="replace",
             timeout=timeout,
         )
     except subprocess.TimeoutExpired:
         raise SchematicError(f"{path}: ngspice ran longer than {timeout:g} s") from None
-    log.write_text(done.stdout)
+    log.write_text(done.stdout + done.stderr)
 
-    failures = [line.strip() for line in done.stdout.splitlines() if FAILURE.search(line)]
+    lines = done.stdout.splitlines() + done.stderr.splitlines()
+    failures = [line.strip() for line in lines if FAILURE.search(line)]
     if failures:
         raise SchematicError(f"{log}: ngspice: {failures[0]}")
     if done.returncode != 0:

@@ -18,6 +18,9 @@ OFFSET = 1e-3 - 2e-3j
 TRIM_I = 6e-5 * cmath.exp(0.2j)
 TRIM_Q = 5.5e-5 * cmath.exp(0.2j + 1.5j)
 POLE = 4.2e9
+# baseband paths of the two cells, referred to the i pins
+PATH_POLE_I = 4.2e9
+PATH_POLE_Q = 3.9e9
 NOISE = (4.4e-9, 4.6e-9, 4.5e-9, 4.5e-9)
 
 
@@ -133,12 +136,14 @@ def session_runs(folder):
 
 def test_set_cubic_is_read_back_from_the_dc_runs(tmp_path):
     session_runs(tmp_path)
-    check_set_parameters(characterise.parameters(tmp_path, NOISE), rel=2e-4)
+    p = characterise.parameters(tmp_path, NOISE, (PATH_POLE_I, PATH_POLE_Q))
+    check_set_parameters(p, rel=2e-4)
+    assert (p.pole_i, p.pole_q) == (PATH_POLE_I, PATH_POLE_Q)
 
 
 def test_trim_gains_are_read_back_from_the_dc_runs(tmp_path):
     session_runs(tmp_path)
-    p = characterise.parameters(tmp_path, NOISE)
+    p = characterise.parameters(tmp_path, NOISE, (PATH_POLE_I, PATH_POLE_Q))
     for found, value in ((p.trim_i, TRIM_I), (p.trim_q, TRIM_Q)):
         assert found.real == pytest.approx(value.real, rel=2e-4)
         assert found.imag == pytest.approx(value.imag, rel=2e-4)
@@ -151,7 +156,7 @@ def test_trim_gains_are_read_back_from_the_dc_runs(tmp_path):
 def test_am_to_pm_keeps_its_sign_from_the_dc_runs_to_the_tone(tmp_path):
     # the set cells' output at the lo leads more at a larger dc level, and so must the model's lower sideband
     session_runs(tmp_path)
-    p = characterise.parameters(tmp_path, NOISE)
+    p = characterise.parameters(tmp_path, NOISE, (PATH_POLE_I, PATH_POLE_Q))
     leads = []
     for cell, column in (("i", 1), ("q", 2)):
         responses = [characterise.cell_response(tmp_path, f"{cell}_p{level}", f"{cell}_n{level}", 2.4e9, column)[0] for level in ("100", "300")]
@@ -214,10 +219,28 @@ def test_session_holds_every_run_once():
     writes = [line for line in lines if line.startswith("write ")]
     names = [line.split()[1] for line in writes]
     assert names == [f"{run.name}.raw" for run in characterise.dc_runs()] + ["tx_2400_150.raw", "tx_2400_300.raw"]
-    assert lines.count("reset") == len(characterise.dc_runs()) + 1 + len(characterise.NOISE_STATES) + len(tones)
+    ac_runs = len(characterise.AC_STATES) * len(characterise.AC_NODES)
+    assert lines.count("reset") == len(characterise.dc_runs()) + 1 + len(characterise.NOISE_STATES) + ac_runs + len(tones)
+    assert sum(line.startswith("ac lin 3 1e+06 4e+07") for line in lines) == ac_runs
     assert [line for line in lines if line.startswith("alterparam bb_amp")] == ["alterparam bb_amp=0", "alterparam bb_amp=0.075", "alterparam bb_amp=0.15"]
     assert sum(line.startswith("noise ") for line in lines) == len(characterise.NOISE_STATES)
     assert not any(line.startswith(("source", ".include")) for line in lines)
+
+
+def test_session_prints_every_ac_figure_that_the_poles_read():
+    printed = {name for line in characterise.control() if line.startswith("print ac_") for name in line.split()[1:]}
+    expected = {
+        f"{characterise.ac_name(cell, state, node, point)}_{part}"
+        for state in characterise.AC_STATES
+        for cell, nodes in characterise.AC_NODES.items()
+        for node in nodes
+        for point in ("low", "tone")
+        for part in ("re", "im")
+    }
+    assert printed == expected
+    assert characterise.ac_name("q", (-1, -1), "out", "tone") == "ac_q_mm_out_tone"
+    holds = [line for line in characterise.control() if line.startswith("alterparam hold_")]
+    assert holds[-6:] == ["alterparam hold_i=-$hold_i", "alterparam hold_q=-$hold_q"] * 2 + ["alterparam hold_i=0", "alterparam hold_q=0"]
 
 
 def test_printed_values_are_parsed_and_garbage_refused():
@@ -232,3 +255,92 @@ def test_options_of_another_bench_are_refused(args, capsys):
         characterise.main(args)
     assert stop.value.code == 2
     assert "takes" in capsys.readouterr().err
+
+
+# baseband paths from the held-switch ac runs
+
+def pole(frequency, value):
+    return 1 / (1 + 1j * frequency / value)
+
+
+def ac_text(pole_i=PATH_POLE_I, pole_q=PATH_POLE_Q, leave_out=None, replace=None):
+    """What the session prints for the pin, drain and output responses of paths with the set poles.
+
+    Both cells share the network after the switches, whose response and sign change with the held state.
+    """
+    lines = []
+    for state, shared_gain, shared_pole in (((1, 1), 0.65, 1.9e9), ((-1, -1), -0.64, 2.1e9)):
+        for point, frequency in (("low", characterise.AC_LOW), ("tone", characterise.F_BB)):
+            pin_i = pole(frequency, 360e6)
+            drain_i = -0.43 * pin_i * pole(frequency, pole_i)
+            values = {
+                ("i", "pin"): pin_i,
+                ("i", "drain"): drain_i,
+                ("i", "out"): drain_i * shared_gain * pole(frequency, shared_pole),
+                # the q cell seen at the output, referred to the i pins, with a gain and phase of its own at dc
+                ("q", "out"): 0.43j * pin_i * pole(frequency, pole_q) * shared_gain * pole(frequency, shared_pole) * (1 + 0.002j),
+            }
+            for (cell, node), value in values.items():
+                name = characterise.ac_name(cell, state, node, point)
+                for part, number in (("re", value.real), ("im", value.imag)):
+                    key = f"{name}_{part}"
+                    if key == leave_out:
+                        continue
+                    lines.append(f"{key} = {number:.10e}")
+    text = "\n".join(lines) + "\n"
+    if replace:
+        old, new = replace
+        assert old in text
+        text = text.replace(old, new, 1)
+    return text
+
+
+def test_set_poles_are_read_back_from_the_ac_figures():
+    pole_i, pole_q = characterise.baseband_poles(characterise.ac_responses(ac_text()))
+    assert pole_i == pytest.approx(PATH_POLE_I, rel=1e-6)
+    assert pole_q == pytest.approx(PATH_POLE_Q, rel=1e-6)
+    swapped = characterise.baseband_poles(characterise.ac_responses(ac_text(pole_i=PATH_POLE_Q, pole_q=PATH_POLE_I)))
+    assert swapped == pytest.approx((PATH_POLE_Q, PATH_POLE_I), rel=1e-6)
+
+
+def test_pole_from_phase_counts_the_low_point():
+    low, high = 1e6, 40e6
+    phase = cmath.phase(pole(high, 2e9) / pole(low, 2e9))
+    assert characterise.pole_from_phase(phase, low, high) == pytest.approx(2e9, rel=1e-9)
+    # taken from the tone point alone, the same phase reads a pole 2.6 % high
+    assert high / math.tan(-phase) == pytest.approx(2e9 * 40 / 39, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase", [0.0, 2e-3, -1.6])
+def test_a_path_that_does_not_lag_fits_no_pole(phase):
+    with pytest.raises(CharacteriseError, match="fits no real pole"):
+        characterise.pole_from_phase(phase, 1e6, 40e6)
+
+
+def test_missing_ac_figure_is_an_error():
+    name = characterise.ac_name("q", (-1, -1), "out", "tone")
+    with pytest.raises(CharacteriseError, match=f"{name}: real and imaginary parts printed 1 and 0 times"):
+        characterise.ac_responses(ac_text(leave_out=f"{name}_im"))
+
+
+def test_garbled_ac_figure_is_an_error():
+    name = characterise.ac_name("i", (1, 1), "drain", "low")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        characterise.ac_responses(ac_text(replace=(f"{name}_re = ", f"{name}_re = 0.43x")))
+    with pytest.raises(CharacteriseError, match="printed 2 and 1 times"):
+        characterise.ac_responses(ac_text() + f"{name}_re = 1.0\n")
+
+
+def test_zero_ac_figure_is_an_error():
+    text = "".join(
+        f"{line.split(' = ')[0]} = 0.0\n" if line.startswith("ac_i_pp_pin_low") else line + "\n"
+        for line in ac_text().splitlines()
+    )
+    with pytest.raises(CharacteriseError, match="ac_i_pp_pin_low is 0j"):
+        characterise.ac_responses(text)
+
+
+def test_solve_keeps_the_baseband_poles():
+    p = characterise.solve(*cell_records(), NOISE, baseband_poles=(PATH_POLE_I, PATH_POLE_Q))
+    assert (p.pole_i, p.pole_q) == (PATH_POLE_I, PATH_POLE_Q)
+    check_set_parameters(p)

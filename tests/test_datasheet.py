@@ -165,6 +165,18 @@ def test_compression_point_within_the_fit_is_quoted(datasheet, tree, out, capsys
     assert "In the full range the model's 1 dB compression point lies beyond the fit" in text
 
 
+def test_baseband_poles_are_tabled_with_the_parameters(datasheet):
+    fields = dict(G=0.6j, e=0.001, phi=0.002, kI=0.3, kQ=0.3, dI=0.0, dQ=0.0, noise=4e-9, pole=4.2e9)
+    models = {
+        ("model", "tt"): {"params": datasheet.model.Parameters(**fields, pole_i=3.637e9, pole_q=3.512e9)},
+        ("model_lo", "tt"): {"params": datasheet.model.Parameters(**fields)},
+    }
+    header, _, full, low = datasheet.params_table({"models": models})
+    assert header.endswith("| fitted pole (GHz) | pI (GHz) | pQ (GHz) |")
+    assert full.endswith("| 4.20 | 3.637 | 3.512 |")
+    assert low.endswith("| 4.20 | none | none |")
+
+
 # failures leave the output untouched
 
 def test_missing_values_fail(datasheet, tree, out, capsys):
@@ -239,3 +251,4 @@ def test_each_drawn_block_gives_its_area(datasheet, tree, out, capsys):
 def test_drawn_block_without_its_area_fails(datasheet, tree, out, capsys):
     add_block(tree, None)
     expect_failure(datasheet, tree, out, capsys, "lo_buffer.area_um2", "lo_buffer/report.json")
+

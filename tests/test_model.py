@@ -177,13 +177,85 @@ def test_pole_moves_gain_with_lo():
     assert model.at_lo(params(), 1.6e9).G == GAIN
 
 
+# baseband paths
+
+def test_unequal_poles_give_the_closed_form_image():
+    frequency = model.TONE_FREQUENCY
+    h_i = 1 / (1 + 1j * frequency / 4e9)
+    h_q = 1 / (1 + 1j * frequency / 3.2e9)
+    expected = 20 * math.log10(abs(h_i + h_q) / abs(h_i.conjugate() - h_q.conjugate()))
+    p = params(pole_i=4e9, pole_q=3.2e9)
+    assert model.sideband_db(p) == pytest.approx(expected, abs=1e-9)
+    # the paths differ by 2.5 mrad at 40 mhz, an image of half that
+    assert model.sideband_db(p) == pytest.approx(-20 * math.log10(2.5e-3 / 2), abs=0.05)
+    assert model.sideband_db(params(pole_i=3.2e9, pole_q=4e9)) == pytest.approx(expected, abs=1e-9)
+    assert model.sideband_db(p, frequency=frequency / 4) == pytest.approx(expected + 20 * math.log10(4), abs=0.01)
+    assert model.sideband_db(params(pole_i=3.2e9, pole_q=3.2e9)) == math.inf
+
+
+def test_equal_poles_keep_the_dc_figures_but_turn_the_sidebands():
+    plain = params(e=0.01, phi=0.02)
+    slow = params(e=0.01, phi=0.02, pole_i=1e9, pole_q=1e9)
+    assert model.sideband_db(slow) == pytest.approx(model.sideband_db(plain), abs=1e-9)
+    turn = math.atan(model.TONE_FREQUENCY / 1e9)
+    found, reference = model.tone(slow), model.tone(plain)
+    assert cmath.phase(found.wanted / reference.wanted) == pytest.approx(-turn, abs=1e-12)
+    assert cmath.phase(found.image / reference.image) == pytest.approx(turn, abs=1e-12)
+    assert model.ssb_gain_db(slow) - model.ssb_gain_db(plain) == pytest.approx(-10 * math.log10(1 + math.tan(turn) ** 2), abs=1e-12)
+
+
+def test_a_lagging_q_path_reads_as_a_negative_phase_error():
+    # the image sees conj(h), so a q path that lags by d acts on it as phi = -d and a positive phi cancels it
+    p = params(pole_i=4e9, pole_q=3.2e9)
+    skew = math.atan(model.TONE_FREQUENCY / 3.2e9) - math.atan(model.TONE_FREQUENCY / 4e9)
+    assert model.tone_phase_error(p) == pytest.approx(-skew, rel=1e-12)
+    assert model.describe(p)["tone_phase_error_deg"] == pytest.approx(-math.degrees(skew), rel=1e-12)
+    cancelled = params(phi=skew, pole_i=4e9, pole_q=3.2e9)
+    doubled = params(phi=-skew, pole_i=4e9, pole_q=3.2e9)
+    assert model.sideband_db(cancelled) > 90
+    assert model.sideband_db(doubled) == pytest.approx(model.sideband_db(p) - 20 * math.log10(2), abs=0.01)
+
+
+def test_sampled_tone_through_the_poles_matches_the_tone_phasors():
+    p = params(e=0.02, phi=math.radians(1), kI=1.5 - 0.4j, kQ=1.2 + 0.3j, dI=1e-3, pole_i=2e9, pole_q=0.5e9)
+    points, periods = 16, 40
+    fs = points * model.TONE_FREQUENCY
+    phase = 2 * np.pi * np.arange(points * periods) / points
+    u = AMPLITUDE * np.exp(1j * phase)
+    y = model.envelope(p, u.real, u.imag, fs=fs)
+    bins = np.fft.fft(y[-points:]) / points
+    found = model.tone(p)
+    for value, harmonic in ((found.wanted, 1), (found.image, -1), (found.carrier, 0), (found.cim3, -3), (found.cim3_image, 3)):
+        assert abs(bins[harmonic] - value) < 1e-9 * abs(p.G), harmonic
+    assert model.sideband_db(p) < 40
+
+
+def test_the_poles_filter_a_record_causally():
+    p = params(pole_i=1e9, pole_q=math.inf)
+    step = np.r_[np.zeros(20), np.ones(200)]
+    y = model.envelope(p, step, np.zeros_like(step), fs=320e6)
+    assert np.all(y[:20] == 0)
+    assert y[-1] / p.G == pytest.approx(1, abs=1e-12)
+    assert model.envelope(p, np.full(5, 0.1), np.zeros(5), fs=320e6) == pytest.approx(np.full(5, 0.1 * p.G), abs=1e-15)
+
+
+def test_poles_need_the_sample_rate():
+    with pytest.raises(ModelError, match="sample rate"):
+        model.envelope(params(pole_q=3e9), np.zeros(8), np.zeros(8))
+    with pytest.raises(ModelError, match="sample rate"):
+        model.envelope(params(pole_q=3e9), np.zeros(8), np.zeros(8), fs=80e6)
+    assert model.envelope(params(), np.zeros(8), np.zeros(8)) == pytest.approx(np.zeros(8))
+
+
 # parameter records
 
 def test_json_round_trip():
     p = params(e=0.01, phi=0.02, kI=0.3 + 0.1j, kQ=0.31 - 0.02j, dI=1e-3, dQ=-1e-3, noise=4e-9, pole=4.2e9,
-               trim_i=TRIM_I, trim_q=TRIM_Q)
+               trim_i=TRIM_I, trim_q=TRIM_Q, pole_i=4.1e9, pole_q=3.9e9)
     record = json.loads(json.dumps(p.to_json()))
     assert record["kI"] == [0.3, 0.1]
+    assert (record["pole_i"], record["pole_q"]) == (4.1e9, 3.9e9)
+    assert params().to_json()["pole_q"] is None
     assert record["trim_q"] == [TRIM_Q.real, TRIM_Q.imag]
     assert Parameters.from_json(record) == p
     assert Parameters.from_json(params().to_json()).pole == math.inf
@@ -196,6 +268,13 @@ def test_record_without_trim_gains_reads_them_as_zero():
     assert Parameters.from_json(record) == params(kI=0.3)
 
 
+def test_record_without_baseband_poles_reads_flat_paths():
+    record = params(kI=0.3).to_json()
+    del record["pole_i"], record["pole_q"]
+    assert Parameters.from_json(record) == params(kI=0.3)
+    assert math.isinf(Parameters.from_json(record).pole_q)
+
+
 @pytest.mark.parametrize(
     "changes, message",
     [
@@ -204,6 +283,9 @@ def test_record_without_trim_gains_reads_them_as_zero():
         (dict(e=-1.0), "no gain"),
         (dict(noise=-1e-9), "positive"),
         (dict(pole=0.0), "positive"),
+        (dict(pole_i=0.0), "baseband poles must be positive"),
+        (dict(pole_q=-3e9), "baseband poles must be positive"),
+        (dict(pole_q=float("nan")), "baseband poles must be positive"),
         (dict(kI=complex(0, float("inf"))), "finite"),
         (dict(trim_q="1e-5"), "must be a number"),
     ],
@@ -222,8 +304,9 @@ def test_bad_parameters_are_refused(changes, message):
         (lambda record: record.update(trim_i=[None, 0.0]), "not a pair"),
         (lambda record: record.update(c3=0.2), "unknown field c3"),
         (lambda record: record.update(dI="1e-3"), "not a parameter record"),
+        (lambda record: record.update(pole_q="3.9e9"), "not a parameter record"),
     ],
-    ids=["missing", "string", "triple", "none", "envelope record", "text"],
+    ids=["missing", "string", "triple", "none", "envelope record", "text", "pole text"],
 )
 def test_garbled_record_is_refused(change, message):
     record = params(kI=0.3 + 0.1j, kQ=0.3).to_json()

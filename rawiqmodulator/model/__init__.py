@@ -2,11 +2,22 @@
 
 The complex output envelope is
 
-    y = G [(1 + e) I (1 - kI I^2) + j exp(-j phi) Q (1 - kQ Q^2) + c] + n,
+    y = G [(1 + e) I' (1 - kI I'^2) + j exp(-j phi) Q' (1 - kQ Q'^2) + c] + n,
+    I' = hI * I,  Q' = hQ * Q,  hI(f) = 1 / (1 + j f / pI),  hQ(f) = 1 / (1 + j f / pQ),
     c = dI + j dQ + trim_i code_i + trim_q code_q
 
-with I and Q the differential baseband voltages at the pins. y is taken against the LO so that the
-wanted lower sideband of a tone u = A exp(j w t) appears at +w: the output is Re{conj(y) exp(j wLO t)}.
+with I and Q the differential baseband voltages, referred to the I pins, and * the real filtering of
+each record by its cell's baseband path (pole_i and pole_q are pI and pQ). y is taken against the LO so
+that the wanted lower sideband of a tone u = A exp(j w t) appears at +w: the output is
+Re{conj(y) exp(j wLO t)}. A real filter gives h(f) to the exp(j w t) part of its input and conj(h(f)) to
+the exp(-j w t) part, so the wanted sideband sees hI and hQ and the image conj(hI) and conj(hQ).
+
+G, e and phi come from DC baseband levels and hold at f = 0. pI and pQ carry what each cell's path ahead
+of its switches does at the baseband frequency, and their difference gives an image that grows with
+that frequency, which the DC runs cannot see. Both paths are referred to the I pins, where the tone runs
+measure their input, so pI is the I cell's path from its pins to its drains and pQ carries the
+difference of the two cells' input networks as well. A record is filtered by the bilinear transform of
+each pole, prewarped to TONE_FREQUENCY, so a sampled tone there sees exactly the phasors of tone().
 
 Each Gilbert cell compresses on its own input with a complex third-order coefficient (kI, kQ), so the
 model gives the gain's compression, its AM-to-PM conversion, and the counter-intermodulation of a
@@ -20,7 +31,8 @@ code_i and code_q their signed codes.
 
 The parameters are fits and hold only over the span fitted. kI and kQ come from DC levels up to
 FIT_AMPLITUDE, so figures at larger amplitudes are extrapolations. The pole is an empirical single-pole
-fit of |G| to runs at 1.6, 2.4 and 2.8 GHz and is valid only from 1.6 to 2.8 GHz (FIT_LOS).
+fit of |G| to runs at 1.6, 2.4 and 2.8 GHz and is valid only from 1.6 to 2.8 GHz (FIT_LOS). pI and pQ
+are fitted to the paths' phase at TONE_FREQUENCY and hold up to about that frequency.
 """
 
 import cmath
@@ -28,8 +40,10 @@ import math
 from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
+from scipy.signal import lfilter, lfilter_zi
 
 TONE_AMPLITUDE = 0.15
+TONE_FREQUENCY = 40e6
 QAM_SEED = 2402
 
 # spans of the fits
@@ -40,6 +54,9 @@ FIT_LOS = (1.6e9, 2.8e9)
 CODE_LIMIT = 63
 
 COMPLEX_FIELDS = ("G", "kI", "kQ", "trim_i", "trim_q")
+
+# poles that a record keeps as null where there is none
+INFINITE_FIELDS = ("pole", "pole_i", "pole_q")
 
 
 class ModelError(ValueError):
@@ -60,6 +77,8 @@ class Parameters:
     pole: float = math.inf  # empirical single pole of |G| against the lo frequency, over FIT_LOS only, Hz
     trim_i: complex = 0j  # carrier referred to the input per code of the i cell's trim dac, V
     trim_q: complex = 0j
+    pole_i: float = math.inf  # real pole of the i cell's baseband path, referred to the i pins, Hz
+    pole_q: float = math.inf  # the same of the q cell's path
 
     def __post_init__(self):
         for name in COMPLEX_FIELDS:
@@ -75,13 +94,16 @@ class Parameters:
             raise ModelError(f"gain {self.G} with gain error {self.e} leaves a cell with no gain")
         if self.noise < 0 or self.f_lo <= 0 or not self.pole > 0:
             raise ModelError(f"noise, lo frequency and pole must be positive: {self}")
+        if not (self.pole_i > 0 and self.pole_q > 0):
+            raise ModelError(f"baseband poles must be positive: {self.pole_i}, {self.pole_q}")
 
     def to_json(self):
         record = asdict(self)
         for name in COMPLEX_FIELDS:
             value = getattr(self, name)
             record[name] = [value.real, value.imag]
-        record["pole"] = None if math.isinf(self.pole) else self.pole
+        for name in INFINITE_FIELDS:
+            record[name] = None if math.isinf(getattr(self, name)) else getattr(self, name)
         return record
 
     @classmethod
@@ -97,8 +119,9 @@ class Parameters:
                     if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(part, (int, float)) for part in pair):
                         raise ModelError(f"{name} is {pair!r}, not a pair of real and imaginary parts")
                     values[name] = complex(*pair)
-            if values.get("pole") is None:
-                values["pole"] = math.inf
+            for name in INFINITE_FIELDS:
+                if values.get(name) is None:
+                    values[name] = math.inf
             return cls(**values)
         except (KeyError, TypeError, ValueError) as err:
             raise ModelError(f"not a parameter record: {err}") from None
@@ -138,15 +161,47 @@ def trim_codes(params):
     return code_i, code_q
 
 
+# baseband paths
+
+def path(pole, frequency):
+    """Response of a baseband path with a real pole at the given frequency, 1 at dc."""
+    return 1 / (1 + 1j * frequency / pole)
+
+
+def path_filter(pole, fs):
+    """Numerator and denominator of the pole's bilinear transform at sample rate fs, prewarped to TONE_FREQUENCY."""
+    if not fs or fs <= 2 * TONE_FREQUENCY:
+        raise ModelError(f"the baseband poles need a sample rate above {2 * TONE_FREQUENCY / 1e6:g} MHz, not {fs}")
+    warp = 2 * math.pi * TONE_FREQUENCY / math.tan(math.pi * TONE_FREQUENCY / fs)
+    ratio = warp / (2 * math.pi * pole)
+    return np.array([1.0, 1.0]) / (1 + ratio), np.array([1.0, (1 - ratio) / (1 + ratio)])
+
+
+def filtered(record, pole, fs):
+    """A record through its path, started in steady state on its first sample."""
+    if math.isinf(pole) or record.size == 0:
+        return record
+    if record.ndim != 1:
+        raise ModelError(f"a record through a baseband pole must be one-dimensional, not of shape {record.shape}")
+    numerator, denominator = path_filter(pole, fs)
+    state = lfilter_zi(numerator, denominator) * record[0]
+    return lfilter(numerator, denominator, record, zi=state)[0]
+
+
 # envelope and tone
 
 def envelope(params, i, q, fs=None, rng=None, code_i=0, code_q=0):
-    """Output envelope for baseband records i and q; noise is added when fs and rng are given."""
+    """Output envelope for baseband records i and q at sample rate fs; noise is added when fs and rng are given.
+
+    Finite baseband poles need fs.
+    """
     i = np.asarray(i, dtype=float)
     q = np.asarray(q, dtype=float)
     if i.shape != q.shape:
         raise ModelError(f"i and q differ in shape ({i.shape} and {q.shape})")
     p = params
+    i = filtered(i, p.pole_i, fs)
+    q = filtered(q, p.pole_q, fs)
 
     cells = (1 + p.e) * i * (1 - p.kI * i**2) + 1j * cmath.exp(-1j * p.phi) * q * (1 - p.kQ * q**2)
     y = p.G * (cells + carrier(p, code_i, code_q))
@@ -171,20 +226,22 @@ class Tone:
     cim3_image: complex  # +3w, fLO - 3 fbb
 
 
-def tone(params, amplitude=TONE_AMPLITUDE, code_i=0, code_q=0):
-    """The model's tone phasors, exact for its cubic cells."""
+def tone(params, amplitude=TONE_AMPLITUDE, code_i=0, code_q=0, frequency=TONE_FREQUENCY):
+    """The model's tone phasors at the given baseband frequency, exact for its cubic cells."""
     p = params
     a = amplitude
+    h_i = path(p.pole_i, frequency)
+    h_q = path(p.pole_q, frequency)
     cell_i = 1 + p.e
     cell_q = cmath.exp(-1j * p.phi)
-    squeeze_i = 1 - 0.75 * p.kI * a**2
-    squeeze_q = 1 - 0.75 * p.kQ * a**2
+    squeeze_i = 1 - 0.75 * p.kI * a**2 * abs(h_i) ** 2
+    squeeze_q = 1 - 0.75 * p.kQ * a**2 * abs(h_q) ** 2
     return Tone(
-        wanted=p.G * a / 2 * (cell_i * squeeze_i + cell_q * squeeze_q),
-        image=p.G * a / 2 * (cell_i * squeeze_i - cell_q * squeeze_q),
+        wanted=p.G * a / 2 * (cell_i * h_i * squeeze_i + cell_q * h_q * squeeze_q),
+        image=p.G * a / 2 * (cell_i * h_i.conjugate() * squeeze_i - cell_q * h_q.conjugate() * squeeze_q),
         carrier=p.G * carrier(p, code_i, code_q),
-        cim3=-p.G * a**3 / 8 * (cell_i * p.kI + cell_q * p.kQ),
-        cim3_image=-p.G * a**3 / 8 * (cell_i * p.kI - cell_q * p.kQ),
+        cim3=-p.G * a**3 / 8 * (cell_i * p.kI * h_i.conjugate() ** 3 + cell_q * p.kQ * h_q.conjugate() ** 3),
+        cim3_image=-p.G * a**3 / 8 * (cell_i * p.kI * h_i**3 - cell_q * p.kQ * h_q**3),
     )
 
 
@@ -201,24 +258,32 @@ def ratio_db(numerator, denominator):
     return math.inf if denominator == 0 else 20 * math.log10(abs(numerator) / abs(denominator))
 
 
-def ssb_gain_db(params, amplitude=TONE_AMPLITUDE):
-    return ratio_db(tone(params, amplitude).wanted, amplitude)
+def ssb_gain_db(params, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY):
+    return ratio_db(tone(params, amplitude, frequency=frequency).wanted, amplitude)
 
 
-def sideband_db(params, amplitude=TONE_AMPLITUDE):
-    found = tone(params, amplitude)
+def sideband_db(params, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY):
+    found = tone(params, amplitude, frequency=frequency)
     return ratio_db(found.wanted, found.image)
 
 
-def carrier_db(params, amplitude=TONE_AMPLITUDE, code_i=0, code_q=0):
-    found = tone(params, amplitude, code_i, code_q)
+def carrier_db(params, amplitude=TONE_AMPLITUDE, code_i=0, code_q=0, frequency=TONE_FREQUENCY):
+    found = tone(params, amplitude, code_i, code_q, frequency)
     return ratio_db(found.wanted, found.carrier)
 
 
-def cim3_db(params, amplitude=TONE_AMPLITUDE):
+def cim3_db(params, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY):
     """Wanted sideband over the counter-intermodulation at fLO + 3 fbb."""
-    found = tone(params, amplitude)
+    found = tone(params, amplitude, frequency=frequency)
     return ratio_db(found.wanted, found.cim3)
+
+
+def tone_phase_error(params, frequency=TONE_FREQUENCY):
+    """The i/q phase error that the image of a tone at the given baseband frequency sees, rad.
+
+    The image takes the paths' conjugates, so a q path that lags the i path by d reads as phi - d.
+    """
+    return params.phi + cmath.phase(path(params.pole_q, frequency) / path(params.pole_i, frequency))
 
 
 def am_pm_deg(params, amplitude=TONE_AMPLITUDE):
@@ -256,6 +321,9 @@ def describe(params):
         "offset_q_mv": 1e3 * p.dQ,
         "noise_nv_rthz": 1e9 * p.noise,
         "pole_ghz": p.pole / 1e9 if math.isfinite(p.pole) else math.inf,
+        "pole_i_ghz": p.pole_i / 1e9,
+        "pole_q_ghz": p.pole_q / 1e9,
+        "tone_phase_error_deg": math.degrees(tone_phase_error(p)),
         "ssb_gain_db": ssb_gain_db(p),
         "sideband_db": sideband_db(p),
         "carrier_db": carrier_db(p),

@@ -182,21 +182,39 @@ The low-power range's switched degeneration came after the runs above. These fig
 | model_agreement, model_agreement_lo | at most 0.5 dB | 0.023, 0.041 | | |
 | model_sideband_lo | at least 28 dB | 86.9 | | |
 | model_sweep_agreement | at most 0.25 dB | 0.001 | | |
-| model_sideband_agreement, worst of 16 | at most 1.5 dB | 2.19, missed | | |
+| model_sideband_agreement, worst of 16 | at most 1.5 dB | 2.19, missed (met with the baseband poles, below) | | |
 
-tx_lo gain_db, which no row holds, is now -9.14, -7.94 and -11.44 dB at tt, ss_cold and ff_hot (-8.62, -7.39 and -10.91 dB from the schematics), 2.9 to 3.3 dB below its value with one 300 ohm resistor. The mismatch samples are other draws than those of the tables above, because the new devices change the order in which ngspice draws. On these draws the model misses its sideband agreement in one sample, for the reason that the design notes give under "Mismatch with the switched degeneration".
+tx_lo gain_db, which no row holds, is now -9.14, -7.94 and -11.44 dB at tt, ss_cold and ff_hot (-8.62, -7.39 and -10.91 dB from the schematics), 2.9 to 3.3 dB below its value with one 300 ohm resistor. The mismatch samples are other draws than those of the tables above, because the new devices change the order in which ngspice draws. On these draws the model missed its sideband agreement in one sample, for the reason that the design notes give under "The model's image at the baseband frequency".
+
+### The model's baseband poles
+
+The model's baseband poles pI and pQ came after the runs above. These are the model's rows on the same design, every block extracted: `signoff sim signoff/rawiqmodulator.toml model model_lo model_sweep --corner X --samples 0 -j 2` at each corner, `model --corner tt --samples 16 -j 2` and `qam16 --corner ss_cold --samples 16 -j 2`. The figures in parentheses are the same parameters with pI and pQ left out, against the same tone runs, which is the model as it was before.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_agreement, model_agreement_lo | at most 0.5 dB | 0.021, 0.037 | 0.026, 0.046 | 0.016, 0.033 |
+| model_full_scale_hi, model_full_scale_lo | at most 0.04 and 0.1 dB | 0.022, 0.034 | 0.022, 0.035 | 0.018, 0.037 |
+| model_sweep_agreement | at most 0.1 dB | 0.007 | 0.014 | 0.002 |
+| model_cim3_hi, model_cim3_lo | at most 6 dB | 2.74, 0.99 | 3.05, 1.65 | 1.35, 0.60 |
+| model_sideband_lo | at least 28 dB | 87.0 | 90.3 | 83.4 |
+| model_sideband_agreement, worst of 16 | at most 1.5 dB | 0.80 (2.24) | | |
+| model_sideband_slow, worst of 16 | at most 1.5 dB | | 0.49 (2.43) | |
+| evm, stretch, worst of 16 | at most 4 % | | 0.36 | |
+
+The poles move every gain figure by 0.003 dB or less. Without mismatch they are equal and lie between 1.6 GHz (ff_hot, low-power range) and 13.5 GHz (ss_cold, low-power range). With mismatch they differ by up to 0.17 GHz at tt and 0.82 GHz at ss_cold, so the two paths differ by up to about 0.5 mrad at 40 MHz.
 
 ## Behavioural model
 
 `rawiqmodulator/model` gives the complex output envelope as
 
-    y = G [(1 + e) I (1 - kI I^2) + j exp(-j phi) Q (1 - kQ Q^2) + c] + n,    c = dI + j dQ + trim_i code_i + trim_q code_q
+    y = G [(1 + e) I' (1 - kI I'^2) + j exp(-j phi) Q' (1 - kQ Q'^2) + c] + n,    c = dI + j dQ + trim_i code_i + trim_q code_q
+    I' = hI * I,    Q' = hQ * Q,    hI(f) = 1 / (1 + j f / pI),    hQ(f) = 1 / (1 + j f / pQ)
 
-with the SSB gain G, the I/Q gain error e and phase error phi, the complex third-order coefficients kI and kQ of each Gilbert cell on its own input, the carrier referred to the input c, and the output noise n. dI + j dQ holds the input offsets and the LO feedthrough together, and without mismatch the drawn core's carrier is LO feedthrough from its wiring, which the model carries in the same term. trim_i and trim_q are the complex gains of the carrier-trim DACs referred to the input, in volts per code, and code_i and code_q their signed codes from -63 to +63. Both gains are zero until the DACs are measured on the transistors. `trim_codes` gives the two codes that cancel the carrier, rounded and held within the DACs' reach, so the trim search can run on the model as on the transistors.
+with the SSB gain G, the I/Q gain error e and phase error phi, the complex third-order coefficients kI and kQ of each Gilbert cell on its own input, the carrier referred to the input c, and the output noise n. I' and Q' are the baseband inputs filtered by each cell's own path ahead of its switches, a real pole each (pI and pQ, `pole_i` and `pole_q` in the parameter record). G, e and phi are DC figures, and the two poles carry the I/Q phase difference that grows with the baseband frequency. A real filter gives h(f) to the exp(j w t) part of a tone and conj(h(f)) to its exp(-j w t) part, so the image sees conj(hI) and conj(hQ), and a Q path that lags the I path by d at the tone acts on the image as a phase error of -d. dI + j dQ holds the input offsets and the LO feedthrough together, and without mismatch the drawn core's carrier is LO feedthrough from its wiring, which the model carries in the same term. trim_i and trim_q are the complex gains of the carrier-trim DACs referred to the input, in volts per code, and code_i and code_q their signed codes from -63 to +63. Both gains are zero until the DACs are measured on the transistors. `trim_codes` gives the two codes that cancel the carrier, rounded and held within the DACs' reach, so the trim search can run on the model as on the transistors.
 
 Because each cell compresses on its own input, a tone of amplitude A sees its gain fall as 1 - (3/4) k A^2 and turn by the imaginary part of k (AM-to-PM), and it gets a spur at fLO + 3 fbb, the counter-intermodulation, k A^2 / 4 below the wanted sideband to first order. A compression of the envelope alone would give no such spur.
 
-The parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with every block extracted (`rawiqmodulator/characterise.py`). DC baseband levels of 100, 200 and 300 mV on I alone and then on Q alone, through the real LO buffers, core and followers, give each cell's small-signal response and its k. The ratio of the two small-signal responses gives e and phi. Both inputs at the common mode give dI + j dQ, DC runs at LO 1.6 and 2.8 GHz give an empirical single pole of the gain, valid only from 1.6 to 2.8 GHz, and .noise with the switches held in each of their four states gives the output noise density. That density (4.8 nV/rtHz differential at tt in the full range, from `signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0`) is an estimate, because ngspice has no periodic noise analysis. kI and kQ are fitted up to 300 mV peak differential, and no figure is quoted beyond that.
+The parameters come from one ngspice session of the whole modulator at the corner and mismatch sample in question, with every block extracted (`rawiqmodulator/characterise.py`). DC baseband levels of 100, 200 and 300 mV on I alone and then on Q alone, through the real LO buffers, core and followers, give each cell's small-signal response and its k. The ratio of the two small-signal responses gives e and phi. Both inputs at the common mode give dI + j dQ, DC runs at LO 1.6 and 2.8 GHz give an empirical single pole of the gain, valid only from 1.6 to 2.8 GHz, and .noise with the switches held in each of their four states gives the output noise density. That density (4.8 nV/rtHz differential at tt in the full range, from `signoff sim signoff/rawiqmodulator.toml model --corner tt --samples 0`) is an estimate, because ngspice has no periodic noise analysis. AC runs from the I source alone and the Q source alone, with the switches held as for .noise in two of their four states, give pI and pQ from each path's phase at 40 MHz against 1 MHz. pI is the I cell's path from its pins to its drains, and pQ is that path turned by the phase between the output's responses to the Q and the I source, so both are referred to the I pins, where the tone runs measure their input, and the Q path carries the difference of the two 500 ohm input networks as well. A 16-QAM record is filtered by each pole's bilinear transform, prewarped to 40 MHz. kI and kQ are fitted up to 300 mV peak differential, and no figure is quoted beyond that.
 
 The same sessions run 40 MHz tones on the transistors, and the model is held to them by these rows:
 
@@ -209,7 +227,7 @@ The same sessions run 40 MHz tones on the transistors, and the model is held to 
 | model_sideband_agreement | model | sideband suppression, 16 samples at tt | 150 mV, LO 2.4 GHz |
 | model_sideband_slow | qam16 | sideband suppression, the 16 samples at ss_cold of the evm row | 150 mV, LO 2.4 GHz |
 
-The pole is fitted at 1.6, 2.4 and 2.8 GHz and checked at 2.0 GHz. The full range's tone at 300 mV runs in the `model_sweep` session, because the `model` testbench also runs at the 16 samples at tt, where that tone is not needed. The model is memoryless, while the transistors' distortion at a 40 MHz tone is not, so the spur at fLO + 3 fbb agrees only within a few dB, and its phase does not agree. The entry Bounds of the model's own rows in the design notes gives each row's figures and the wrong models that it fails.
+The pole is fitted at 1.6, 2.4 and 2.8 GHz and checked at 2.0 GHz. The full range's tone at 300 mV runs in the `model_sweep` session, because the `model` testbench also runs at the 16 samples at tt, where that tone is not needed. The model's cubic is memoryless, while the transistors' distortion at a 40 MHz tone is not, so the spur at fLO + 3 fbb agrees only within a few dB, and its phase does not agree. The entry Bounds of the model's own rows in the design notes gives each row's figures and the wrong models that it fails.
 
 The `qam16` and `qam16_lo` testbenches play a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, 150 mV peak, 5.5 dB peak over average power) through the model with each ss_cold sample's parameters, for the evm row and for the low-power range's stretch row evm_lo. `make evm-drive CORNER=ss MODE=hi` writes the model's EVM against the record's peak from 10 to 300 mV to `build/model/evm_drive_hi.json`. At ss_cold without mismatch it runs from 1.15 % at 10 mV, where noise sets it, through 0.083 % at 175 mV to 0.149 % at 300 mV in the full range, and from 1.10 % through 0.175 % at 75 mV to 1.60 % at 300 mV in the low-power range (`make evm-drive CORNER=ss MODE=lo`), both on the model. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, the model's compression over its fitted range and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
 
