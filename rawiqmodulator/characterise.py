@@ -34,6 +34,8 @@ TRIM_PROBE = 32
 SETTLE = 3e-9
 PERIODS = 4
 STEP = 2e-12
+# tone runs take a coarser step, as the tx and sweep benches do: it moves their gain by 0.004 dB
+TONE_STEP = 5e-12
 SAVE_FROM = 2.5e-9
 TX_STOP = 75e-9
 NOISE_STATES = ((1, 1), (1, -1), (-1, 1), (-1, -1))
@@ -186,7 +188,7 @@ def control(tone_runs=()):
             f"alterparam bb_amp={run.amplitude / 2:g}",
             f"alterparam fmhz={run.f_lo / 1e6:g}",
             "reset",
-            f"tran {STEP:g} {TX_STOP:g} 0 {STEP:g}",
+            f"tran {TONE_STEP:g} {TX_STOP:g} 0 {TONE_STEP:g}",
             f"write {run.name}.raw v(out_p) v(out_n) v(bbi_p) v(bbi_n)",
         ]
     lines += [".endc"]
