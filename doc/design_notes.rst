@@ -445,3 +445,19 @@ Ground-return balance of the mirrored cells
 -------------------------------------------
 
 The rows return_balance_hi and return_balance_lo read -0.12 and -0.31 % at tt (``signoff run signoff/iq_core_rc.toml``), against 1e-4 % before the switched degeneration, and stay within their 1 %. The Q cell is the I cell placed mirrored, so both source networks are drawn alike, but Magic's resistance extraction breaks them up differently: the I cell's source_p net comes out as 139 resistors summing 24.5 kohm and the Q cell's as 141 summing 19.4 kohm. A DC solve of the two extracted source networks, each transconductor finger taken as 1.4 kohm to a common node, puts the Q cell's fixed-resistor path 2.2 ohm above the I cell's with the switch off and 0.3 ohm above it with the switch on.
+
+Tone runs with the trim DACs
+----------------------------
+
+With the first trim DACs in place, one 75 ns tone run of the whole modulator took 114 s of one core at tt against 26 s before them, with the same iterations and time points but 1328 circuit equations against 382 (``rusage`` in a copy of the tx_lo deck, every block extracted). The first full run of ``signoff/rawiqmodulator.toml`` with them took 45 minutes for its rows on 8 cores, far past the CI budget.
+
+Cause: every transistor of the DACs is evaluated at every time point, although the DACs are static, and the first DAC had 84 of them.
+
+Fix: the DAC was redrawn with 35 transistors (entry Simulation cost of the first drawing), and every tone, sweep and power transient now runs at a 5 ps maximum step, as do the tone runs of the model's sessions and of the trim search. At tt tx_hi reads -4.0552 dB at 5 ps against -4.0516 dB at 2 ps, with sideband, carrier and counter-intermodulation within 0.02 dB (``signoff sim signoff/rawiqmodulator.toml tx_hi --corner tt --samples 0``, every block extracted), and power_hi 26.33 mW and settle_hi_ns 17.7 ns against 26.3 mW and 17.3 ns. The model's DC runs stay at 2 ps, because their phasors move by up to 0.4 % at 5 ps, which is most of the 0.04 dB of model_full_scale_hi. tx_lo at tt now takes 39 s of one core.
+
+Trim probes of one sign
+-----------------------
+
+The first trim search read each DAC's gain from one probe code, +32, against code zero. Planted in a copy, a slip that gives the Q cell's DAC the I code's sign bit left that gain unchanged, because the probe's sign bit is 0 either way, and at every corner without mismatch the search found codes 0 and 0 and the trimmed carrier read as before. Only samples whose two codes differ in sign showed it.
+
+Fix: each DAC is probed at +32 and -32, and its gain is half their difference, which also cancels what the two signs share. The search prints each range's span, the sine of the angle between the two DACs' steps times the smaller step over the larger, and the rows trim_span_hi and trim_span_lo hold it at 0.7 or more at every corner (about 1.0 in the runs so far). With the same slip the Q DAC's step reads zero and the span 0 at tt, and on four samples at tt the trimmed carrier falls to 41.3 dB in the full range and 43.0 dB in the low-power range (``signoff sim signoff/rawiqmodulator.toml trim --corner tt --samples 4`` on the patched copy). The fault trim_sign_crossed is aimed at trim_span_hi, which catches it in one session at each corner, where the row of 16 samples would take sixteen.
