@@ -102,8 +102,8 @@ Severity is major where a binding row or the function of a pin would fail, or wh
    * - 18
      - The plan mirrored the trim DAC's unit current from the switched tail line nbt_sw, which the bias mirror holds at vss in the low-power range. The unit would be zero there, the trim search would see no change of the carrier with the code, and every trimmed row of the low-power range would fail with its carrier left untrimmed.
      - major
-     - Open, because the trim DAC is not built yet. The plan takes the unit's reference in equal halves from nbt and nbt_sw through a small replica and a local diode, which gives 0.5 uA in the full range and 0.25 uA in the low-power range, and counts the replica's gate area on nbt_sw against range settling.
-     - Once built, the trimmed-carrier rows in both ranges, the DAC's own transfer row in each range, and range_settle_hi.
+     - The DAC (``spice/trim_dac.spice``) takes its unit's reference in equal halves from nbt and nbt_sw, through replicas of 4.6 um at the tails' density, a pfet mirror and a local diode, so the unit is 0.5 uA in the full range and 0.25 uA in the low-power range and follows the tail current. The replicas add 2.3 um2 of gate to each line per DAC, about 0.8 % more on nbt_sw for both.
+     - trim_carrier_lo and trim_carrier_lo_mismatch, which trim the low-power range on its own codes, the DAC configuration's rows trim_monotonic_lo and trim_full_scale_lo, and range_settle_hi with both DACs in place.
    * - 19
      - A resistive drop in a ground return is invisible to a capacitance-only extraction, yet a few millivolts between the I and Q tail sources moves the tail currents by several per cent (5 mV is about 7 %, or 0.14 dB of I/Q gain error). The plan kept capacitance-only extraction for every row. Once each cell had a return of its own, the planted layout fault, which cut the tap-strip join, would isolate nothing and go uncaught.
      - major
@@ -112,8 +112,8 @@ Severity is major where a binding row or the function of a pin would fail, or wh
    * - 20
      - One code word per cell was to serve both ranges, but the parts of the carrier scale differently between them (the transconductor offset by about 0.8, the tail mismatch through the always-on segments alone, the LO feedthrough by about 0.75 and the DAC by 0.5). Codes found in one range would leave only 37 to 42 dB in the other.
      - moderate
-     - Open, because the trim DAC is not built yet. The plan gives each range codes of its own, which the integrator writes together with range_hi. The trim bench is to print, and the datasheet to state, the carrier with the other range's codes left in place.
-     - Once built, the trim bench's figure of the carrier with the other range's codes, printed in both ranges.
+     - Each range is searched on its own and has its own codes, which the integrator writes together with range_hi. The trim testbench prints the carrier of each range with the other range's codes left in place (wrong_range_hi_db and wrong_range_lo_db), and the datasheet states it.
+     - The trim testbench's wrong-range figures in both ranges at every corner and sample, printed and stated in the datasheet's trim table; no row holds them.
    * - 21
      - The estimates of the wires between blocks were to move into ``spice/rawiqmodulator.spice``, which is also the schematic of the top cell's LVS. LVS refuses ideal elements, so the top configuration would have failed LVS on every run.
      - moderate
@@ -122,8 +122,8 @@ Severity is major where a binding row or the function of a pin would fail, or wh
    * - 22
      - The CI budget counted only the DRC, LVS and extraction of each configuration. The trim bench adds 25 to 65 CPU minutes, and blocks simulated from Magic's extraction with one transistor a finger put about 145 more devices into every run (about 120 s instead of 30 s a run), which would take CI to 45 to 65 minutes.
      - moderate
-     - Every drawn block is simulated from a netlist merged by ``rawiqmodulator.fingers``, which now also takes the schematic's device names and terminal order. The trim bench is not built, so its share of the budget is still open. The plan keeps its search to DC phasor runs with one tone per range and times one session before its rows are written.
-     - The time of each configuration, printed by ``.ci/run``, against the 30 minute aim.
+     - Every drawn block is simulated from a netlist merged by ``rawiqmodulator.fingers``. The trim search keeps to DC phasor runs with one tone per range, in one session held through ngspice's shared library, and one session was timed before its rows were written. The first DAC's 84 transistors made every run of the whole modulator four times slower, so the DAC was redrawn with 35 and the tone transients moved to a 5 ps step (design notes, entry Tone runs with the trim DACs).
+     - The time of each configuration, printed by ``.ci/run``, against the 30 minute aim, and the CPU time of the whole run against 200 minutes.
    * - 23
      - The drawn core's nominal carrier was 60 dB below the wanted sideband, where the schematic reads above 110 dB. It came from one imbalance. In each cell drain_n carried 148.4 fF and drain_p 145.6 fF, because metal-3 straps crossed the p half only, the source straps differed in length, and the switch-row bus order (drain_p, drain_n, sum_p, sum_n) put drain_n beside sum_p. With every p/n capacitor pair set to its mean the carrier fell to 124.8 dB, and the imbalance also took 3 dB from the worst mismatch carrier.
      - major
@@ -152,17 +152,17 @@ Severity is major where a binding row or the function of a pin would fail, or wh
    * - 28
      - The model compresses the envelope as a whole, ``(1 - c3 |u|^2)``, which puts nothing at fLO + 3 fbb, where the transistors' largest spur lies at 150 mV (-56.5 dBc in the full range and about -40 dBc in the low-power range). It also leaves out AM-to-PM (0.23 degree from 50 to 150 mV at tt), and its cubic, fitted up to 150 mV, puts the low-range 1 dB compression point at 311 mV, where the transistors give about 280 mV.
      - major
-     - Open, because the model has not been rebuilt yet. The plan compresses each axis on its own input with a complex third-order coefficient fitted to DC levels up to 300 mV, and has the model print its counter-intermodulation (C-IM3). Until then no compression figure of the model is quoted beyond its fit (case 31).
-     - Once built, a project row comparing the model's C-IM3 with the tone runs' bin at fLO + 3 fbb, in both ranges.
+     - Each cell is compressed on its own input with a complex third-order coefficient (kI, kQ) fitted to DC levels of 100, 200 and 300 mV, which gives the spur at fLO + 3 fbb and AM-to-PM. Being memoryless, the model reads the spur within a few dB of the transistors and not its phase (design notes, entry Counter-intermodulation of a memoryless model).
+     - model_cim3_hi and model_cim3_lo at every corner, which compare the model's spur at fLO + 3 fbb with the tone runs' bin within 6 dB.
    * - 29
      - The agreement rows cannot fail on compression or on the pole. Without c3 the model still agrees to 0.002 dB, c3 = k (the wrong factor) passes at 0.116 dB, and the pole is checked at 1.6 and 2.8 GHz, where it was fitted.
      - major
-     - Open, because the new agreement rows are not built yet. The plan compares the gain at 300 mV peak in both ranges, where compression is about 0.1 dB, checks the pole at 2.0 GHz, and holds the sideband agreement over the ss_cold samples from which the evm row takes its parameters.
-     - Once built, the gain agreement rows at 300 mV in each range, the pole row at 2.0 GHz and the sideband agreement row over the ss_cold samples.
+     - The gain is compared at 300 mV peak in both ranges, the pole at 2.0 GHz between the frequencies where it is fitted, and the sideband over the ss_cold samples of the evm row. Each limit was set where wrong models fail it (design notes, entry Bounds of the model's own rows).
+     - model_full_scale_hi (0.04 dB) and model_full_scale_lo (0.1 dB), model_sweep_agreement at 2.0 GHz (0.1 dB), and model_sideband_slow (1.5 dB) over the 16 samples at ss_cold.
    * - 30
      - The datasheet gives every row at every corner but not what an integrator designs from: the test conditions (500 ohm and 50 ohm sources, the 2 kohm and 300 fF load), output level and carrier leakage in dBm, the noise floor (4.5 nV/rtHz is about -170 dBm/Hz, or -143 dBc/Hz), C-IM3 and LO harmonics, the baseband input capacitance (about 0.8 pF), supply current in each range, the low-range gain, the operating conditions, and min, typ and max columns.
      - major
-     - Open, because the integrator's datasheet is not built yet. The plan adds the tables that the datasheet of a commercial quadrature modulator gives and that simulation can give, each naming its run.
+     - Open in part. The datasheet now gives the output level and the carrier leakage in dBm into the 2 kohm load, before and after the trim, C-IM3 in both ranges at every corner, and the trim DAC's step and range. The test conditions, operating conditions, noise floor in dBm/Hz, input capacitance, supply current in each range and min, typ and max columns are still to come, each naming its run.
      - Once built, the datasheet generator's inputs and its tests.
    * - 31
      - Some statements went beyond their runs. The low-range 1 dB compression point (311 mV) was the model's extrapolation past its 150 mV fit, dI and dQ were called input-referred offsets while the drawn core's nominal carrier is LO feedthrough from its wiring, the datasheet did not say that sample numbers in different rows are different draws, and the single pole was given without the span over which it was fitted.
