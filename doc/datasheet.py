@@ -1125,10 +1125,11 @@ def document(data, pictures, layout_link):
         "the lower sidebands add and the upper sidebands cancel, so the image is rejected without a filter. "
         "CML buffers drive the switching quads, source followers drive the PA driver, and a bias mirror fed by a "
         "50 uA reference sets every tail and sink current in one of two ranges. range_hi = 1 selects the full range "
-        "(hi) and range_hi = 0 the low-power range (lo).",
+        "(hi) and range_hi = 0 the low-power range (lo). A signed current DAC on each Gilbert cell trims the carrier "
+        "that mismatch leaves.",
         "",
         "Every block is drawn: the core iq_core (both Gilbert cells and the summing load), the LO buffer, the "
-        "output followers and the bias mirror, each by a layout script of its own. Every testbench of the "
+        "output followers, the bias mirror and the carrier-trim DAC, each by a layout script of its own. Every testbench of the "
         "modulator simulates each block from its extracted layout, with estimates of the wires between the blocks.",
         "",
         "Every figure in this datasheet is tagged with its origin. `extracted` is a testbench of the modulator with "
