@@ -453,7 +453,7 @@ With the first trim DACs in place, one 75 ns tone run of the whole modulator too
 
 Cause: every transistor of the DACs is evaluated at every time point, although the DACs are static, and the first DAC had 84 of them.
 
-Fix: the DAC was redrawn with 35 transistors (entry Simulation cost of the first drawing), and every tone, sweep and power transient now runs at a 5 ps maximum step, as do the tone runs of the model's sessions and of the trim search. At tt tx_hi reads -4.0552 dB at 5 ps against -4.0516 dB at 2 ps, with sideband, carrier and counter-intermodulation within 0.02 dB (``signoff sim signoff/rawiqmodulator.toml tx_hi --corner tt --samples 0``, every block extracted), and power_hi 26.33 mW and settle_hi_ns 17.7 ns against 26.3 mW and 17.3 ns. The model's DC runs stay at 2 ps, because their phasors move by up to 0.4 % at 5 ps, which is most of the 0.04 dB of model_full_scale_hi. tx_lo at tt now takes 39 s of one core.
+Fix: the DAC was redrawn with 35 transistors (entry Simulation cost of the first drawing), and every tone, sweep and power transient now runs at a 5 ps maximum step, as do the tone runs of the model's sessions and of the trim search. At tt tx_hi reads -4.0552 dB at 5 ps against -4.0516 dB at 2 ps, with sideband, carrier and counter-intermodulation within 0.02 dB (``signoff sim signoff/rawiqmodulator.toml tx_hi --corner tt --samples 0``, every block extracted), and power_hi 26.33 mW and settle_hi_ns 17.7 ns against 26.3 mW and 17.3 ns. The model's DC runs stay at 2 ps, because their phasors move by up to 0.4 % at 5 ps, which is most of the 0.04 dB of model_full_scale_hi. tx_lo at tt now takes 39 s of one core, and a trim session, both ranges searched with their tones, wrong-range and drift runs, 83 s. The whole ``bash .ci/run`` in a fresh clone then took 26 minutes on 8 cores and 139 CPU-minutes of user time (``/usr/bin/time -v``), 19 minutes of it in ``signoff run signoff/rawiqmodulator.toml``.
 
 Trim probes of one sign
 -----------------------

@@ -181,7 +181,7 @@ Rows of the project's own, from the same run (the headroom margins come from a r
 
 Printed by the same runs and held by no row: tx_lo gain_db is -9.13, -7.93 and -11.43 dB at tt, ss_cold and ff_hot, 2.9 to 3.3 dB below its value before the low-power range's degeneration was raised, because the gain row binds the full range only. The LO swing at the switch gates at 2.8 GHz (headroom `lo_swing_vpp`) is 0.58, 0.64 and 0.50 Vpp differential.
 
-The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other combinations of supply, temperature, passives and baseband common mode that the specification allows, with every block extracted. Their record, `doc/crossings.rst`, was made before the switched degeneration and the trim DACs and was not repeated for them.
+The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other combinations of supply, temperature, passives and baseband common mode that the specification allows, with every block extracted. No row is missed there, cim3_lo included (45.3 dB at its worst, at ss_cold with a 1.98 V supply and low resistors), and their record is `doc/crossings.rst`, from a run on this design with both trim DACs in place.
 
 ## Carrier trim
 
