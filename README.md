@@ -236,7 +236,7 @@ The same sessions run 40 MHz tones on the transistors, and the model is held to 
 
 The pole is fitted at 1.6, 2.4 and 2.8 GHz and checked at 2.0 GHz. The full range's tone at 300 mV runs in the `model_sweep` session, because the `model` testbench also runs at the 16 samples at tt, where that tone is not needed. The model's cubic is memoryless, while the transistors' distortion at a 40 MHz tone is not, so the spur at fLO + 3 fbb agrees only within a few dB, and its phase does not agree. The entry Bounds of the model's own rows in the design notes gives each row's figures and the wrong models that it fails.
 
-The `qam16` and `qam16_lo` testbenches play a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, 150 mV peak, 5.5 dB peak over average power) through the model, qam16 with each ss_cold sample's parameters for the evm row, and qam16_lo with the low-power range's parameters at ss_cold without mismatch for the stretch row evm_lo. `make evm-drive CORNER=ss MODE=hi` writes the model's EVM against the record's peak from 10 to 300 mV to `build/model/evm_drive_hi.json`. At ss_cold without mismatch it runs from 1.15 % at 10 mV, where noise sets it, through 0.083 % at 175 mV to 0.149 % at 300 mV in the full range, and from 1.10 % through 0.175 % at 75 mV to 1.60 % at 300 mV in the low-power range (`make evm-drive CORNER=ss MODE=lo`), both on the model. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, the model's compression over its fitted range and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
+The `qam16` and `qam16_lo` testbenches play a 16-QAM record of 4,096 symbols at 40 MBd (root-raised-cosine, roll-off 0.35, 150 mV peak, 5.5 dB peak over average power) through the model, qam16 with each ss_cold sample's parameters for the evm row, and qam16_lo with the low-power range's parameters at ss_cold without mismatch for the stretch row evm_lo. `make evm-drive CORNER=ss MODE=hi` writes the model's EVM against the record's peak from 10 to 300 mV to `build/model/evm_drive_hi.json`. At ss_cold without mismatch it runs from 1.15 % at 10 mV, where noise sets it, through 0.130 % at 175 mV to 0.182 % at 300 mV in the full range, and from 1.66 % through 0.158 % at 150 mV to 0.400 % at 300 mV in the low-power range (`make evm-drive CORNER=ss MODE=lo`), both on the model, from runs of 2026-12-21 on this design. `doc/datasheet.md` gives every row at every corner, the model's parameters, and plots of gain against LO frequency and amplitude, the output spectrum, the mismatch spread, the model's compression over its fitted range and the 16-QAM constellation, each tagged model, schematic or extracted with the run that made it.
 
 There is no digital logic in this IP: range_hi is decoded by transistors in the bias mirror, so there is no logic testbench, no OpenROAD flow and no logic fault.
 
