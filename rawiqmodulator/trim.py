@@ -7,18 +7,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
-from .characterise import F_BB, F_LO, SAVE_FROM, CharacteriseError, phasor, stop_time
+from .characterise import F_BB, F_LO, SAVE_FROM, TRIM_PROBE, CharacteriseError, phasor, stop_time
+from .model import rounded_code, solve_codes
 from .ngspice import Session
 from .rawfile import RawFileError, read_raw, report
 from .schematic import SchematicError, run_deck, signoff_files
 from .spectrum import SpectrumError, figures, tones
 
-MAX_CODE = 63
-# each dac's gain is read between half scale of either sign, which spans the codes that the worst
-# samples need and cancels what the two signs share
-PROBE_CODE = 32
 # the tone's peak differential input, which the carrier figures are referred to
 LEVEL = 0.15
 RANGES = {"hi": 1, "lo": 0}
@@ -32,24 +27,6 @@ SAVED = "v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)"
 
 class TrimError(ValueError):
     """A search that cannot give its codes or figures."""
-
-
-def solve(carrier, step_i, step_q):
-    """Real codes (x, y) that make carrier + x step_i + y step_q zero.
-
-    The two steps are the output phasors of one code unit of each dac. Where they are parallel (a dac
-    with no effect, or both on one phase) the least-squares codes are returned, so that a faulty dac
-    leaves its carrier in place for the rows to read instead of stopping the search.
-    """
-    matrix = np.array([[step_i.real, step_q.real], [step_i.imag, step_q.imag]])
-    target = -np.array([carrier.real, carrier.imag])
-    codes, _, _, _ = np.linalg.lstsq(matrix, target, rcond=1e-6)
-    return float(codes[0]), float(codes[1])
-
-
-def rounded(code):
-    """Nearest whole code within the dac's span."""
-    return int(max(-MAX_CODE, min(MAX_CODE, round(code))))
 
 
 def carrier_db(wanted, carrier):
@@ -75,7 +52,6 @@ class TrimSession:
     def __init__(self, session, folder):
         self.session = session
         self.folder = folder
-        self.count = 0
 
     def run(self, name, stop, step, start=0.0, temperature=None, **parameters):
         for key, value in parameters.items():
@@ -109,18 +85,20 @@ def search(trim, name):
     """Codes of one range from its carrier at code zero and each dac at both signs of a probe code, then one correction."""
     result = RangeResult()
     result.zero = trim.carrier(f"{name}_zero", 0, 0)
+    # each dac's gain is read between the probe code of either sign, which spans the codes that the worst
+    # samples need and cancels what the two signs share
     steps = []
-    for dac, codes in (("i", ((PROBE_CODE, 0), (-PROBE_CODE, 0))), ("q", ((0, PROBE_CODE), (0, -PROBE_CODE)))):
+    for dac, codes in (("i", ((TRIM_PROBE, 0), (-TRIM_PROBE, 0))), ("q", ((0, TRIM_PROBE), (0, -TRIM_PROBE)))):
         plus, minus = (trim.carrier(f"{name}_probe_{dac}{sign}", *code) for sign, code in zip("pn", codes))
-        steps.append((plus - minus) / (2 * PROBE_CODE))
+        steps.append((plus - minus) / (2 * TRIM_PROBE))
     result.step_i, result.step_q = steps
 
     # the probes see the dacs' mismatch at half scale only, so the first codes are corrected once
     # from the carrier that they leave
-    first = tuple(rounded(code) for code in solve(result.zero, result.step_i, result.step_q))
+    first = tuple(rounded_code(code) for code in solve_codes(result.zero, result.step_i, result.step_q))
     left = trim.carrier(f"{name}_first", *first)
-    correction = solve(left, result.step_i, result.step_q)
-    second = tuple(rounded(code + delta) for code, delta in zip(first, correction))
+    correction = solve_codes(left, result.step_i, result.step_q)
+    second = tuple(rounded_code(code + delta) for code, delta in zip(first, correction))
     result.codes, result.residual = first, left
     if second != first:
         after = trim.carrier(f"{name}_second", *second)

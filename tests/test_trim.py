@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from rawiqmodulator import trim
+from rawiqmodulator import model, trim
 from rawiqmodulator.ngspice import Session, SessionError
 
 # one code unit of each dac as an output phasor, v: the i dac along the i lo, the q dac about a quarter turn on
@@ -22,8 +22,8 @@ class FakeTrim:
     def carrier(self, name, code_i, code_q, bi_dc=0.0, temperature=None):
         self.runs.append((name, code_i, code_q))
         # bend bows each dac's transfer, as unit mismatch between its bits would
-        bow_i = code_i * (1 + self.bend * abs(code_i) / trim.MAX_CODE)
-        bow_q = code_q * (1 + self.bend * abs(code_q) / trim.MAX_CODE)
+        bow_i = code_i * (1 + self.bend * abs(code_i) / model.CODE_LIMIT)
+        bow_q = code_q * (1 + self.bend * abs(code_q) / model.CODE_LIMIT)
         return self.zero + bow_i * self.step_i + bow_q * self.step_q
 
 
@@ -33,27 +33,27 @@ def carrier_for(code_i, code_q):
 
 @pytest.mark.parametrize("codes", [(17, -3), (-41, 22), (0, 0), (63, -63)])
 def test_solve_gives_back_the_codes_that_made_a_carrier(codes):
-    x, y = trim.solve(carrier_for(*codes), STEP_I, STEP_Q)
+    x, y = model.solve_codes(carrier_for(*codes), STEP_I, STEP_Q)
     assert x == pytest.approx(codes[0], abs=1e-9)
     assert y == pytest.approx(codes[1], abs=1e-9)
 
 
 def test_solve_with_exchanged_dacs_exchanges_the_codes():
     carrier = carrier_for(12, -30)
-    x, y = trim.solve(carrier, STEP_Q, STEP_I)
+    x, y = model.solve_codes(carrier, STEP_Q, STEP_I)
     assert (x, y) == pytest.approx((-30, 12), abs=1e-9)
 
 
 def test_solve_with_a_dead_dac_returns_finite_codes():
     # the q dac moves nothing, so only the part of the carrier along the i dac can be cancelled
-    x, y = trim.solve(carrier_for(10, 10), STEP_I, 0j)
+    x, y = model.solve_codes(carrier_for(10, 10), STEP_I, 0j)
     assert math.isfinite(x) and math.isfinite(y)
     assert y == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("code, expected", [(12.49, 12), (-12.51, -13), (70.2, 63), (-99.0, -63), (0.4, 0)])
 def test_rounded_codes_stay_within_the_span(code, expected):
-    assert trim.rounded(code) == expected
+    assert model.rounded_code(code) == expected
 
 
 @pytest.mark.parametrize("codes", [(23, -9), (-47, 38), (5, 60)])

@@ -150,15 +150,30 @@ def carrier(params, code_i=0, code_q=0):
     return complex(params.dI, params.dQ) + params.trim_i * code_i + params.trim_q * code_q
 
 
+def solve_codes(carrier, step_i, step_q):
+    """Real codes (x, y) that make carrier + x step_i + y step_q zero, by least squares.
+
+    The steps are the carrier's move for one code of each dac. Where they are parallel, or one is
+    zero, the least-squares codes are returned rather than none.
+    """
+    matrix = np.array([[step_i.real, step_q.real], [step_i.imag, step_q.imag]])
+    codes, _, _, _ = np.linalg.lstsq(matrix, -np.array([carrier.real, carrier.imag]), rcond=1e-6)
+    return float(codes[0]), float(codes[1])
+
+
+def rounded_code(code):
+    """Nearest whole code within the dacs' range."""
+    return int(max(-CODE_LIMIT, min(CODE_LIMIT, round(code))))
+
+
 def trim_codes(params):
     """The codes, rounded and held within the dacs' range, that come nearest to cancelling the carrier."""
     matrix = np.array([[params.trim_i.real, params.trim_q.real], [params.trim_i.imag, params.trim_q.imag]])
     span = abs(params.trim_i) * abs(params.trim_q)
     if span == 0 or abs(np.linalg.det(matrix)) < 1e-6 * span:
         raise ModelError(f"trim gains {params.trim_i} and {params.trim_q} do not span the carrier's plane")
-    codes = np.linalg.solve(matrix, [-params.dI, -params.dQ])
-    code_i, code_q = (int(np.clip(np.rint(code), -CODE_LIMIT, CODE_LIMIT)) for code in codes)
-    return code_i, code_q
+    codes = solve_codes(complex(params.dI, params.dQ), params.trim_i, params.trim_q)
+    return tuple(rounded_code(code) for code in codes)
 
 
 # baseband paths
