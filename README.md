@@ -187,7 +187,7 @@ The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other
 
 ![trim_dac as drawn](doc/trim_dac_layout.png)
 
-Each Gilbert cell has its own signed current DAC (`spice/trim_dac.spice`, drawn by `layout/trim_dac.tcl`), which sinks a DC current from one of the cell's two switch-pair common-source nodes. The switching quad commutates that current to the LO frequency exactly as it does an offset, so the I cell's DAC moves the carrier along the I LO's phase and the Q cell's along the Q LO's, and together they cancel a carrier of any phase. Each bit has a sink on each side, and the side that the sign does not select holds its sinks' gates at vss, so both nodes carry the same capacitance at code zero (within 0.04 fF on the extraction). The unit's reference takes equal halves from the tail lines nbt and nbt_sw through small replicas at the tails' density, so it follows the tail current: 0.5 uA in the full range and 0.25 uA in the low-power range, 63 units full scale. Each range therefore needs its own codes, and the integrator must write the range's codes together with range_hi. The DAC's full-scale current settles within 2 % 85 to 96 ns after range_hi rises and 110 to 127 ns after it falls (`signoff run signoff/trim_dac.toml`), later than the tails.
+Each Gilbert cell has its own signed current DAC (`spice/trim_dac.spice`, drawn by `layout/trim_dac.tcl`), which sinks a DC current from one of the cell's two switch-pair common-source nodes. The switching quad commutates that current to the LO frequency exactly as it does an offset, so the I cell's DAC moves the carrier along the I LO's phase and the Q cell's along the Q LO's, and together they cancel a carrier of any phase. Each bit has a sink on each side, and the side that the sign does not select holds its sinks' gates at vss, so both nodes carry the same capacitance at code zero (within 0.04 fF at every corner, `cap_diff_zero_ff` of the trim_dac testbench in `signoff run signoff/trim_dac.toml` of 2026-12-21 08:03 UTC, extracted). The unit's reference takes equal halves from the tail lines nbt and nbt_sw through small replicas at the tails' density, so it follows the tail current: 0.5 uA in the full range and 0.25 uA in the low-power range, 63 units full scale. Each range therefore needs its own codes, and the integrator must write the range's codes together with range_hi. The DAC's full-scale current settles within 2 % 85 to 96 ns after range_hi rises and 110 to 127 ns after it falls (`signoff run signoff/trim_dac.toml`), later than the tails.
 
 A signed code c from -63 to +63 sets |c| on trim_x0 to trim_x5 and trim_x6 for c < 0, which sinks from the cell's drain_n. The search is `python3 -m rawiqmodulator.trim session` (the `trim` testbench): in one ngspice session per corner or sample, held through ngspice's shared library so that each run can depend on the last, it reads the output phasor at the LO with both inputs at their common mode at code zero and with each DAC at codes +32 and -32, solves the two real codes that cancel the carrier, rounds them, corrects them once from the carrier that they leave, and runs a 75 ns tone at the codes found, in each range on its own. The same session then reads each range's carrier with the other range's codes, and with the codes held at -20 C and 85 C. The model takes the DACs' gains from a run of each DAC at code +32 in its own session and solves its codes the same way (`rawiqmodulator.model.trim_codes`).
 
