@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The locked corners pair slow transistors with a cold die, a low supply and high resistor and capacitor values (ss_cold), and fast transistors with a hot die, a high supply and low values (ff_hot). The crossing runs take the other combinations that the specification's ranges allow: a supply of 1.62 to 1.98 V, -20 to 85 C, resistors and capacitors high or low, and a baseband common mode of 0.85 V with 50 mV either way. They cover slow and cold, fast and hot at low supply, and passives against transistors. The three shortest testbenches run at each of them once, outside CI: headroom with its core run core_headroom, tx_hi and tx_lo.
+The locked corners pair slow transistors with a cold die, a low supply and high resistor and capacitor values (ss_cold), and fast transistors with a hot die, a high supply and low values (ff_hot). The crossing runs take the combinations in the table below, within the specification's ranges: a supply of 1.62 to 1.98 V, -20 to 85 C, resistors and capacitors high or low, and a baseband common mode of 0.85 V with 50 mV either way. Among them are slow and cold, fast and hot at low supply, and passives against transistors. The three shortest testbenches run at each of them once, outside CI: headroom with its core run core_headroom, tx_hi and tx_lo.
 
 Corners
 -------
@@ -127,7 +127,7 @@ Sideband suppression is above 100 dB at every crossing. With no mismatch this sh
 Rows at the crossings
 ---------------------
 
-The crossing configuration holds the figures that these testbenches print to the rows of the sign-off configuration that bind them, with the same bounds. No figure misses a row at any crossing.
+The crossing configuration holds the figures that these testbenches print to the rows of the sign-off configuration that bind them, with the same bounds. No figure misses a row at any crossing. At ss, 1.62 V, -20 C with low resistors and capacitors, which the table does not include, cim3_lo fails its 45 dB row.
 
 =======================  ===================  =========  ===================
 Row                      Limit                Worst      Where
@@ -150,7 +150,7 @@ sink_headroom            at least 0 V         0.055 V    ss_cold_1v62
 Some figures are held by no row and are recorded here:
 
 - The low-power gain (tx_lo ``gain_db``) falls to -12.03 dB at ff_hot_1v62 and -11.43 dB at ff_hot_cm_0v80 and ff_hot_cm_0v90, because the low-power range's degeneration trades about 3 dB of gain for its counter-intermodulation. The gain row binds the full range only.
-- The low-power range's counter-intermodulation is least at ss_cold_1v98_rc_low (45.3 dB), where the high supply and low resistors give the lowest degeneration against the tail current, 0.3 dB above the row.
+- The low-power range's counter-intermodulation is least of the crossings in the table at ss_cold_1v98_rc_low (45.3 dB), where the high supply and low resistors give the lowest degeneration against the tail current, 0.3 dB above the row.
 - The full-range gain at ff_hot_1v62 is -7.15 dB, above the -7.5 dB at which the plan moves the followers into their own p-well on deep n-well, so that lever was not needed.
 - The tail margin at ss_cold_cm_0v80 is 0.050 V, at the 50 mV target that the design review sets for the tail (case 3). A lower common mode moves the transconductor sources down with the gates, by 40 mV at the trough at ss_cold on the extracted core (core_headroom).
 - The LO swing at the switch gates is least at ff_hot_1v62 (0.48 Vpp differential).

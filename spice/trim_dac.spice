@@ -15,7 +15,7 @@ xmirror bias ref vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 m=4 mult=4 ad=0.29
 
 * local diode, four sink fingers: 16 units
 * 8 uA against the selected side's sink gates brings the full-scale current back within 2 % about
-* 85 to 96 ns after range_hi rises
+* 85 to 96 ns after range_hi rises in the trim_dac testbench, one tail segment on each tail line
 xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 l=6 w=0.84 nf=1 m=4 mult=4 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 
 * sign inverter, minimum size

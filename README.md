@@ -181,13 +181,13 @@ Rows of the project's own, from the same run (the headroom margins come from a r
 
 Printed by the same runs and held by no row: tx_lo gain_db is -9.13, -7.93 and -11.43 dB at tt, ss_cold and ff_hot, 2.9 to 3.3 dB below its value before the low-power range's degeneration was raised, because the gain row binds the full range only. The LO swing at the switch gates at 2.8 GHz (headroom `lo_swing_vpp`) is 0.58, 0.64 and 0.50 Vpp differential.
 
-The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to the other combinations of supply, temperature, passives and baseband common mode that the specification allows, with every block extracted. No row is missed there, cim3_lo included (45.3 dB at its worst, at ss_cold with a 1.98 V supply and low resistors), and their record is `doc/crossings.rst`, from a run on this design with both trim DACs in place.
+The crossing runs (`make crossings`) take headroom, tx_hi and tx_lo to eleven combinations of supply, temperature, passives and baseband common mode within the specification's ranges, with every block extracted. No row is missed there, cim3_lo included (45.3 dB at its worst among them, at ss_cold with a 1.98 V supply and low resistors). cim3_lo fails its 45 dB row at ss, 1.62 V, -20 C with low resistors and capacitors, a combination that the crossing runs do not include. The record of the crossing runs is `doc/crossings.rst`, from a run on this design with both trim DACs in place.
 
 ## Carrier trim
 
 ![trim_dac as drawn](doc/trim_dac_layout.png)
 
-Each Gilbert cell has its own signed current DAC (`spice/trim_dac.spice`, drawn by `layout/trim_dac.tcl`), which sinks a DC current from one of the cell's two switch-pair common-source nodes. The switching quad commutates that current to the LO frequency exactly as it does an offset, so the I cell's DAC moves the carrier along the I LO's phase and the Q cell's along the Q LO's, and together they cancel a carrier of any phase. Each bit has a sink on each side, and the side that the sign does not select holds its sinks' gates at vss, so both nodes carry the same capacitance at code zero (within 0.04 fF at every corner, `cap_diff_zero_ff` of the trim_dac testbench in `signoff run signoff/trim_dac.toml` of 2026-12-21 08:03 UTC, extracted). The unit's reference takes equal halves from the tail lines nbt and nbt_sw through small replicas at the tails' density, so it follows the tail current: 0.5 uA in the full range and 0.25 uA in the low-power range, 63 units full scale. Each range therefore needs its own codes, and the integrator must write the range's codes together with range_hi. The DAC's full-scale current settles within 2 % 85 to 96 ns after range_hi rises and 110 to 127 ns after it falls (`signoff run signoff/trim_dac.toml`), later than the tails.
+Each Gilbert cell has its own signed current DAC (`spice/trim_dac.spice`, drawn by `layout/trim_dac.tcl`), which sinks a DC current from one of the cell's two switch-pair common-source nodes. The switching quad commutates that current to the LO frequency exactly as it does an offset, so the I cell's DAC moves the carrier along the I LO's phase and the Q cell's along the Q LO's, and together they cancel a carrier of any phase. Each bit has a sink on each side, and the side that the sign does not select holds its sinks' gates at vss, so both nodes carry the same capacitance at code zero (within 0.04 fF at every corner, `cap_diff_zero_ff` of the trim_dac testbench in `signoff run signoff/trim_dac.toml` of 2026-12-21 08:03 UTC, extracted). The unit's reference takes equal halves from the tail lines nbt and nbt_sw through small replicas at the tails' density, so it follows the tail current: 0.5 uA in the full range and 0.25 uA in the low-power range, 63 units full scale. Each range therefore needs its own codes, and the integrator must write the range's codes together with range_hi. In the trim_dac testbench, which loads each tail line with one tail segment, the DAC's full-scale current settles within 2 % 85 to 96 ns after range_hi rises and 110 to 127 ns after it falls (`signoff run signoff/trim_dac.toml`), later than the tails. In the top, both Gilbert cells' tails load those lines, and the settling after range_hi rises takes longer.
 
 A signed code c from -63 to +63 sets |c| on trim_x0 to trim_x5 and trim_x6 for c < 0, which sinks from the cell's drain_n. The search is `python3 -m rawiqmodulator.trim session` (the `trim` testbench): in one ngspice session per corner or sample, held through ngspice's shared library so that each run can depend on the last, it reads the output phasor at the LO with both inputs at their common mode at code zero and with each DAC at codes +32 and -32, solves the two real codes that cancel the carrier, rounds them, corrects them once from the carrier that they leave, and runs a 75 ns tone at the codes found, in each range on its own. The same session then reads each range's carrier with the other range's codes, and with the codes held at -20 C and 85 C. The model takes the DACs' gains from a run of each DAC at code +32 in its own session and solves its codes the same way (`rawiqmodulator.model.trim_codes`).
 
